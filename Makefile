@@ -1,0 +1,47 @@
+# azo-reflect-lna
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/azo.toml
+PYTHON  ?= python3
+SIM      = $(SIGNOFF) sim $(CONFIG)
+BUILD   := build/signoff
+
+.PHONY: setup typ test pytest signoff corners mc core model logic datasheet clean
+
+# Install the calibration command and its test runner
+setup:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# Whole IP at typical: small-signal and noise, supply current, settling, supply
+# rejection, the fifteen loads through the calibration, and the sequenced readout
+typ:
+	mkdir -p runs/tt
+	$(SIM) rf --corner tt | tee runs/tt/rf.txt
+	$(SIM) idd --corner tt | tee runs/tt/idd.txt
+	$(SIM) settle --corner tt | tee runs/tt/settle.txt
+	$(SIM) psrr --corner tt | tee runs/tt/psrr.txt
+	$(SIM) gamma --corner tt | tee runs/tt/gamma.txt
+	cp $(BUILD)/azo.sim.gamma/spec/gamma/tt/cal.csv $(BUILD)/azo.sim.gamma/spec/gamma/tt/test9.csv runs/tt/
+	$(SIM) main --corner tt | tee runs/tt/main.txt
+	$(PYTHON) -m azo_reflect cal --loads bench/cal6.csv --det runs/tt/cal.csv --out runs/tt/cal.json
+	$(PYTHON) -m azo_reflect gamma --cal runs/tt/cal.json --det runs/tt/test9.csv --loads bench/test9.csv
+
+# Unit tests, then every check of every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Parts that are not built yet; each is listed in signoff/pending
+corners mc core model logic datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build runs

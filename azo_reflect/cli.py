@@ -1,0 +1,178 @@
+"""azo-reflect: six-port calibration and tester readout"""
+
+import argparse
+import json
+import math
+import sys
+
+from . import __version__
+from .detector import DetectorCurve, fit_curve
+from .readings import PORTS, ReadingError, read_loads, read_readings
+from .sixport import MEASURING, ORDER_MIN_LOADS, RESIDUAL_LIMIT, SixPort, fit, order_check
+
+FORMAT = "azo-reflect-cal 1"
+
+
+def _say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def _powers(curves, volts, offsets):
+    return {port: curves[port].power(volts[n] - offsets[n]) for n, port in enumerate(PORTS)}
+
+
+def calibrate(loads_path, det_path, sweep_load="match"):
+    loads = read_loads(loads_path)
+    readings = read_readings(det_path)
+    offsets = readings.tone_off()
+    _say(f"read {len(readings.rows)} rows from {det_path}; tone-off offsets "
+         + " ".join(f"v{p}={o * 1e3:.3f}mV" for p, o in zip(PORTS, offsets)))
+
+    # linearise each detector from the matched sweep
+    sweep = [r for r in readings.tone_on() if r.load == sweep_load]
+    if not sweep:
+        raise ReadingError(f"{det_path}: no sweep rows of load {sweep_load}")
+    curves = {}
+    for n, port in enumerate(PORTS):
+        curves[port] = fit_curve(port, [r.tone_dbm for r in sweep], [r.volts[n] - offsets[n] for r in sweep])
+    _say(f"linearised four detectors from {len(sweep)} sweep levels")
+
+    # fit the six-port from the known loads
+    gammas, ratios, used = [], [], []
+    for name, gamma in loads.items():
+        rows = [r for r in readings.tone_on() if r.load == name]
+        if not rows:
+            raise ReadingError(f"{det_path}: no reading of calibration load {name}")
+        for row in rows:
+            powers = _powers(curves, row.volts, offsets)
+            gammas.append(gamma)
+            ratios.append({i: powers[i] / powers[3] for i in MEASURING})
+            used.append(name)
+    model, rms, geometry_cond, fit_cond = fit(gammas, ratios)
+    _say(f"fitted q, k and q3 from {len(gammas)} readings: rms {rms:.5f}, "
+         f"geometry condition {geometry_cond:.1f}, fit condition {fit_cond:.1f}")
+
+    return {
+        "format": FORMAT,
+        "version": __version__,
+        "sweep_load": sweep_load,
+        "detectors": {str(p): curves[p].to_json() for p in PORTS},
+        "sixport": model.to_json(),
+        "fit_rms": rms,
+        "geometry_cond": geometry_cond,
+        "fit_cond": fit_cond,
+        "loads": used,
+    }
+
+
+def load_cal(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ReadingError(f"{path}: not a calibration file: {error}") from None
+    if not isinstance(data, dict) or data.get("format") != FORMAT:
+        raise ReadingError(f"{path}: not a calibration file of format {FORMAT}")
+    try:
+        curves = {p: DetectorCurve.from_json(p, data["detectors"][str(p)]) for p in PORTS}
+        model = SixPort.from_json(data["sixport"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReadingError(f"{path}: calibration file is incomplete: {error}") from None
+    return curves, model
+
+
+def measure(cal_path, det_path, known_path=None):
+    curves, model = load_cal(cal_path)
+    readings = read_readings(det_path)
+    known = read_loads(known_path) if known_path else None
+    rows = readings.tone_on()
+    if not rows:
+        raise ReadingError(f"{det_path}: no tone-on rows")
+
+    results, pooled = [], []
+    for row in rows:
+        offsets = readings.tone_off(row.load)
+        powers = _powers(curves, row.volts, offsets)
+        gamma, rms = model.solve({i: powers[i] / powers[3] for i in MEASURING})
+        if rms > RESIDUAL_LIMIT:
+            raise ReadingError(
+                f"load {row.load}: the three circles miss each other by rms {rms:.4f} "
+                f"(limit {RESIDUAL_LIMIT}), so the reading is not believed"
+            )
+        result = {"load": row.load, "tone_dbm": row.tone_dbm, "gamma": gamma, "residual": rms}
+        if known is not None:
+            if row.load not in known:
+                raise ReadingError(f"{known_path}: no known gamma for load {row.load}")
+            result["ref"] = known[row.load]
+            result["err"] = abs(gamma - known[row.load])
+        results.append(result)
+        pooled.append(powers)
+
+    # judge the detector order on several distinct loads together
+    if len({r.load for r in rows}) >= ORDER_MIN_LOADS:
+        order_check(model, pooled)
+        _say(f"detector order checked on {len(pooled)} loads")
+    else:
+        _say("fewer than three loads, so only the residual limit is applied")
+    return results
+
+
+def format_results(results):
+    has_ref = any("ref" in r for r in results)
+    header = "load,tone_dbm,re,im,mag,deg,residual" + (",ref_re,ref_im,err" if has_ref else "")
+    lines = [header]
+    for r in results:
+        g = r["gamma"]
+        line = (f"{r['load']},{r['tone_dbm']:g},{g.real:.6f},{g.imag:.6f},{abs(g):.6f},"
+                f"{math.degrees(math.atan2(g.imag, g.real)):.3f},{r['residual']:.6f}")
+        if has_ref:
+            line += f",{r['ref'].real:.6f},{r['ref'].imag:.6f},{r['err']:.6f}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def _emit(text, out):
+    if out:
+        with open(out, "w") as handle:
+            handle.write(text)
+    else:
+        sys.stdout.write(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="azo-reflect", description="Six-port calibration and readout.")
+    parser.add_argument("--version", action="version", version=__version__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    cal = commands.add_parser("cal", help="fit detectors and six-port from known loads")
+    cal.add_argument("--loads", required=True, help="known calibration loads (load,re,im)")
+    cal.add_argument("--det", required=True, help="detector readings (load,tone_dbm,v3..v6)")
+    cal.add_argument("--sweep-load", default="match", help="load of the tone sweep (default match)")
+    cal.add_argument("--out", help="write here instead of standard output")
+
+    gamma = commands.add_parser("gamma", help="read gamma from detector readings")
+    gamma.add_argument("--cal", required=True, help="calibration from azo-reflect cal")
+    gamma.add_argument("--det", required=True, help="detector readings (load,tone_dbm,v3..v6)")
+    gamma.add_argument("--loads", help="known gammas to compare with (load,re,im)")
+    gamma.add_argument("--out", help="write here instead of standard output")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "cal":
+            text = json.dumps(calibrate(args.loads, args.det, args.sweep_load), indent=1) + "\n"
+        else:
+            results = measure(args.cal, args.det, args.loads)
+            text = format_results(results)
+            if args.loads:
+                _say(f"err_max = {max(r['err'] for r in results):.6f}")
+    except ReadingError as error:
+        _say(f"azo-reflect: error: {error}")
+        return 2
+    _emit(text, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""Detector reading files"""
+
+import csv
+import math
+from dataclasses import dataclass, field
+
+COLUMNS = ["load", "tone_dbm", "v3", "v4", "v5", "v6"]
+PORTS = (3, 4, 5, 6)
+
+# A pair reading beyond this is no detector output
+VOLT_LIMIT = 2.0
+
+
+class ReadingError(ValueError):
+    """A reading or load file that cannot be used."""
+
+
+@dataclass
+class Row:
+    load: str
+    tone_dbm: float | None
+    volts: tuple[float, float, float, float]
+
+
+@dataclass
+class Readings:
+    path: str
+    rows: list[Row] = field(default_factory=list)
+
+    def tone_off(self, load=None):
+        own = [r for r in self.rows if r.tone_dbm is None and r.load == load]
+        rows = own or [r for r in self.rows if r.tone_dbm is None]
+        if not rows:
+            raise ReadingError(f"{self.path}: no tone-off row, so the pair offsets are unknown")
+        return tuple(sum(r.volts[k] for r in rows) / len(rows) for k in range(4))
+
+    def tone_on(self):
+        return [r for r in self.rows if r.tone_dbm is not None]
+
+
+def _number(text, path, line, column):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReadingError(f"{path}:{line}: {column} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ReadingError(f"{path}:{line}: {column} is not finite: {text!r}")
+    return value
+
+
+def read_readings(path):
+    """Read a detector file with columns load, tone_dbm, v3..v6 (tone-off rows leave tone_dbm empty)."""
+    try:
+        with open(path, newline="") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
+
+    if not text.strip():
+        raise ReadingError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise ReadingError(f"{path}: last line has no end of line, so the file looks truncated")
+
+    table = list(csv.reader(text.splitlines()))
+    header = [cell.strip() for cell in table[0]]
+    if header != COLUMNS:
+        raise ReadingError(f"{path}:1: header must be {','.join(COLUMNS)}, found {','.join(header)}")
+
+    readings = Readings(path)
+    seen = set()
+    for line, cells in enumerate(table[1:], start=2):
+        if not cells or all(not c.strip() for c in cells):
+            raise ReadingError(f"{path}:{line}: blank line")
+        if len(cells) != len(COLUMNS):
+            raise ReadingError(f"{path}:{line}: {len(cells)} fields, expected {len(COLUMNS)}")
+        load = cells[0].strip()
+        if not load:
+            raise ReadingError(f"{path}:{line}: load name is empty")
+        tone = cells[1].strip()
+        tone_dbm = None if tone == "" else _number(tone, path, line, "tone_dbm")
+        volts = tuple(_number(c.strip(), path, line, COLUMNS[2 + k]) for k, c in enumerate(cells[2:]))
+        if any(abs(v) > VOLT_LIMIT for v in volts):
+            raise ReadingError(f"{path}:{line}: a pair reading exceeds {VOLT_LIMIT} V")
+        key = (load, tone_dbm)
+        if key in seen:
+            raise ReadingError(f"{path}:{line}: load {load} at tone {tone or 'off'} appears twice")
+        seen.add(key)
+        readings.rows.append(Row(load, tone_dbm, volts))
+
+    if not readings.rows:
+        raise ReadingError(f"{path}: no readings")
+    return readings
+
+
+def read_loads(path):
+    """Read known loads: columns load, re, im (reflection coefficient in 50 ohm)."""
+    try:
+        with open(path, newline="") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
+    if not text.endswith("\n"):
+        raise ReadingError(f"{path}: last line has no end of line, so the file looks truncated")
+
+    table = list(csv.reader(text.splitlines()))
+    if [c.strip() for c in table[0]] != ["load", "re", "im"]:
+        raise ReadingError(f"{path}:1: header must be load,re,im")
+    loads = {}
+    for line, cells in enumerate(table[1:], start=2):
+        if len(cells) != 3:
+            raise ReadingError(f"{path}:{line}: {len(cells)} fields, expected 3")
+        name = cells[0].strip()
+        if not name or name in loads:
+            raise ReadingError(f"{path}:{line}: load name empty or repeated")
+        gamma = complex(_number(cells[1], path, line, "re"), _number(cells[2], path, line, "im"))
+        if abs(gamma) >= 1:
+            raise ReadingError(f"{path}:{line}: |gamma| of {name} is not below 1")
+        loads[name] = gamma
+    if not loads:
+        raise ReadingError(f"{path}: no loads")
+    return loads

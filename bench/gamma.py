@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Calibration and nine test loads at com on the test path"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import testpath as tp  # noqa: E402
+
+LIT_VCE = [(f"vce{p}", f"v(xdet.{node})") for p, node in zip(tp.PAIRS, ("c3", "c4", "c5", "c6"))]
+
+
+def deck(env, cal_loads, test_loads):
+    lines = [
+        "* azo gamma: tone-off, sweep, six calibration loads and nine test loads at com",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        ".options reltol=1e-3",
+    ]
+    lines += tp.test_path()
+    lines += [
+        "* supply",
+        "vdd vdd 0 {vdd}",
+    ]
+    # the mux stays deselected, so the detector outputs are read directly and the pins are left out
+    lines += tp.bench_sources(controls={"swt": 1, "den": 1})
+    lines += [".control", "save v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) "
+              + " ".join(e for _, e in LIT_VCE)]
+    lines += tp.state_commands("match", None, 0j, stop_ns=20, window_ns=5, probes=LIT_VCE)
+    for dbm in tp.SWEEP_DBM:
+        lines += tp.state_commands("match", dbm, 0j, probes=LIT_VCE)
+    for name, gamma in list(cal_loads.items()) + list(test_loads.items()):
+        lines += tp.state_commands(name, tp.TONE_DBM, gamma, probes=LIT_VCE)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def azo_reflect(*args):
+    result = subprocess.run([sys.executable, "-m", "azo_reflect", *args], cwd=tp.ROOT,
+                            capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"azo-reflect {args[0]} refused the readings")
+    return result.stdout
+
+
+def main():
+    env = tp.corner()
+    work = env["dir"]
+    cal_loads = tp.read_loads("bench/cal6.csv")
+    test_loads = tp.read_loads("bench/test9.csv")
+
+    tp.say(f"gamma at {env['corner']}: writing the test-path deck")
+    path = os.path.join(work, "gamma.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(env, cal_loads, test_loads))
+    text, cpu = tp.run_ngspice(path, os.path.join(work, "gamma.log"))
+    extra = [label for label, _ in LIT_VCE]
+    rows = tp.parse_rows(text, 1 + len(tp.SWEEP_DBM) + len(cal_loads) + len(test_loads), extra)
+    tp.say(f"simulated {len(rows)} states in {cpu:.0f} CPU seconds")
+
+    cal_rows = rows[: 1 + len(tp.SWEEP_DBM) + len(cal_loads)]
+    test_rows = [rows[0] | {"load": "off"}] + rows[1 + len(tp.SWEEP_DBM) + len(cal_loads):]
+    cal_csv = os.path.join(work, "cal.csv")
+    test_csv = os.path.join(work, "test9.csv")
+    tp.write_readings(cal_csv, [rows[0] | {"load": "off"}] + cal_rows[1:])
+    tp.write_readings(test_csv, test_rows)
+
+    cal_json = os.path.join(work, "cal.json")
+    azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
+    table = azo_reflect("gamma", "--cal", cal_json, "--det", test_csv, "--loads", "bench/test9.csv")
+    with open(os.path.join(work, "gamma9.csv"), "w") as handle:
+        handle.write(table)
+    errors = [float(line.split(",")[-1]) for line in table.splitlines()[1:]]
+    if len(errors) != len(test_loads):
+        raise SystemExit("azo-reflect did not read every test load")
+
+    # lowest lit collector over the sweep and every load (emitters sit on vss)
+    vce = min(min(r["extra"].values()) for r in rows[1:])
+    print(f"err_max = {max(errors):.6f}")
+    print(f"vce_lit_min_v = {vce:.4f}")
+    print(f"timepoints = {sum(r['points'] for r in rows)}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

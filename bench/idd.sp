@@ -1,0 +1,72 @@
+Normal-mode supply current
+
+* Set control levels
+* All low is normal mode. Set a level to 1 to drive that control high after 1 ns.
+* Note that a test pin rising from 0 V stalls the transient inside the kit's
+* analog pad cell, so test mode does not run with the pads in place yet.
+.param sw_level=0 det_level=0 sel_level=0
+
+* Place the top
+xtop rfin rfout tone iref sw_test det_en sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 azo_top
+
+* Supply power and reference current
+vsupply vdd 0 {vdd}
+vio iovdd 0 {vddio}
+iiref 0 iref dc 100u
+rref iref 0 1meg
+
+* Terminate RF ports without a tone
+rrfin rfin 0 50
+rrfout rfout 0 50
+rtone tone 0 50
+
+* Drive controls through 50 ohm
+vsw sw_drive 0 pulse(0 {sw_level*vdd} 1n 100p 100p 1 2)
+rsw sw_drive sw_test 50
+vdet det_drive 0 pulse(0 {det_level*vdd} 1n 100p 100p 1 2)
+rdet det_drive det_en 50
+vsel3 sel3_drive 0 pulse(0 {sel_level*vdd} 1n 100p 100p 1 2)
+rsel3 sel3_drive sel3 50
+vsel4 sel4_drive 0 0
+rsel4 sel4_drive sel4 50
+vsel5 sel5_drive 0 0
+rsel5 sel5_drive sel5 50
+vsel6 sel6_drive 0 0
+rsel6 sel6_drive sel6 50
+
+* Connect test pins through the pads to the tester
+* The pad cells leave their substrate net sub! open, so it is made global and tied to ground.
+.global sub!
+vsub sub! 0 0
+xpad_p 0 vdd 0 iovdd tp_pad_p tp_p sg13g2_IOPadAnalog
+xpad_n 0 vdd 0 iovdd tp_pad_n tp_n sg13g2_IOPadAnalog
+ctester_p tp_pad_p 0 10p
+rtester_p tp_pad_p 0 10meg
+ctester_n tp_pad_n 0 10p
+rtester_n tp_pad_n 0 10meg
+
+.options method=gear reltol=1e-4
+
+.control
+* Run a short transient
+* An operating point is not used because a failed one silently turns into a transient.
+save vsupply#branch tp_p tp_n
+tran 100p 200n
+if length(time) < 2
+  echo "idd run failed"
+  quit 1
+end
+if time[length(time) - 1] < 199n
+  echo "idd run stopped early"
+  quit 1
+end
+
+* Average the supply current
+meas tran idd_avg avg vsupply#branch from=100n to=200n
+let idd_ma = -1000 * idd_avg
+echo "idd_ma = $&idd_ma"
+let tp_diff_mv = 1000 * (v(tp_p)[length(time) - 1] - v(tp_n)[length(time) - 1])
+echo "tp_diff_mv = $&tp_diff_mv"
+.endc
+
+.end

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Whole top with its sequencer reads the LNA's input reflection"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gamma as gamma_bench  # noqa: E402
+import testpath as tp  # noqa: E402
+
+CLOCK = 20e-9
+REQUEST = 105e-9
+STOP = 2.85e-6
+DWELL = 5
+LNA_IC = "@q.xtop.xlna.xq1.qnpn13g2[ic]"
+
+
+def logic_load(tone_on):
+    """Sensor logic on the rail: 20 mA at 10 MHz, and with the tone on, 1 MHz bursts of steady 20 mA.
+
+    The bursts make the supply differ between the tone-off and tone-on readings of a pair.
+    """
+    if not tone_on:
+        return "ilogic vdd 0 pulse(0 20m 0 1n 1n 49n 100n)"
+    points = []
+    for burst in range(3):
+        start = burst * 1e-6
+        points += [(start, 0.02), (start + 0.5e-6, 0.02)]
+        for edge in range(5):
+            low = start + 0.5e-6 + edge * 100e-9
+            points += [(low + 1e-9, 0.0), (low + 50e-9, 0.0), (low + 51e-9, 0.02), (low + 100e-9, 0.02)]
+    text = " ".join(f"{t:.4g} {i:g}" for t, i in points)
+    return f"ilogic vdd 0 pwl({text})"
+
+
+def reference_deck(env):
+    return "\n".join([
+        "* azo main reference: small-signal S11 of the LNA at com, test-mode bias",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        "xlna lin lout vb vdd 0 lna",
+        "xbias iref den vb idet vdd 0 bias",
+        "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vdd 0 det_array",
+        "rp3 p3 0 50", "rp4 p4 0 50", "rp5 p5 0 50", "rp6 p6 0 50",
+        "vdd vdd 0 {vdd}",
+        "vref vref 0 {vdd}", "iref vref iref 100u", "riref vref iref 1meg",
+        "vden cden 0 {vdd}", "rden cden den 50",
+        "v1 lin 0 dc 0 ac 1 portnum 1 z0 50",
+        "v2 lout 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control",
+        f"sp lin 1 {tp.FREQ:.6g} {tp.FREQ:.6g} 0",
+        "let s11_re = real(s_1_1)",
+        "let s11_im = imag(s_1_1)",
+        "echo \"ref $&s11_re,$&s11_im\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def top_deck(env, vvp, tone_on):
+    half = float(env["vdd"]) / 2
+    amplitude = tp.tone_amplitude(tp.TONE_DBM) if tone_on else 0.0
+    step = tp.STEP if tone_on else 50e-12
+    lines = [
+        f"* azo main: whole top with its sequencer, tone {'on' if tone_on else 'off'}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {tp.ROOT}/ip/azo_top.spice",
+        ".options reltol=1e-3",
+        "xtop rfin rfout tone iref sw_test det_en sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 azo_top",
+        "* supply through the package, with the sensor logic on the same rail",
+        "vsup vsrc 0 {vdd}",
+        "rsup vsrc vsup1 0.5",
+        "lsup vsup1 vdd 1n",
+        logic_load(tone_on),
+        "* reference current from the quiet bench supply",
+        "vref vref 0 {vdd}",
+        "iref vref iref 100u",
+        "riref vref iref 1meg",
+        "* antenna, output and tone in 50 ohm",
+        "rant rfin 0 50",
+        "rout rfout 0 50",
+        f"vtone tsrc 0 dc 0 sin(0 {amplitude:.6g} {tp.FREQ:.6g})",
+        "rtone tsrc tone 50",
+    ]
+    lines += tp.pins()
+    lines += [
+        "* tester clock, reset and request, synchronous to the clock",
+        f"vclk clk 0 pulse(0 {{vdd}} 10n 100p 100p {CLOCK / 2 - 100e-12:.6g} {CLOCK:.6g})",
+        "vrst rst_n 0 pwl(0 0 50n 0 50.1n {vdd})",
+        f"vreq test_req 0 pwl(0 0 {REQUEST:.6g} 0 {REQUEST + 100e-12:.6g} {{vdd}})",
+        "* sequencer in Icarus",
+        ".model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
+        "aclk [clk rst_n test_req] [clk_d rst_n_d test_req_d] to_digital",
+        f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=100p",
+        "aseq [clk_d rst_n_d test_req_d]",
+        "+ [sw_test_d det_en_d sel3_d sel4_d sel5_d sel6_d ready_d idx1_d idx0_d done_d] sequencer",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        "acontrols [sw_test_d det_en_d sel3_d sel4_d sel5_d sel6_d ready_d idx1_d idx0_d done_d]",
+        "+ [sw_test_a det_en_a sel3_a sel4_a sel5_a sel6_a ready idx1 idx0 done] to_analog",
+        "* sequencer outputs reach the top through 50 ohm",
+    ]
+    for name in ("sw_test", "det_en", "sel3", "sel4", "sel5", "sel6"):
+        lines.append(f"r_{name} {name}_a {name} 50")
+    lines += [".control", f"save v(pinp) v(pinn) v(ready) v(idx0) v(idx1) v(done) {LNA_IC}",
+              f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}"]
+    fields = []
+    for window in range(1, 5):
+        lines += [
+            f"meas tran up{window} when v(ready)={half:g} rise={window}",
+            f"meas tran down{window} when v(ready)={half:g} fall={window}",
+            f"meas tran pinp{window} avg v(pinp) from=$&up{window} to=$&down{window}",
+            f"meas tran pinn{window} avg v(pinn) from=$&up{window} to=$&down{window}",
+            f"let pair{window} = pinp{window} - pinn{window}",
+            f"meas tran idxa{window} find v(idx0) when v(ready)={half:g} fall={window}",
+            f"meas tran idxb{window} find v(idx1) when v(ready)={half:g} fall={window}",
+        ]
+        fields += [f"$&up{window}", f"$&down{window}", f"$&pair{window}", f"$&idxa{window}", f"$&idxb{window}"]
+    lines += [
+        f"meas tran lna_ic avg {LNA_IC} from=$&up4 to=$&down4",
+        f"meas tran done_at when v(done)={half:g} rise=1",
+        "let points = length(time)",
+        "echo \"top " + ",".join(fields) + ",$&lna_ic,$&done_at,$&points\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_top(text, vdd):
+    line = next((l for l in text.splitlines() if l.startswith("top ")), None)
+    if line is None:
+        raise SystemExit("the top run printed no readings")
+    try:
+        values = [float(v) for v in line[4:].split(",")]
+    except ValueError:
+        raise SystemExit(f"a measure of the top run found no event: {line}") from None
+    readings, windows = [], []
+    for window in range(4):
+        up, down, pair, bit0, bit1 = values[5 * window: 5 * window + 5]
+        index = (bit1 > vdd / 2) * 2 + (bit0 > vdd / 2)
+        if index != window:
+            raise SystemExit(f"ready window {window + 1} named detector {index + 3}, not {window + 3}")
+        if not DWELL * CLOCK * 0.95 < down - up < DWELL * CLOCK * 1.05:
+            raise SystemExit(f"ready window {window + 1} lasted {(down - up) * 1e9:.1f} ns, not {DWELL} cycles")
+        readings.append(pair)
+        windows.append((up, down))
+    return readings, values[20], values[21], int(values[22])
+
+
+def compile_sequencer(work):
+    vvp = os.path.join(work, "azo_seq.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "azo_seq_cosim",
+                    os.path.join(tp.ROOT, "rtl/azo_seq_cosim.sv"), os.path.join(tp.ROOT, "rtl/azo_seq.sv")],
+                   check=True)
+    return vvp
+
+
+def run(work, name, text):
+    path = os.path.join(work, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return tp.run_ngspice(path, os.path.join(work, f"{name}.log"))
+
+
+def main():
+    env = tp.corner()
+    work = env["dir"]
+    vdd = float(env["vdd"])
+    cal_loads = tp.read_loads("bench/cal6.csv")
+    total_points, total_cpu = 0, 0.0
+
+    # calibrate on the test path at this corner
+    tp.say(f"main at {env['corner']}: calibration on the test path")
+    text, cpu = run(work, "cal", gamma_bench.deck(env, cal_loads, {}))
+    rows = tp.parse_rows(text, 1 + len(tp.SWEEP_DBM) + len(cal_loads), [l for l, _ in gamma_bench.LIT_VCE])
+    total_points += sum(r["points"] for r in rows)
+    total_cpu += cpu
+    cal_csv = os.path.join(work, "cal.csv")
+    tp.write_readings(cal_csv, [rows[0] | {"load": "off"}] + rows[1:])
+    cal_json = os.path.join(work, "cal.json")
+    gamma_bench.azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
+
+    # small-signal reference
+    text, cpu = run(work, "reference", reference_deck(env))
+    total_cpu += cpu
+    match = re.search(r"^ref ([-\d.e+]+),([-\d.e+]+)", text, re.M)
+    if not match:
+        raise SystemExit("the reference run printed no S11")
+    reference = complex(float(match[1]), float(match[2]))
+
+    # the tester's two passes through the whole top
+    vvp = compile_sequencer(work)
+    passes = {}
+    for tone_on in (False, True):
+        label = "on" if tone_on else "off"
+        tp.say(f"main at {env['corner']}: sequenced readout, tone {label}")
+        text, cpu = run(work, f"top_{label}", top_deck(env, vvp, tone_on))
+        passes[label] = parse_top(text, vdd)
+        total_points += passes[label][3]
+        total_cpu += cpu
+        tp.say(f"tone {label}: pairs " + " ".join(f"{v * 1e3:.4f}" for v in passes[label][0]) + " mV")
+
+    readings = os.path.join(work, "lna.csv")
+    with open(readings, "w") as handle:
+        handle.write("load,tone_dbm,v3,v4,v5,v6\n")
+        handle.write("lna,," + ",".join(f"{v:.9g}" for v in passes["off"][0]) + "\n")
+        handle.write(f"lna,{tp.TONE_DBM}," + ",".join(f"{v:.9g}" for v in passes["on"][0]) + "\n")
+    table = gamma_bench.azo_reflect("gamma", "--cal", cal_json, "--det", readings)
+    cells = table.splitlines()[1].split(",")
+    measured = complex(float(cells[2]), float(cells[3]))
+
+    # tone-off pair offsets, on the test path and through the whole top
+    offsets = [abs(a - b) for a, b in zip(rows[0]["pairs"], passes["off"][0])]
+
+    print(f"err = {abs(measured - reference):.6f}")
+    print(f"gamma_mag = {abs(measured):.5f}")
+    print(f"gamma_deg = {math.degrees(math.atan2(measured.imag, measured.real)):.2f}")
+    print(f"s11_mag = {abs(reference):.5f}")
+    print(f"s11_deg = {math.degrees(math.atan2(reference.imag, reference.real)):.2f}")
+    print(f"lna_ic_test_ma = {passes['on'][1] * 1e3:.4f}")
+    print(f"offset_delta_uv = {max(offsets) * 1e6:.2f}")
+    print(f"timepoints = {total_points}")
+    print(f"cpu_s = {total_cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,99 @@
+azo psrr: supply rejection of the detector pairs with the tone on
+
+* test path
+xsix tone dut p3 p4 p5 p6 0 sixport
+xsw rfin dut com swt vdd 0 spdt_switch
+xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vdd 0 det_array
+xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 test_mux
+xbias iref den vb idet vdd 0 bias
+
+* matched load at com, antenna in 50 ohm
+rload com 0 50
+rant rfin 0 50
+
+* supply through the package, 20 mV step at 130 ns
+vsup vsrc 0 dc {vdd} ac 1 pwl(0 {vdd} 130n {vdd} 130.1n {vdd+0.02})
+rsup vsrc vsup1 0.5
+lsup vsup1 vdd 1n
+
+* sensor logic on the same rail, 20 mA at 10 MHz
+ilogic vdd 0 pulse(0 20m 0 1n 1n 49n 100n)
+
+* reference current from the quiet bench supply
+vref vref 0 {vdd}
+iref vref iref 100u
+riref vref iref 1meg
+
+* tone of -10 dBm from 50 ohm
+vtone tsrc 0 dc 0 sin(0 0.2 24.125g)
+rtone tsrc tone 50
+
+* test mode, mux deselected
+vswt cswt 0 {vdd}
+rswt cswt swt 50
+vden cden 0 {vdd}
+rden cden den 50
+rsel3 sel3 0 50
+rsel4 sel4 0 50
+rsel5 sel5 0 50
+rsel6 sel6 0 50
+vio iovdd 0 {vddio}
+xpadp 0 vdd 0 iovdd pinp tp_p sg13g2_IOPadAnalog
+xpadn 0 vdd 0 iovdd pinn tp_n sg13g2_IOPadAnalog
+ctestp pinp 0 10p
+rtestp pinp 0 10meg
+ctestn pinn 0 10p
+rtestn pinn 0 10meg
+
+.options method=gear reltol=1e-4
+
+.control
+* shape from 1 kHz to 10 MHz, tone off
+ac dec 10 1k 10meg
+let worst_ac = 1e3
+foreach pair 3 4 5 6
+  let ratio = db(v(vdd)) - db(v(o$pair) - v(o{$pair}d))
+  let low = minimum(ratio)
+  if low < worst_ac
+    let worst_ac = low
+  end
+end
+echo "psrr_ac_min_db = $&worst_ac"
+destroy all
+
+* step and 10 MHz ripple with the tone on
+save v(vdd) v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d)
+tran 2.59e-12 430n 0 2.59e-12
+echo "timepoints = $&length(time)"
+let omega = 2*pi*1e7
+meas tran vdd_before avg v(vdd) from=30n to=130n
+meas tran vdd_after avg v(vdd) from=330n to=430n
+let cos_vdd = v(vdd)*cos(omega*time)
+let sin_vdd = v(vdd)*sin(omega*time)
+meas tran vdd_c integ cos_vdd from=330n to=430n
+meas tran vdd_s integ sin_vdd from=330n to=430n
+let ripple_vdd = sqrt(vdd_c^2 + vdd_s^2)
+let worst = 1e3
+foreach pair 3 4 5 6
+  let diff = v(o$pair) - v(o{$pair}d)
+  meas tran before avg diff from=30n to=130n
+  meas tran after avg diff from=330n to=430n
+  let step_db = 20*log10(abs(vdd_after - vdd_before)/(abs(after - before) + 1e-12))
+  let cos_diff = diff*cos(omega*time)
+  let sin_diff = diff*sin(omega*time)
+  meas tran diff_c integ cos_diff from=330n to=430n
+  meas tran diff_s integ sin_diff from=330n to=430n
+  let ripple_db = 20*log10(ripple_vdd/(sqrt(diff_c^2 + diff_s^2) + 1e-15))
+  echo "psrr{$pair}_step_db = $&step_db"
+  echo "psrr{$pair}_10meg_db = $&ripple_db"
+  if step_db < worst
+    let worst = step_db
+  end
+  if ripple_db < worst
+    let worst = ripple_db
+  end
+end
+echo "psrr_min_db = $&worst"
+.endc
+
+.end

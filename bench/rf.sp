@@ -1,0 +1,84 @@
+* RF bench in normal mode
+
+.options reltol=1e-4
+
+* Supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref dc 100u
+riref iref 0 1meg
+
+* Controls held low
+vswtest swtest_drive 0 0
+rswtest swtest_drive sw_test 50
+vdeten deten_drive 0 0
+rdeten deten_drive det_en 50
+
+* Receive chain
+xbias iref det_en vb idet vdd 0 bias
+xswitch rfin test com sw_test vdd 0 spdt_switch
+xlna com rfout vb vdd 0 lna
+
+* Six-port and detector stand-ins
+rtest test 0 50
+xqdet idet idet 0 0 npn13G2 Nx=1
+
+* LNA alone, for its own reflection at com
+iref_alone 0 iref_alone dc 100u
+riref_alone iref_alone 0 1meg
+xbias_alone iref_alone 0 vb_alone idet_alone vdd 0 bias
+xlna_alone lna_in lna_out vb_alone vdd 0 lna
+rload_alone lna_out 0 50
+xqdet_alone idet_alone idet_alone 0 0 npn13G2 Nx=1
+
+* Ports
+* The .sp port resistances are noiseless in .noise, so the noise run sees a 50 ohm source and load that add nothing.
+v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+v3 lna_in 0 dc 0 ac 0 portnum 3 z0 50
+
+.control
+set units=degrees
+
+* Operating point
+op
+let ic_finger_ma = @q.xlna.xq1.qnpn13g2[ic] * 1e3 / 10
+if ic_finger_ma <= 0
+  echo "error: LNA collector current not found"
+end
+echo "ic_finger_ma = $&ic_finger_ma"
+
+* Band, 24.0 to 24.25 GHz in 25 MHz steps
+sp lin 11 24e9 24.25e9 0
+let gain_db = db(s_2_1)
+let s11_db = db(s_1_1)
+let gain_min_db = vecmin(gain_db)
+let s11_max_db = vecmax(s11_db)
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let k_band = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2) / (2 * abs(s_1_2 * s_2_1))
+let k_band_min = vecmin(k_band)
+set k_band_value = $&k_band_min
+let s11_lna_com_mag = abs(s_3_3[5])
+let s11_lna_com_deg = ph(s_3_3[5])
+echo "gain_min_db = $&gain_min_db"
+echo "s11_max_db = $&s11_max_db"
+echo "s11_lna_com_mag = $&s11_lna_com_mag"
+echo "s11_lna_com_deg = $&s11_lna_com_deg"
+
+* Stability, 1 to 60 GHz
+sp lin 60 1e9 60e9 0
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let k_wide = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2) / (2 * abs(s_1_2 * s_2_1))
+let k_wide_min = vecmin(k_wide)
+let k_min = k_wide_min
+if $k_band_value < k_min
+  let k_min = $k_band_value
+end
+echo "k_min = $&k_min"
+
+* Noise figure at 24.125 GHz against a 290 K source
+noise v(rfout) v1 lin 1 24.125e9 24.125e9
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+echo "nf_db = $&nf_db"
+.endc
+
+.end

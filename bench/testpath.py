@@ -1,0 +1,183 @@
+"""Test-path netlist, bench loads and ngspice runs shared by the gamma and main benches"""
+
+import cmath
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+
+FREQ = 24.125e9
+OMEGA = 2 * math.pi * FREQ
+PERIOD = 1 / FREQ
+STEP = PERIOD / 16
+Z0 = 50.0
+
+SWEEP_DBM = list(range(-18, -3, 2))
+TONE_DBM = -10
+PAIRS = (3, 4, 5, 6)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def corner():
+    """The corner that signoff runs this bench at."""
+    names = ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SystemExit("run me through signoff: missing " + ", ".join("SIGNOFF_" + n for n in missing))
+    return {n.lower(): os.environ["SIGNOFF_" + n] for n in names} | {"seed": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def tone_amplitude(dbm):
+    """Open-circuit peak voltage of a 50 ohm source that delivers dbm into a match."""
+    return math.sqrt(8 * Z0 * 10 ** (dbm / 10) * 1e-3)
+
+
+def load_elements(gamma):
+    """Resistor and 50 ohm line delay of a bench load with reflection gamma at the tone frequency.
+
+    A line's delay is exact in a transient, where a coil or capacitor would be warped by the
+    integration rule, so the load's reflection does not depend on the time step.
+    """
+    magnitude = abs(gamma)
+    resistance = Z0 * (1 + magnitude) / (1 - magnitude)
+    turn = (-cmath.phase(gamma)) % (2 * math.pi) if magnitude > 0 else 0.0
+    delay = (turn if turn > 1e-9 else 2 * math.pi) / (2 * OMEGA)
+    return resistance, delay
+
+
+def read_loads(path):
+    with open(os.path.join(ROOT, path), newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return {r["load"]: complex(float(r["re"]), float(r["im"])) for r in rows}
+
+
+def test_path(com_load=True):
+    """Six-port, switch, detector array and mux first and in this order, so mismatch draws line up."""
+    lines = [
+        "* test path",
+        "xsix tone dut p3 p4 p5 p6 0 sixport",
+        "xsw rfin dut com swt vdd 0 spdt_switch",
+        "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vdd 0 det_array",
+        "xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 test_mux",
+        "xbias iref den vb idet vdd 0 bias",
+    ]
+    if com_load:
+        lines += [
+            "* bench load at com: a 50 ohm line into a resistor",
+            f"tload com 0 cl1 0 z0=50 td={PERIOD / 2:.6g}",
+            "rload cl1 0 50",
+        ]
+    return lines
+
+
+def bench_sources(vdd_node="vdd", controls=None):
+    """Tone, antenna, reference current, static controls and the tester on both pins."""
+    controls = controls or {}
+    lines = [
+        "* tone from 50 ohm",
+        "vtone tsrc 0 dc 0 sin(0 0 %.6g)" % FREQ,
+        "rtone tsrc tone 50",
+        "* antenna port in 50 ohm",
+        "rant rfin 0 50",
+        "* reference current with its source resistance",
+        f"iref {vdd_node}_ref iref 100u",
+        f"rirefp {vdd_node}_ref iref 1meg",
+        f"vref {vdd_node}_ref 0 {{vdd}}",
+    ]
+    lines.append("* static controls through 50 ohm")
+    for name in ("swt", "den", "sel3", "sel4", "sel5", "sel6"):
+        level = "{vdd}" if controls.get(name) else "0"
+        lines += [f"vc_{name} c_{name} 0 {level}", f"rc_{name} c_{name} {name} 50"]
+    return lines
+
+
+def pins():
+    return [
+        "* test pins: analog pad and tester",
+        "vio iovdd 0 {vddio}",
+        "xpadp 0 vdd 0 iovdd pinp tp_p sg13g2_IOPadAnalog",
+        "xpadn 0 vdd 0 iovdd pinn tp_n sg13g2_IOPadAnalog",
+        "ctestp pinp 0 10p",
+        "rtestp pinp 0 10meg",
+        "ctestn pinn 0 10p",
+        "rtestn pinn 0 10meg",
+    ]
+
+
+def state_commands(name, dbm, gamma, stop_ns=30.0, window_ns=5.0, probes=()):
+    """alter, tran and measure for one tone level and load; echoes one 'row' line."""
+    amplitude = 0.0 if dbm is None else tone_amplitude(dbm)
+    lines = [f"alter @vtone[sin] = [ 0 {amplitude:.6g} {FREQ:.6g} 0 0 ]"]
+    if gamma is not None:
+        resistance, delay = load_elements(gamma)
+        lines += [f"alter rload = {resistance:.9g}", f"alter @tload[td] = {delay:.9g}"]
+    step = STEP if dbm is not None else 50e-12
+    lines.append(f"tran {step:.6g} {stop_ns}n 0 {step:.6g}")
+    start = stop_ns - window_ns
+    fields = []
+    for pair in PAIRS:
+        lines.append(f"meas tran lit{pair} avg v(o{pair}) from={start}n to={stop_ns}n")
+        lines.append(f"meas tran dum{pair} avg v(o{pair}d) from={start}n to={stop_ns}n")
+        lines.append(f"let pair{pair} = lit{pair} - dum{pair}")
+        fields.append(f"$&pair{pair}")
+    for label, expression in probes:
+        lines.append(f"meas tran {label} min {expression} from={start}n to={stop_ns}n")
+        fields.append(f"$&{label}")
+    lines.append("let points = length(time)")
+    fields.append("$&points")
+    tone = "" if dbm is None else f"{dbm:g}"
+    lines.append(f"echo \"row {name},{tone}," + ",".join(fields) + "\"")
+    lines.append("destroy all")
+    return lines
+
+
+def run_ngspice(deck_path, log_path):
+    """Run one ngspice process on one thread; returns its log text and CPU seconds."""
+    before = os.times()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(deck_path))
+    after = os.times()
+    cpu = after.children_user - before.children_user + after.children_system - before.children_system
+    text = open(log_path, errors="replace").read()
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {deck_path} (exit {result.returncode}); see {log_path}")
+    trouble = re.compile(r"^\s*error|error:|timestep too small|singular matrix|meas\S*.*failed|no such vector", re.I)
+    bad = [line for line in text.splitlines() if trouble.search(line)]
+    if bad:
+        raise SystemExit(f"ngspice reported trouble in {log_path}: {bad[0].strip()}")
+    return text, cpu
+
+
+def parse_rows(text, count, extra=()):
+    """Rows echoed by state_commands: name, tone, pairs, extra probes, points."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        cells = line[4:].split(",")
+        if len(cells) != 2 + len(PAIRS) + len(extra) + 1:
+            raise SystemExit(f"unparsed row: {line}")
+        try:
+            values = [float(c) for c in cells[2:]]
+        except ValueError:
+            raise SystemExit(f"a measure did not find its window: {line}") from None
+        rows.append({"load": cells[0], "tone": cells[1], "pairs": values[:len(PAIRS)],
+                     "extra": dict(zip(extra, values[len(PAIRS):-1])), "points": int(values[-1])})
+    if len(rows) != count:
+        raise SystemExit(f"expected {count} rows from ngspice, found {len(rows)}")
+    return rows
+
+
+def write_readings(path, rows):
+    with open(path, "w") as handle:
+        handle.write("load,tone_dbm,v3,v4,v5,v6\n")
+        for r in rows:
+            handle.write(f"{r['load']},{r['tone']}," + ",".join(f"{v:.9g}" for v in r["pairs"]) + "\n")

@@ -1,0 +1,28 @@
+* 24 GHz LNA
+
+.subckt lna in out vb vdd vss
+
+* Input DC block and base coil
+xcin in nin cap_cmim w=16u l=16u   ; 384 fF, part of the input series resonance
+xlb nin vb coil l=0.38n cp=8f   ; tunes out the input capacitance through the switch
+
+* Amplifier
+xq1 col vb emit vss npn13G2 Nx=10   ; 0.6 mA a finger, taken from the bias mirror
+xle emit vss coil l=0.07n cp=2f   ; sets the real input part and keeps K above 1.2 at fast_cold
+
+* Load
+xlc vdd load coil l=0.295n cp=8f
+* Keep the small series resistor in the load branch because it damps the gain peak below the band.
+xrs load col vss rsil w=4u l=0.5u   ; about 3 ohm
+xrp vdd col vss rppd w=2u l=5.6u   ; about 760 ohm, lowers the load Q for stability
+
+* Output match and DC block
+xcout col out cap_cmim w=11.5u l=11.5u   ; 198 fF series arm of the L match
+
+* Wire estimates
+cw1 nin vss 3f
+cw2 col vss 5f
+cw3 emit vss 2f
+cw4 load vss 2f
+
+.ends lna
