@@ -1,6 +1,5 @@
 """Detector linearisation from a tone sweep into a matched load"""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np

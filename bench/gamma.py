@@ -11,7 +11,7 @@ import testpath as tp  # noqa: E402
 LIT_VCE = [(f"vce{p}", f"v(xdet.{node})") for p, node in zip(tp.PAIRS, ("c3", "c4", "c5", "c6"))]
 
 
-def deck(env, cal_loads, test_loads):
+def deck(env, cal_loads, test_loads, points=tp.POINTS):
     lines = [
         "* azo gamma: tone-off, sweep, six calibration loads and nine test loads at com",
         f".include {env['header']}",
@@ -24,14 +24,14 @@ def deck(env, cal_loads, test_loads):
         "vdd vdd 0 {vdd}",
     ]
     # the mux stays deselected, so the detector outputs are read directly and the pins are left out
-    lines += tp.bench_sources(controls={"swt": 1, "den": 1})
+    lines += tp.bench_sources(points, controls={"swt": 1, "den": 1})
     lines += [".control", "save v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) "
               + " ".join(e for _, e in LIT_VCE)]
-    lines += tp.state_commands("match", None, 0j, stop_ns=20, window_ns=5, probes=LIT_VCE)
+    lines += tp.state_commands("match", None, 0j, points, stop_ns=20, window_ns=5, probes=LIT_VCE)
     for dbm in tp.SWEEP_DBM:
-        lines += tp.state_commands("match", dbm, 0j, probes=LIT_VCE)
+        lines += tp.state_commands("match", dbm, 0j, points, probes=LIT_VCE)
     for name, gamma in list(cal_loads.items()) + list(test_loads.items()):
-        lines += tp.state_commands(name, tp.TONE_DBM, gamma, probes=LIT_VCE)
+        lines += tp.state_commands(name, tp.TONE_DBM, gamma, points, probes=LIT_VCE)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,12 +1,7 @@
 Normal-mode supply current
 
-* Set control levels
-* All low is normal mode. Set a level to 1 to drive that control high after 1 ns.
-* Note that a test pin rising from 0 V stalls the transient inside the kit's
-* analog pad cell, so test mode does not run with the pads in place yet.
-.param sw_level=0 det_level=0 sel_level=0
-
 * Place the top
+.include ip/azo_top.spice
 xtop rfin rfout tone iref sw_test det_en sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 azo_top
 
 * Supply power and reference current
@@ -20,12 +15,12 @@ rrfin rfin 0 50
 rrfout rfout 0 50
 rtone tone 0 50
 
-* Drive controls through 50 ohm
-vsw sw_drive 0 pulse(0 {sw_level*vdd} 1n 100p 100p 1 2)
+* Hold every control low through 50 ohm, which is normal mode
+vsw sw_drive 0 0
 rsw sw_drive sw_test 50
-vdet det_drive 0 pulse(0 {det_level*vdd} 1n 100p 100p 1 2)
+vdet det_drive 0 0
 rdet det_drive det_en 50
-vsel3 sel3_drive 0 pulse(0 {sel_level*vdd} 1n 100p 100p 1 2)
+vsel3 sel3_drive 0 0
 rsel3 sel3_drive sel3 50
 vsel4 sel4_drive 0 0
 rsel4 sel4_drive sel4 50
@@ -45,7 +40,7 @@ rtester_p tp_pad_p 0 10meg
 ctester_n tp_pad_n 0 10p
 rtester_n tp_pad_n 0 10meg
 
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 
 .control
 * Run a short transient
@@ -67,6 +62,10 @@ let idd_ma = -1000 * idd_avg
 echo "idd_ma = $&idd_ma"
 let tp_diff_mv = 1000 * (v(tp_p)[length(time) - 1] - v(tp_n)[length(time) - 1])
 echo "tp_diff_mv = $&tp_diff_mv"
+
+* run statistics for the post script
+rusage time
+rusage tranpoints
 .endc
 
 .end

@@ -13,9 +13,12 @@ import testpath as tp  # noqa: E402
 
 CLOCK = 20e-9
 REQUEST = 105e-9
-STOP = 2.85e-6
+STOP = 2.80e-6
 DWELL = 5
 LNA_IC = "@q.xtop.xlna.xq1.qnpn13g2[ic]"
+
+# The whole top runs at 12 points a period to fit CI, and its calibration at the same step
+POINTS = 12
 
 
 def logic_load(tone_on):
@@ -51,7 +54,7 @@ def reference_deck(env):
         "v1 lin 0 dc 0 ac 1 portnum 1 z0 50",
         "v2 lout 0 dc 0 ac 0 portnum 2 z0 50",
         ".control",
-        f"sp lin 1 {tp.FREQ:.6g} {tp.FREQ:.6g} 0",
+        f"sp lin 1 {tp.FREQ:.9g} {tp.FREQ:.9g} 0",
         "let s11_re = real(s_1_1)",
         "let s11_im = imag(s_1_1)",
         "echo \"ref $&s11_re,$&s11_im\"",
@@ -63,13 +66,15 @@ def reference_deck(env):
 def top_deck(env, vvp, tone_on):
     half = float(env["vdd"]) / 2
     amplitude = tp.tone_amplitude(tp.TONE_DBM) if tone_on else 0.0
-    step = tp.STEP if tone_on else 50e-12
+    step = tp.time_step(POINTS) if tone_on else 50e-12
     lines = [
         f"* azo main: whole top with its sequencer, tone {'on' if tone_on else 'off'}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {tp.ROOT}/ip/azo_top.spice",
-        ".options reltol=1e-3",
+        "* Keep the tone's time step. Without xtrtol, ngspice tightens trtol to 1 for the",
+        "* sequencer's XSPICE devices and the run takes 40% more points.",
+        ".options reltol=1e-3 xtrtol=7",
         "xtop rfin rfout tone iref sw_test det_en sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 azo_top",
         "* supply through the package, with the sensor logic on the same rail",
         "vsup vsrc 0 {vdd}",
@@ -83,10 +88,10 @@ def top_deck(env, vvp, tone_on):
         "* antenna, output and tone in 50 ohm",
         "rant rfin 0 50",
         "rout rfout 0 50",
-        f"vtone tsrc 0 dc 0 sin(0 {amplitude:.6g} {tp.FREQ:.6g})",
+        f"vtone tsrc 0 dc 0 sin(0 {amplitude:.6g} {tp.tone_frequency(POINTS):.9g})",
         "rtone tsrc tone 50",
     ]
-    lines += tp.pins()
+    lines += tp.tester()
     lines += [
         "* tester clock, reset and request, synchronous to the clock",
         f"vclk clk 0 pulse(0 {{vdd}} 10n 100p 100p {CLOCK / 2 - 100e-12:.6g} {CLOCK:.6g})",
@@ -105,18 +110,18 @@ def top_deck(env, vvp, tone_on):
     ]
     for name in ("sw_test", "det_en", "sel3", "sel4", "sel5", "sel6"):
         lines.append(f"r_{name} {name}_a {name} 50")
-    lines += [".control", f"save v(pinp) v(pinn) v(ready) v(idx0) v(idx1) v(done) {LNA_IC}",
+    lines += [".control", f"save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) {LNA_IC}",
               f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}"]
     fields = []
     for window in range(1, 5):
         lines += [
             f"meas tran up{window} when v(ready)={half:g} rise={window}",
             f"meas tran down{window} when v(ready)={half:g} fall={window}",
-            f"meas tran pinp{window} avg v(pinp) from=$&up{window} to=$&down{window}",
-            f"meas tran pinn{window} avg v(pinn) from=$&up{window} to=$&down{window}",
+            f"meas tran pinp{window} avg v(tp_p) from=$&up{window} to=$&down{window}",
+            f"meas tran pinn{window} avg v(tp_n) from=$&up{window} to=$&down{window}",
             f"let pair{window} = pinp{window} - pinn{window}",
-            f"meas tran idxa{window} find v(idx0) when v(ready)={half:g} fall={window}",
-            f"meas tran idxb{window} find v(idx1) when v(ready)={half:g} fall={window}",
+            f"meas tran idxa{window} find v(idx0) when v(ready)={half:g} rise={window}",
+            f"meas tran idxb{window} find v(idx1) when v(ready)={half:g} rise={window}",
         ]
         fields += [f"$&up{window}", f"$&down{window}", f"$&pair{window}", f"$&idxa{window}", f"$&idxb{window}"]
     lines += [
@@ -175,7 +180,7 @@ def main():
 
     # calibrate on the test path at this corner
     tp.say(f"main at {env['corner']}: calibration on the test path")
-    text, cpu = run(work, "cal", gamma_bench.deck(env, cal_loads, {}))
+    text, cpu = run(work, "cal", gamma_bench.deck(env, cal_loads, {}, points=POINTS))
     rows = tp.parse_rows(text, 1 + len(tp.SWEEP_DBM) + len(cal_loads), [l for l, _ in gamma_bench.LIT_VCE])
     total_points += sum(r["points"] for r in rows)
     total_cpu += cpu

@@ -79,6 +79,10 @@ echo "k_min = $&k_min"
 noise v(rfout) v1 lin 1 24.125e9 24.125e9
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 echo "nf_db = $&nf_db"
+
+* run statistics for the post script
+rusage time
+rusage tranpoints
 .endc
 
 .end

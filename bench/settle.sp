@@ -41,7 +41,7 @@ rtestp pinp 0 10meg
 ctestn pinn 0 10p
 rtestn pinn 0 10meg
 
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 
 .control
 * tone step with the mux deselected
@@ -59,6 +59,10 @@ tran 0.1n 1.1u 0 0.2n
 let points_pins = length(time)
 wrdata pins.dat v(tp_p) v(tp_n)
 echo "points_pins = $&points_pins"
+
+* run statistics for the post script
+rusage time
+rusage tranpoints
 .endc
 
 .end

@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bench.measure import MeasureError, period_average, read_wrdata, settle_time  # noqa: E402
+from bench.run_stats import stats  # noqa: E402
 
 TONE_START = 2e-9
 SELECT = 100e-9
@@ -27,7 +28,12 @@ def main():
         time, pins = read_wrdata(os.path.join(work, "pins.dat"), 2)
         pin_worst = max(settle_time(time, v, SELECT, final_window=50e-9)[0] for v in pins)
         print(f"pin_settle_ns = {pin_worst * 1e9:.1f}")
-    except MeasureError as error:
+
+        with open(os.path.join(work, "run.log"), errors="replace") as handle:
+            points, seconds = stats(handle.read())
+        print(f"timepoints = {points}")
+        print(f"analysis_s = {seconds:.1f}")
+    except (MeasureError, OSError, ValueError) as error:
         print(f"settle: {error}", file=sys.stderr)
         sys.exit(1)
 

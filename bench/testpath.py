@@ -1,6 +1,5 @@
 """Test-path netlist, bench loads and ngspice runs shared by the gamma and main benches"""
 
-import cmath
 import csv
 import math
 import os
@@ -11,7 +10,7 @@ import sys
 FREQ = 24.125e9
 OMEGA = 2 * math.pi * FREQ
 PERIOD = 1 / FREQ
-STEP = PERIOD / 16
+POINTS = 16
 Z0 = 50.0
 
 SWEEP_DBM = list(range(-18, -3, 2))
@@ -39,17 +38,27 @@ def tone_amplitude(dbm):
     return math.sqrt(8 * Z0 * 10 ** (dbm / 10) * 1e-3)
 
 
-def load_elements(gamma):
-    """Resistor and 50 ohm line delay of a bench load with reflection gamma at the tone frequency.
+def tone_frequency(points):
+    """Tone of a run at `points` a period, placed so that the run realises FREQ.
 
-    A line's delay is exact in a transient, where a coil or capacitor would be warped by the
-    integration rule, so the load's reflection does not depend on the time step.
+    The trapezoidal rule at a fixed step h runs every coil, capacitor and device charge at
+    (2/h) tan(w h/2) rather than w, which at 16 points a period is 1.3% high. A transient
+    of the LNA alone at 32, 16 and 12 points a period gave its .sp reflection at that
+    realised frequency within 0.001, so the tone is set below FREQ by the same factor.
     """
-    magnitude = abs(gamma)
-    resistance = Z0 * (1 + magnitude) / (1 - magnitude)
-    turn = (-cmath.phase(gamma)) % (2 * math.pi) if magnitude > 0 else 0.0
-    delay = (turn if turn > 1e-9 else 2 * math.pi) / (2 * OMEGA)
-    return resistance, delay
+    return math.pi * FREQ / (points * math.tan(math.pi / points))
+
+
+def time_step(points):
+    return 1 / (points * tone_frequency(points))
+
+
+def load_elements(gamma):
+    """Series R, L and C of a bench load with reflection gamma at the realised tone frequency."""
+    z = Z0 * (1 + gamma) / (1 - gamma)
+    if z.imag >= 0:
+        return z.real, max(z.imag / OMEGA, 1e-15), 1e-6
+    return z.real, 1e-15, -1 / (OMEGA * z.imag)
 
 
 def read_loads(path):
@@ -70,19 +79,20 @@ def test_path(com_load=True):
     ]
     if com_load:
         lines += [
-            "* bench load at com: a 50 ohm line into a resistor",
-            f"tload com 0 cl1 0 z0=50 td={PERIOD / 2:.6g}",
-            "rload cl1 0 50",
+            "* bench load at com",
+            "rload com cl1 50",
+            "lload cl1 cl2 1e-15",
+            "cload cl2 0 1e-6",
         ]
     return lines
 
 
-def bench_sources(vdd_node="vdd", controls=None):
+def bench_sources(points, vdd_node="vdd", controls=None):
     """Tone, antenna, reference current, static controls and the tester on both pins."""
     controls = controls or {}
     lines = [
         "* tone from 50 ohm",
-        "vtone tsrc 0 dc 0 sin(0 0 %.6g)" % FREQ,
+        "vtone tsrc 0 dc 0 sin(0 0 %.9g)" % tone_frequency(points),
         "rtone tsrc tone 50",
         "* antenna port in 50 ohm",
         "rant rfin 0 50",
@@ -91,11 +101,27 @@ def bench_sources(vdd_node="vdd", controls=None):
         f"rirefp {vdd_node}_ref iref 1meg",
         f"vref {vdd_node}_ref 0 {{vdd}}",
     ]
+    lines += [
+        "* tester resistance on the deselected pins",
+        "rtestp tp_p 0 10meg",
+        "rtestn tp_n 0 10meg",
+    ]
     lines.append("* static controls through 50 ohm")
     for name in ("swt", "den", "sel3", "sel4", "sel5", "sel6"):
         level = "{vdd}" if controls.get(name) else "0"
         lines += [f"vc_{name} c_{name} 0 {level}", f"rc_{name} c_{name} {name} 50"]
     return lines
+
+
+def tester():
+    """The tester on both pins, without the analog pad cells (see the main bench's notes)."""
+    return [
+        "* tester on the test pins",
+        "ctestp tp_p 0 10p",
+        "rtestp tp_p 0 10meg",
+        "ctestn tp_n 0 10p",
+        "rtestn tp_n 0 10meg",
+    ]
 
 
 def pins():
@@ -111,14 +137,15 @@ def pins():
     ]
 
 
-def state_commands(name, dbm, gamma, stop_ns=30.0, window_ns=5.0, probes=()):
+def state_commands(name, dbm, gamma, points, stop_ns=30.0, window_ns=5.0, probes=()):
     """alter, tran and measure for one tone level and load; echoes one 'row' line."""
     amplitude = 0.0 if dbm is None else tone_amplitude(dbm)
-    lines = [f"alter @vtone[sin] = [ 0 {amplitude:.6g} {FREQ:.6g} 0 0 ]"]
+    lines = [f"alter @vtone[sin] = [ 0 {amplitude:.6g} {tone_frequency(points):.9g} 0 0 ]"]
     if gamma is not None:
-        resistance, delay = load_elements(gamma)
-        lines += [f"alter rload = {resistance:.9g}", f"alter @tload[td] = {delay:.9g}"]
-    step = STEP if dbm is not None else 50e-12
+        resistance, inductance, capacitance = load_elements(gamma)
+        lines += [f"alter rload = {resistance:.9g}", f"alter lload = {inductance:.9g}",
+                  f"alter cload = {capacitance:.9g}"]
+    step = time_step(points) if dbm is not None else 50e-12
     lines.append(f"tran {step:.6g} {stop_ns}n 0 {step:.6g}")
     start = stop_ns - window_ns
     fields = []

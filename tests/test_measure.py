@@ -61,3 +61,13 @@ def test_garbled_wrdata_refused(tmp_path):
         read_wrdata(str(path), 3)
     with pytest.raises(MeasureError):
         read_wrdata(str(tmp_path / "missing.dat"), 1)
+
+
+def test_run_stats_takes_last_totals():
+    print("cumulative ngspice totals, printed after two analyses")
+    from bench.run_stats import stats
+    log = ("Total analysis time (seconds) = 0.1\nTransient timepoints = 5008\n"
+           "Total analysis time (seconds) = 0.35\nTransient timepoints = 15016\n")
+    assert stats(log) == (15016, 0.35)
+    with pytest.raises(ValueError):
+        stats("Transient timepoints = 12\n")

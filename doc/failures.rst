@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry names what failed, why, and what was changed. They were met while
+the first cut of every block was designed and the benches were brought up.
+
+LNA and bias
+------------
+
+LNA current low at the slow corners
+   The bias gave 4.3 to 4.8 mA at ss, 1.08 V, because the PMOS copy had only
+   0.15 V across it and left saturation. The mirror was redrawn at W/L = 80
+   with L = 1 um, and a 2 kohm rppd now lowers the diode's drain so that diode
+   and copy see a similar Vds.
+
+LNA-to-reference ratio of 10.5 to 11.7
+   HBT self-heating rises with VDD and differs between the Nx = 10 device and
+   its Nx = 1 reference. xmp2 was trimmed to 460/80 for 6.0 mA at tt.
+
+Base-current drop in the base feed
+   About 20 uA of LNA base current would drop tens of mV in the 2 kohm feed.
+   The reference base carries ten times the feed resistance, and its emitter
+   ten times the emitter coil's loss, so both drops match.
+
+LNA unstable near 15 GHz
+   The first cut had K = 0.81 at tt. A 70 pH emitter coil, about 760 ohm
+   across the load and about 3 ohm in series with the load coil bring K above
+   1.2 in the chain at every corner.
+
+Six-port and detectors
+----------------------
+
+Detectors ran on the keep-alive current alone
+   The mirror's reference node was not joined to the idet pin. The node was
+   renamed idet.
+
+Port levels drifted over corners
+   p6 moved by about 3.5 dB and fell to -45.3 dBm at slow_hot, because rsil
+   moves by about 3100 ppm/K. Every pad was redrawn in wide, short rppd.
+
+Weakest reading near 1 mV
+   The step-up gave a gain of 2.7 and about 1 mV at -45 dBm. The series arm
+   was cut to 39 fF, the base resistor raised to 917 ohm and the load to
+   2.4 kohm, which gives 3.4 and about 2 mV.
+
+Detector settling of 17 ns
+   The output filter was shortened to 0.3 pF, 200 ohm and 0.5 pF (about
+   2 ns), which settles in 13.5 to 17 ns.
+
+Ports too hot with the real detectors
+   p3 and p6 reached -28.2 dBm at a -4 dBm tone. The reference pad went from
+   16.5 to 17 dB and the p6 tap from 59 to 66 ohm.
+
+Sequencer and top
+-----------------
+
+Sequence ran at an irregular rate under d_cosim
+   An adc_bridge with in_low below in_high sends every clock edge through the
+   unknown state, and Icarus counts 0, x, 1 as two rising edges. Both
+   thresholds are now VDD/2.
+
+Singular matrix in the analog pad
+   The kit's sg13g2_IOPadAnalog leaves its substrate net sub! open. The idd
+   bench ties it to ground with a global net.
+
+Testbench reported X on outputs that were 0
+   Icarus 13 takes ``$isunknown`` of a concatenation as true when its value
+   is 0. The testbench compares the reduction XOR with 1'bx instead.
+
+Benches
+-------
+
+Readings taken at the wrong frequency
+   The trapezoidal rule at a fixed step runs every coil, capacitor and device
+   charge at (2/h) tan(wh/2), which at 16 points a period is 1.3% above the
+   tone. The LNA's reflection moves by about 0.075 per GHz, so the transient
+   read it about 0.02 away from its S11 at 24.125 GHz. A transient of the LNA
+   alone at 32, 16 and 12 points a period matched its .sp reflection at that
+   realised frequency within 0.001. The benches that read reflection now set
+   the tone below 24.125 GHz by the same factor (23.814 GHz at 16 points,
+   23.571 GHz at 12), so every block is run at 24.125 GHz.
+
+Bench loads on an ideal line crashed ngspice
+   Loads built as a resistor behind an ideal 50 ohm line, with the line's
+   delay changed by alter between states, made ngspice abort with a heap error
+   after a few states, and a delay shorter than the step stalled it. Loads are
+   a series resistor, coil and capacitor again, sized at 24.125 GHz, which the
+   warped tone above realises exactly.
+
+Test-path wire loads differed between calibration and readout
+   The top carried its own wire estimates on dut, p3 to p6 and the detector
+   outputs, which the calibration netlist (which has no top) lacked. A shunt
+   of 3 fF at com alone moves the reading by about 0.01. These estimates now
+   live inside sixport, spdt_switch and det_array.

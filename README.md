@@ -1,0 +1,86 @@
+# azo-reflect-lna
+
+azo-reflect-lna is the 24 GHz receive front end of a radar presence sensor in IHP
+SG13G2. A common-emitter npn13G2 LNA gives at least 9 dB into 50 ohm in service. At
+wafer sort a series-shunt switch puts a lumped six-port reflectometer on the LNA
+input, and a tester with one RF tone and a DC voltmeter reads the LNA's input
+reflection coefficient through four differential HBT detectors, a transmission-gate
+mux and two analog pads. A small sequencer runs the test mode, and the Python
+command `azo-reflect` turns the readings into a reflection coefficient.
+
+Every detector has an identical unlit dummy beside it, and the tester reads the
+difference. Supply ripple from the sensor logic, temperature and bias drift are
+common to both and cancel. The tester reads every pair once with the tone off and
+once with it on, so each die's own pair offsets drop out before the calibration is
+applied.
+
+```
+ RFIN (antenna) --+ ant                                          +----------+
+                  +- spdt_switch -- com -- lna (DC block, Lb) ---+ npn13G2  +-- RFOUT
+ TONE - sixport --+ test                        ^ vb             +----------+
+          | p3 p4 p5 p6                         |
+          v                                bias <-- IREF 100 uA
+      det_array <-- idet (on with det_en)
+          | o3 o3d ... o6 o6d
+          v
+      test_mux -- TP_P, TP_N -- analog pads -- tester voltmeter
+          ^ sel3..sel6        ^ sw_test, det_en
+          +------- azo_seq (clk, rst_n, test_req -> ready, idx, done)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the machine's EDA tools on the path: ngspice 45 with its XSPICE code
+models and the Icarus bridge, Icarus Verilog, the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. The project's sign-off
+is `signoff run signoff/azo.toml`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list in `signoff/pending`, which CI prints.
+
+Run the whole IP at typical (small-signal and noise in normal mode, then test mode
+on the fifteen bench loads, then the sequenced readout of the LNA):
+
+    make setup typ
+
+Run the tests (the unit tests of the calibration command and the settling
+measurement, then `signoff run` on every configuration in `signoff/`):
+
+    make setup test
+
+`make typ` leaves the tester's files in `runs/tt/`. You can then calibrate and
+read them yourself:
+
+    azo-reflect cal --loads bench/cal6.csv --det runs/tt/cal.csv > cal.json
+    azo-reflect gamma --cal cal.json --det runs/tt/test9.csv
+
+## Calibration files
+
+Reading files have the columns `load,tone_dbm,v3,v4,v5,v6`, one row for each load
+and tone level, in volts as the voltmeter reads TP_P minus TP_N. A tone-off row
+leaves `tone_dbm` empty. `cal` needs a tone-off row, a sweep of the tone from -18
+to -4 dBm into the matched load (`load` = `match`), and one row at -10 dBm for each
+load of `bench/cal6.csv`. Load files have the columns `load,re,im`, the reflection
+coefficient at the switch's common port in 50 ohm.
+
+`cal` linearises each detector from the sweep and fits q and K of
+|G - q_i|^2 = K_i P_i/P_3 for i = 4, 5, 6, with a finite q_3. It refuses loads that
+lie on or near one circle or line. `gamma` refuses a reading whose three circles
+miss one another by more than 0.03 rms, and, when a file holds three or more
+distinct loads, a detector order that another order of v4 to v6 fits nearly as
+well. Every refusal exits with status 2 and writes nothing.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `ip/` | One hand-written SPICE subcircuit a file, and `azo_top.spice` that joins them |
+| `rtl/` | The sequencer `azo_seq.sv` and its d_cosim wrapper |
+| `azo_reflect/` | The calibration and readout command |
+| `bench/` | ngspice benches, the bench loads and the scripts of the command benches |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review and design failures |
+| `tests/` | Unit tests, their cases and the planted faults |
