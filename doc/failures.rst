@@ -92,3 +92,24 @@ Test-path wire loads differed between calibration and readout
    outputs, which the calibration netlist (which has no top) lacked. A shunt
    of 3 fF at com alone moves the reading by about 0.01. These estimates now
    live inside sixport, spdt_switch and det_array.
+
+Test-mode benches too slow and stalled with the analog pads
+   In a 24 GHz transient the two sg13g2_IOPadAnalog cells cost about 4 ms a
+   time point against 1.8 ms for the rest of the test path, so the main
+   bench would have needed more than two hours a corner. The first rise of a
+   pin from 0 V also stalls ngspice inside the pad: at tt when its open
+   substrate net sub! is tied to ground, and at slow_hot in the settle bench
+   with sub! left open. The main and settle benches load the pins with the
+   tester alone, and the omission is listed in signoff/pending.
+
+Sequencer's XSPICE devices tightened the time step
+   ngspice sets trtol to 1 when XSPICE devices are present, and the whole-top
+   run took 40% more points than its 12-a-period step. The main bench sets
+   xtrtol = 7, which keeps the tone's step.
+
+Supply rejection lost under mismatch
+   psrr gave 26 dB at tt in the worst of 8 mismatch samples. The kit's HBT
+   mismatch puts up to 125 mV of offset on a pair, and idet moves by 33% per
+   volt of VDD, because the bias block's idet copy (L = 1 um) has the whole
+   supply change across its drain while its diode does not. Not fixed yet; the
+   row stays in signoff/pending.

@@ -25,4 +25,10 @@ cw2 col vss 5f
 cw3 emit vss 2f
 cw4 load vss 2f
 
+* Supply decoupling
+* The package puts about 1 nH in the supply, which is 150 ohm at 24 GHz. Without a
+* local RF ground the load coil's current returns through it and S11 moves by 0.2.
+xcdec1 vdd vss cap_cmim w=80u l=80u   ; 9.6 pF
+xcdec2 vdd vss cap_cmim w=80u l=80u   ; 9.6 pF
+
 .ends lna
