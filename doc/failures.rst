@@ -113,3 +113,17 @@ Supply rejection lost under mismatch
    volt of VDD, because the bias block's idet copy (L = 1 um) has the whole
    supply change across its drain while its diode does not. Not fixed yet; the
    row stays in signoff/pending.
+
+Main reading 0.018 from the LNA's S11
+   With supply decoupling in place, the whole top read the LNA 0.018 away
+   from its small-signal S11 at every corner, while a passive load of that S11
+   in the LNA's place read within 3e-5. The top carried a 3 fF wire estimate
+   on vb, which lands on the LNA's base, and the reference deck did not. With
+   the estimate the .sp reference moves onto the reading. The estimate now
+   lives in lna.spice, so the rf bench, the reference and the top all see it.
+
+LNA input match moved by the package
+   The first whole-top run read the LNA 0.17 to 0.25 away from its S11. The
+   package's 1 nH (150 ohm at 24 GHz) left the LNA's supply without an RF
+   ground, and an .sp of the LNA fed through it gave the same shift. Two
+   9.6 pF cap_cmim now decouple the LNA's supply inside the block.

@@ -20,12 +20,11 @@ xbuf_sel4 sel4_buf sel4 vdd vss sg13g2_buf_4
 xbuf_sel5 sel5_buf sel5 vdd vss sg13g2_buf_4
 xbuf_sel6 sel6_buf sel6 vdd vss sg13g2_buf_4
 
-* The test path carries its own port and route wire estimates inside sixport,
-* spdt_switch and det_array, so that the calibration netlist, which has no top,
-* sees the same loading.
+* The test path and the LNA carry their own port and route wire estimates inside
+* sixport, spdt_switch, det_array and lna, so that the calibration and reference
+* netlists, which have no top, see the same loading.
 
 * Add wire estimates on bias and controls
-cw_vb vb vss 3f
 cw_idet idet vss 5f
 cw_sw sw_test_buf vss 8f
 cw_det det_en_buf vss 5f

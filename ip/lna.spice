@@ -25,6 +25,10 @@ cw2 col vss 5f
 cw3 emit vss 2f
 cw4 load vss 2f
 
+* Base wire estimate
+* The feed from the bias block lands on the base, so its route loads the input match.
+cwvb vb vss 3f
+
 * Supply decoupling
 * The package puts about 1 nH in the supply, which is 150 ohm at 24 GHz. Without a
 * local RF ground the load coil's current returns through it and S11 moves by 0.2.
