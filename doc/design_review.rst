@@ -27,9 +27,9 @@ Findings
      - serious
      - IREF is scaled to 0.6 mA in an sg13_lv mirror, which feeds an Nx = 1
        npn13G2 reference mirrored 1:10 into the Nx = 10 LNA.
-     - The rf bench prints ic_finger_ma beside gain_min_db. Run at all four
-       corners with ``signoff sim ... rf``: 0.537 mA a finger and 9.33 dB at
-       slow_hot, 0.601 mA and 10.86 dB at tt.
+     - The rf bench prints ic_finger_ma beside gain_min_db. CI run on
+       f5592d3: 0.537 mA a finger and 9.28 dB at slow_hot, 0.601 mA and
+       10.83 dB at tt.
    * - R2
      - An equal divider puts about -13.5 dBm on p3. The lit collector falls to
        about 0.2 V, the reference saturates and every ratio P_i/P_3 is wrong.
@@ -38,7 +38,8 @@ Findings
        all fifteen loads; p3 is tapped down through a 17 dB pad; the sweep runs
        from -18 to -4 dBm.
      - The gamma bench prints vce_lit_min_v, the lowest lit collector over the
-       sweep and the fifteen loads. GAMMA_VCE
+       sweep and the fifteen loads. CI run on f5592d3: 0.878 V at tt,
+       0.780 V at slow_hot, 0.748 V at slow_cold and 0.958 V at fast_cold.
    * - R3
      - At -16 dBm on the DUT port the LNA's current rises by 35 to 60% and its
        reflection moves by 0.055 to 0.10 from its small-signal value.
@@ -46,7 +47,8 @@ Findings
      - The six-port sets about -31 dBm at dut, main compares the reading with
        the small-signal S11 of the LNA at com, and a tone-off pass removes
        each die's pair offsets.
-     - The main bench prints err and lna_ic_test_ma. MAIN_R3
+     - The main bench prints err and lna_ic_test_ma. CI run on f5592d3: err
+       0.003 at tt, 0.003 at slow_hot, 0.004 at slow_cold, 0.004 at fast_cold; LNA current in test mode 6.06 mA at tt, 5.39 mA at slow_hot, 5.22 mA at slow_cold, 6.79 mA at fast_cold.
    * - R4
      - With equal |q| at 0, 120 and 240 degrees, swapping v4 and v5 moves every
        load to its mirror image with zero residual.
@@ -82,9 +84,10 @@ Findings
      - settle_ns is taken at the detector outputs with the mux deselected,
        pin_settle_ns is printed apart, STEP = 26, pair 3 is selected during
        SETTLE, and the filter tau is about 2 ns.
-     - The settle bench at tt: settle_ns 14.4, pin_settle_ns 172 (first
-       selection from 0 V, tone off). The run with self-heating off has not
-       been made.
+     - CI run on f5592d3: settle_ns from 13.9 (slow_hot) to 19.1
+       (fast_cold), pin_settle_ns from 124 to 197 (first selection from 0 V,
+       tone off, pins without the pad cells). The run with self-heating off
+       has not been made.
    * - R8
      - The time-point count of the plan's benches was 41 to 50 minutes on
        eight cores against CI's aim of 30.
@@ -105,7 +108,7 @@ Findings
        spread.
      - minor
      - 6 mA at typical, 5.1 to 6.9 mA over corners.
-     - rf at four corners: 5.22 to 6.72 mA.
+     - rf in the CI run on f5592d3: 5.22 to 6.72 mA.
    * - M3
      - The first selection charges both pins from 0 V.
      - minor
@@ -122,7 +125,11 @@ Findings
        of steady 20 mA during the tone-on pass. The rejection needed follows
        from the 0.002 allowed for ripple: about 64 dB from DC for a 5 mV
        reading, and 78 dB for the permitted 1 mV.
-     - S1_STATUS
+     - main applies the bursts. The rejection is not there yet: psrr gives
+       44.5 dB at tt without mismatch (``signoff sim ... psrr --samples 0``),
+       and 26.0 dB at tt and 22.1 dB at slow_cold in the worst of 8 mismatch
+       samples (CI run on f5592d3). Listed as
+       ripple_rejection and azo:spec:psrr in signoff/pending.
    * - S2
      - A single die whose load puts equal power on two ports is refused by
        the swapped-order check, although its reading is right.
@@ -139,9 +146,54 @@ Findings
      - The rf bench takes NF against a 290 K source. Its .sp ports are
        noiseless in .noise, so the output noise holds the circuit alone, and
        NF = 1 + inoise^2 / (4 k 290 K 50 ohm).
-     - rf at four corners: 3.70 dB at slow_hot, 2.75 dB at tt.
+     - rf in the CI run on f5592d3: 3.68 dB at slow_hot, 2.73 dB at tt.
 
 Time points and CPU
 -------------------
 
-R8_TABLE
+The table compares the plan's time-point budget with the CI run of
+``signoff run signoff/azo.toml`` on commit f5592d3 at tt. Points are ngspice's
+transient time points; seconds are ngspice's analysis time for decks and the
+bench's own CPU time for command benches. Eight runs shared eight cores, so the
+seconds include some contention.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Plan, points a corner
+     - Points at tt
+     - Seconds at tt
+   * - rf
+     - small-signal only
+     - 0
+     - 0.3
+   * - idd
+     - none at 24 GHz
+     - 2,008
+     - 11.6
+   * - settle
+     - 0.05 M
+     - 28,694
+     - 48.7
+   * - psrr
+     - 0.2 M a sample, 8 samples
+     - 124,573 a sample (12 points a period)
+     - 214 a sample
+   * - gamma
+     - 0.4 M
+     - 263,505
+     - 465
+   * - main
+     - 1.2 M
+     - 970,960 (12 points a period)
+     - 3214
+
+The point counts are within the plan. The cost of a point is not: the plan
+priced it at 1 ms, and the test path takes about 1.8 ms (gamma) and the whole
+top about 3.3 ms, because every PSP MOS and every r3_cmc resistor of the kit
+is a compiled model. The main bench therefore runs at 12 points a period, with
+its tone placed so that the step realises 24.125 GHz, and the kit's analog pads
+are left out of the 24 GHz runs (signoff/pending). The whole CI run took
+106 minutes on eight cores against the aim of 30; main, which signoff
+starts after the benches of the rows above it, is the longest part.

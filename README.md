@@ -30,7 +30,37 @@ applied.
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the schematic (no block is drawn yet), in the CI run of
+`signoff run signoff/azo.toml` on commit f5592d3, at the four locked corners. psrr is
+the worst of 8 fixed-seed mismatch samples at each corner. The full list of what is
+not met or not built is in `signoff/pending`.
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Gain, RFIN to RFOUT, 24.0 to 24.25 GHz (dB) | at least 9 | 10.83 | 9.28 | 10.46 | 12.11 |
+| Noise figure at 24.125 GHz, 290 K source (dB) | at most 6 | 2.73 | 3.68 | 2.49 | 1.92 |
+| S11 at RFIN over the band (dB) | at most -8 | -18.5 | -19.2 | -19.7 | -18.2 |
+| Rollett K, 1 to 60 GHz | above 1 | 1.27 | 1.38 | 1.21 | 1.22 |
+| LNA current a finger (mA) | | 0.601 | 0.537 | 0.522 | 0.672 |
+| Normal-mode supply current (mA) | at most 10 | 6.75 | | | |
+| Gamma error over the nine test loads | at most 0.05 | 0.00008 | 0.00003 | 0.00008 | 0.00031 |
+| Lowest lit detector Vce (V) | | 0.878 | 0.780 | 0.748 | 0.958 |
+| Detector settling to 1% (ns) | at most 20 | 14.6 | 13.9 | 15.4 | 19.1 |
+| Pin settling, first selection (ns) | | 149 | 186 | 197 | 124 |
+| Supply rejection with mismatch (dB) | at least 36 | 26.0 | 25.5 | 22.1 | 25.5 |
+| Gamma read through the whole top, error | at most 0.05 | 0.003 | 0.003 | 0.004 | 0.004 |
+| LNA current in test mode (mA) | | 6.06 | 5.39 | 5.22 | 6.79 |
+
+The gamma bench calibrates on six known loads at the switch's common port and reads
+nine more, with the mux deselected and the detector outputs read directly. The main
+bench calibrates the same way, then runs the whole top with the sequencer in d_cosim,
+reads each pair through the mux at the pins during its ready window with the tone off
+and on, and compares the gamma that `azo-reflect` returns with the LNA's small-signal
+S11 at the common port. Both run the tone slightly below 24.125 GHz (23.814 GHz at 16
+time points a period, 23.571 GHz at 12), because the trapezoidal rule at a fixed step
+realises every coil and capacitor at a frequency above the tone. The offset puts that
+realised frequency at 24.125 GHz.
+
 
 ## Using it
 
