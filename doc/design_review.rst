@@ -53,7 +53,8 @@ Findings
      - With equal |q| at 0, 120 and 240 degrees, swapping v4 and v5 moves every
        load to its mirror image with zero residual.
      - serious
-     - Unequal |q| (1.28, 1.89 and 2.55 at tt), and the gamma command tries
+     - Unequal |q| (1.28, 1.89 and 2.55 at tt, from an .sp run of the
+       sixport schematic during design), and the gamma command tries
        the other five orders of v4 to v6 on a file of three or more loads.
      - ``test_symmetric_set_swap_refused`` and ``test_swapped_order_refused``
        (synthetic readings) and ``test_tt_readings_in_wrong_order_refused``

@@ -3,6 +3,9 @@ Design failures
 
 Each entry names what failed, why, and what was changed. They were met while
 the first cut of every block was designed and the benches were brought up.
+Every figure here comes from the schematic, in ngspice runs of one block or one
+bench at one corner made during design (tt unless a corner is named), not from
+the CI run that the README quotes.
 
 LNA and bias
 ------------
@@ -127,3 +130,14 @@ LNA input match moved by the package
    package's 1 nH (150 ohm at 24 GHz) left the LNA's supply without an RF
    ground, and an .sp of the LNA fed through it gave the same shift. Two
    9.6 pF cap_cmim now decouple the LNA's supply inside the block.
+
+Ready windows named the wrong detector
+   The main bench first sampled idx when ready fell, which is the clock edge
+   at which the sequencer steps idx to the next detector, so it read a value
+   halfway between two. idx is now sampled when ready rises, where it has been
+   stable for the whole STEP count.
+
+Command benches found no blocks
+   A command bench receives only the cells named in its ``cell`` key, so the
+   first gamma and main runs stopped at an unknown subcircuit. Both now list
+   every block they place, the kit's sg13g2_buf_4 and the analog pad.
