@@ -14,21 +14,21 @@ vdeten deten_drive 0 0
 rdeten deten_drive det_en 50
 
 * Receive chain
-xbias iref det_en vb idet vdd 0 bias
+xbias iref det_en vb idet vcas nbias vdd 0 bias
 xswitch rfin test com sw_test vdd 0 spdt_switch
 xlna com rfout vb vdd 0 lna
 
 * Six-port and detector stand-ins
 rtest test 0 50
-xqdet idet idet 0 0 npn13G2 Nx=1
+
 
 * LNA alone, for its own reflection at com
 iref_alone 0 iref_alone dc 100u
 riref_alone iref_alone 0 1meg
-xbias_alone iref_alone 0 vb_alone idet_alone vdd 0 bias
+xbias_alone iref_alone 0 vb_alone idet_alone vcas_alone nbias_alone vdd 0 bias
 xlna_alone lna_in lna_out vb_alone vdd 0 lna
 rload_alone lna_out 0 50
-xqdet_alone idet_alone idet_alone 0 0 npn13G2 Nx=1
+
 
 * Ports
 * The .sp port resistances are noiseless in .noise, so the noise run sees a 50 ohm source and load that add nothing.

@@ -1,10 +1,16 @@
 * LNA and detector bias
 
-.subckt bias iref det_en vb idet vdd vss
+.subckt bias iref det_en vb idet vcas nbias vdd vss
 
-* IREF sink and copy
-xmn1 iref iref vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; long L, so the copy holds over the pgate swing
-xmn2 pgate iref vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* Quiet reference stack
+* IREF comes from the tester's own supply, so the stack's voltages do not follow VDD.
+xrup iref dref vss rppd w=1u l=5.7u   ; 1.5 kohm, lifts vcas 0.15 V above the diode
+xqd dref dref vss vss npn13G2 Nx=1   ; 100 uA, the detectors' current density
+xcvcas iref vss cap_cmim w=20u l=20u   ; 600 fF, keeps RF off the cascode gates
+xcdref dref vss cap_cmim w=20u l=20u
+
+* Reference copy into the PMOS mirror
+xqc pgate dref vss vss npn13G2 Nx=1   ; 100 uA copy of the stack
 
 * PMOS mirror to the HBT reference
 * The drop across xrlow lowers the diode drain to near the output drain, so both copies see similar Vds.
@@ -25,19 +31,26 @@ xrfeed vref vb vss rppd w=0.5u l=3.8u   ; 2 kohm, isolates the LNA base at RF
 xmn3 det_enb det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp3 det_enb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Detector leg, gated by det_en
-xmp4 dsrc det_enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p ps=63.64u pd=51.04u   ; wide, so the gate drop stays near 5 mV
-xmp5 idet pgate dsrc vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* Detector bias switch
+* A PMOS passes dref because an NMOS would have only VDD - Vbe of gate drive at slow_cold.
+* It carries the detectors' base current alone, a few uA.
+xmp4 idet det_enb dref vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmn4 idet det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the detectors off in normal mode
 
-* Keep-alive leg
-xmp6 idet pgate vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; about 0.25 uA, keeps the detector HBTs out of the self-heating stall
+* Pin follower bias, gated by det_en
+xmp5 fsrc det_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=9.36u
+xmp6 nbias pgate fsrc vdd sg13_lv_pmos w=40u l=1u ng=8 as=8.5p ad=7.6p ps=48.5u pd=43u   ; 50 uA copy
+xmn6 nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; diode of the follower sinks
+xmn7 nbias det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the sinks off in normal mode
 
 * Wire estimates
 cw1 pdrain vss 5f
 cw6 pgate vss 3f
 cw2 vref vss 5f
 cw3 qbase vss 2f
-cw4 dsrc vss 3f
+cw4 fsrc vss 3f
 cw5 det_enb vss 2f
+cw7 dref vss 3f
+cw8 nbias vss 3f
 
 .ends bias
