@@ -2,15 +2,20 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/azo.toml
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIM      = $(SIGNOFF) sim $(CONFIG)
 BUILD   := build/signoff
 
 .PHONY: setup typ test pytest signoff corners mc core model logic datasheet clean
 
-# Install the calibration command and its test runner
-setup:
+# Install the calibration command and its test runner in a virtual environment
+# under build/, because the system Python may be externally managed.
+setup: $(PYTHON)
 	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+$(PYTHON):
+	python3 -m venv $(VENV)
 
 # Whole IP at typical: small-signal and noise, supply current, settling, supply
 # rejection, the fifteen loads through the calibration, and the sequenced readout

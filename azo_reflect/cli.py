@@ -7,7 +7,7 @@ import sys
 
 from . import __version__
 from .detector import DetectorCurve, fit_curve
-from .readings import PORTS, ReadingError, read_loads, read_readings
+from .readings import PORTS, ReadingError, read_loads, read_readings, read_text
 from .sixport import MEASURING, ORDER_MIN_LOADS, RESIDUAL_LIMIT, SixPort, fit, order_check
 
 FORMAT = "azo-reflect-cal 1"
@@ -66,11 +66,9 @@ def calibrate(loads_path, det_path, sweep_load="match"):
 
 
 def load_cal(path):
+    text = read_text(path)
     try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError as error:
-        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
+        data = json.loads(text)
     except json.JSONDecodeError as error:
         raise ReadingError(f"{path}: not a calibration file: {error}") from None
     if not isinstance(data, dict) or data.get("format") != FORMAT:

@@ -38,6 +38,27 @@ class Readings:
         return [r for r in self.rows if r.tone_dbm is not None]
 
 
+def read_text(path):
+    """Whole text of a file, refused when it cannot be read or is not UTF-8 text."""
+    try:
+        with open(path, encoding="utf-8", newline="") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise ReadingError(f"{path}: not UTF-8 text (byte {error.start}), so not a reading file") from None
+    if "\x00" in text:
+        raise ReadingError(f"{path}: holds NUL bytes, so it is a binary file and not a reading file")
+    return text
+
+
+def _table(text, path):
+    try:
+        return list(csv.reader(text.splitlines()))
+    except csv.Error as error:
+        raise ReadingError(f"{path}: not a CSV file: {error}") from None
+
+
 def _number(text, path, line, column):
     try:
         value = float(text)
@@ -50,18 +71,13 @@ def _number(text, path, line, column):
 
 def read_readings(path):
     """Read a detector file with columns load, tone_dbm, v3..v6 (tone-off rows leave tone_dbm empty)."""
-    try:
-        with open(path, newline="") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
-
+    text = read_text(path)
     if not text.strip():
         raise ReadingError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise ReadingError(f"{path}: last line has no end of line, so the file looks truncated")
 
-    table = list(csv.reader(text.splitlines()))
+    table = _table(text, path)
     header = [cell.strip() for cell in table[0]]
     if header != COLUMNS:
         raise ReadingError(f"{path}:1: header must be {','.join(COLUMNS)}, found {','.join(header)}")
@@ -94,15 +110,13 @@ def read_readings(path):
 
 def read_loads(path):
     """Read known loads: columns load, re, im (reflection coefficient in 50 ohm)."""
-    try:
-        with open(path, newline="") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ReadingError(f"{path}: cannot read: {error.strerror}") from None
+    text = read_text(path)
+    if not text.strip():
+        raise ReadingError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise ReadingError(f"{path}: last line has no end of line, so the file looks truncated")
 
-    table = list(csv.reader(text.splitlines()))
+    table = _table(text, path)
     if [c.strip() for c in table[0]] != ["load", "re", "im"]:
         raise ReadingError(f"{path}:1: header must be load,re,im")
     loads = {}

@@ -63,3 +63,55 @@ def test_garbled_cal_json(tmp_path):
         cli.load_cal(write(tmp_path / "cal.json", '{"format": "azo-reflect-cal 1", "detectors": {'))
     assert cli.main(["gamma", "--cal", str(tmp_path / "cal.json"),
                      "--det", write(tmp_path / "t.csv", synth.test_file())]) != 0
+
+
+BAD_BYTES = [
+    ("binary", bytes(range(256)) * 4),
+    ("latin-1 text", "load,tone_dbm,v3,v4,v5,v6\nmatch,-10,0.001,0.002,0.003,0.004\n\u00b5\n".encode("latin-1")),
+    ("nul bytes in text", b"load,tone_dbm,v3,v4,v5,v6\nmatch,-10,0.001,\x000.002,0.003,0.004\n"),
+]
+
+
+def run_cli(capsys, args):
+    status = cli.main(args)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+@pytest.mark.parametrize("name,data", BAD_BYTES, ids=[name for name, _ in BAD_BYTES])
+@pytest.mark.parametrize("role", ["cal --det", "cal --loads", "gamma --det", "gamma --cal"])
+def test_binary_or_non_utf8_file_refused(tmp_path, capsys, name, data, role):
+    print(f"{role} given a {name} file")
+    bad = tmp_path / "bad.bin"
+    bad.write_bytes(data)
+    loads = write(tmp_path / "cal6.csv", synth.loads_file(synth.CAL_LOADS))
+    det = write(tmp_path / "cal.csv", synth.cal_file())
+    cal_json = tmp_path / "cal.json"
+    assert cli.main(["cal", "--loads", loads, "--det", det, "--out", str(cal_json)]) == 0
+    test = write(tmp_path / "test9.csv", synth.test_file())
+    capsys.readouterr()
+
+    args = {
+        "cal --det": ["cal", "--loads", loads, "--det", str(bad)],
+        "cal --loads": ["cal", "--loads", str(bad), "--det", det],
+        "gamma --det": ["gamma", "--cal", str(cal_json), "--det", str(bad)],
+        "gamma --cal": ["gamma", "--cal", str(bad), "--det", test],
+    }[role]
+    status, out, err = run_cli(capsys, args)
+    assert status == 2
+    assert out == ""
+    assert "azo-reflect: error:" in err and str(bad) in err
+    assert "Traceback" not in err
+
+
+def test_binary_file_refused_by_installed_command(tmp_path):
+    print("the command's own process exits 2 on a binary reading file")
+    import subprocess
+    import sys as system
+    bad = tmp_path / "bad.bin"
+    bad.write_bytes(bytes(range(256)))
+    loads = write(tmp_path / "cal6.csv", synth.loads_file(synth.CAL_LOADS))
+    result = subprocess.run([system.executable, "-m", "azo_reflect", "cal", "--loads", loads, "--det", str(bad)],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr and "not UTF-8" in result.stderr
