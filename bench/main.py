@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole top with its sequencer reads the LNA's input reflection"""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -12,30 +13,51 @@ import gamma as gamma_bench  # noqa: E402
 import testpath as tp  # noqa: E402
 
 CLOCK = 20e-9
-REQUEST = 105e-9
-STOP = 2.80e-6
-DWELL = 5
+RESET = 30e-9
+REQUEST = 45e-9
+FIRST_EDGE = 10e-9
+LOGIC = 20e-3
 LNA_IC = "@q.xtop.xlna.xq1.qnpn13g2[ic]"
 
 # The whole top runs at 12 points a period to fit CI, and its calibration at the same step
 POINTS = 12
 
 
-def logic_load(tone_on):
-    """Sensor logic on the rail: 20 mA at 10 MHz, and with the tone on, 1 MHz bursts of steady 20 mA.
+def sequence(path=None):
+    """SETTLE, STEP and DWELL as the sequencer's RTL sets them."""
+    path = path or os.path.join(tp.ROOT, "rtl/azo_seq.sv")
+    text = open(path).read()
+    counts = {}
+    for name in ("SETTLE", "STEP", "DWELL"):
+        match = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise SystemExit(f"{path}: no default for parameter {name}")
+        counts[name] = int(match[1])
+    return counts
 
-    The bursts make the supply differ between the tone-off and tone-on readings of a pair.
+
+def timing(counts):
+    """Clock edge at which the request is taken, start of the readout, and the sequence's end."""
+    taken = FIRST_EDGE + math.ceil((REQUEST - FIRST_EDGE) / CLOCK) * CLOCK
+    readout = taken + (1 + counts["SETTLE"]) * CLOCK
+    done = readout + 4 * (counts["STEP"] + counts["DWELL"]) * CLOCK
+    return taken, readout, done
+
+
+def logic_load(tone_on, readout, stop):
+    """Sensor logic on the rail: 20 mA at 10 MHz until the readout starts, then steady.
+
+    During the readout the logic draws a steady 20 mA in the tone-on pass and nothing in the
+    tone-off pass, so every pair, p3 among them, is read at supplies about 10 mV apart.
     """
-    if not tone_on:
-        return "ilogic vdd 0 pulse(0 20m 0 1n 1n 49n 100n)"
-    points = []
-    for burst in range(3):
-        start = burst * 1e-6
-        points += [(start, 0.02), (start + 0.5e-6, 0.02)]
-        for edge in range(5):
-            low = start + 0.5e-6 + edge * 100e-9
-            points += [(low + 1e-9, 0.0), (low + 50e-9, 0.0), (low + 51e-9, 0.02), (low + 100e-9, 0.02)]
-    text = " ".join(f"{t:.4g} {i:g}" for t, i in points)
+    points, time = [(0.0, 0.0)], 0.0
+    while time + 100e-9 <= readout - 10e-9:
+        points += [(time + 1e-9, LOGIC), (time + 50e-9, LOGIC), (time + 51e-9, 0.0), (time + 100e-9, 0.0)]
+        time += 100e-9
+    level = LOGIC if tone_on else 0.0
+    points += [(readout - 10e-9, 0.0), (readout - 9e-9, level), (stop, level)]
+    points = [p for n, p in enumerate(points) if n == 0 or p[0] > points[n - 1][0]]
+    text = " ".join(f"{t:.6g} {i:g}" for t, i in points)
     return f"ilogic vdd 0 pwl({text})"
 
 
@@ -44,9 +66,9 @@ def reference_deck(env):
         "* azo main reference: small-signal S11 of the LNA at com, test-mode bias",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array",
+        "xbias iref den vb idet vcas nbias vdd 0 bias",
         "xlna lin lout vb vdd 0 lna",
-        "xbias iref den vb idet vdd 0 bias",
-        "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vdd 0 det_array",
         "rp3 p3 0 50", "rp4 p4 0 50", "rp5 p5 0 50", "rp6 p6 0 50",
         "vdd vdd 0 {vdd}",
         "vref vref 0 {vdd}", "iref vref iref 100u", "riref vref iref 1meg",
@@ -63,8 +85,10 @@ def reference_deck(env):
     ]) + "\n"
 
 
-def top_deck(env, vvp, tone_on):
+def top_deck(env, vvp, tone_on, counts):
     half = float(env["vdd"]) / 2
+    _, readout, done = timing(counts)
+    stop = done + 2 * CLOCK
     amplitude = tp.tone_amplitude(tp.TONE_DBM) if tone_on else 0.0
     step = tp.time_step(POINTS) if tone_on else 50e-12
     lines = [
@@ -80,7 +104,7 @@ def top_deck(env, vvp, tone_on):
         "vsup vsrc 0 {vdd}",
         "rsup vsrc vsup1 0.5",
         "lsup vsup1 vdd 1n",
-        logic_load(tone_on),
+        logic_load(tone_on, readout, stop),
         "* reference current from the quiet bench supply",
         "vref vref 0 {vdd}",
         "iref vref iref 100u",
@@ -91,11 +115,11 @@ def top_deck(env, vvp, tone_on):
         f"vtone tsrc 0 dc 0 sin(0 {amplitude:.6g} {tp.tone_frequency(POINTS):.9g})",
         "rtone tsrc tone 50",
     ]
-    lines += tp.tester()
+    lines += tp.pins()
     lines += [
         "* tester clock, reset and request, synchronous to the clock",
         f"vclk clk 0 pulse(0 {{vdd}} 10n 100p 100p {CLOCK / 2 - 100e-12:.6g} {CLOCK:.6g})",
-        "vrst rst_n 0 pwl(0 0 50n 0 50.1n {vdd})",
+        f"vrst rst_n 0 pwl(0 0 {RESET:.6g} 0 {RESET + 100e-12:.6g} {{vdd}})",
         f"vreq test_req 0 pwl(0 0 {REQUEST:.6g} 0 {REQUEST + 100e-12:.6g} {{vdd}})",
         "* sequencer in Icarus",
         ".model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
@@ -110,8 +134,9 @@ def top_deck(env, vvp, tone_on):
     ]
     for name in ("sw_test", "det_en", "sel3", "sel4", "sel5", "sel6"):
         lines.append(f"r_{name} {name}_a {name} 50")
-    lines += [".control", f"save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) {LNA_IC}",
-              f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}"]
+    lines += [".control", "save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) "
+              + " ".join(f"v(xtop.o{p}) v(xtop.o{p}d)" for p in tp.PAIRS) + f" {LNA_IC}",
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
     fields = []
     for window in range(1, 5):
         lines += [
@@ -120,10 +145,14 @@ def top_deck(env, vvp, tone_on):
             f"meas tran pinp{window} avg v(tp_p) from=$&up{window} to=$&down{window}",
             f"meas tran pinn{window} avg v(tp_n) from=$&up{window} to=$&down{window}",
             f"let pair{window} = pinp{window} - pinn{window}",
+            f"meas tran detp{window} avg v(xtop.o{window + 2}) from=$&up{window} to=$&down{window}",
+            f"meas tran detn{window} avg v(xtop.o{window + 2}d) from=$&up{window} to=$&down{window}",
+            f"let det{window} = detp{window} - detn{window}",
             f"meas tran idxa{window} find v(idx0) when v(ready)={half:g} rise={window}",
             f"meas tran idxb{window} find v(idx1) when v(ready)={half:g} rise={window}",
         ]
-        fields += [f"$&up{window}", f"$&down{window}", f"$&pair{window}", f"$&idxa{window}", f"$&idxb{window}"]
+        fields += [f"$&up{window}", f"$&down{window}", f"$&pair{window}", f"$&det{window}",
+                   f"$&idxa{window}", f"$&idxb{window}"]
     lines += [
         f"meas tran lna_ic avg {LNA_IC} from=$&up4 to=$&down4",
         f"meas tran done_at when v(done)={half:g} rise=1",
@@ -135,7 +164,7 @@ def top_deck(env, vvp, tone_on):
     return "\n".join(lines) + "\n"
 
 
-def parse_top(text, vdd):
+def parse_top(text, vdd, dwell):
     line = next((l for l in text.splitlines() if l.startswith("top ")), None)
     if line is None:
         raise SystemExit("the top run printed no readings")
@@ -143,17 +172,19 @@ def parse_top(text, vdd):
         values = [float(v) for v in line[4:].split(",")]
     except ValueError:
         raise SystemExit(f"a measure of the top run found no event: {line}") from None
-    readings, windows = [], []
+    if len(values) != 6 * 4 + 3:
+        raise SystemExit(f"unparsed top line: {line}")
+    pins, outputs = [], []
     for window in range(4):
-        up, down, pair, bit0, bit1 = values[5 * window: 5 * window + 5]
+        up, down, pair, output, bit0, bit1 = values[6 * window: 6 * window + 6]
         index = (bit1 > vdd / 2) * 2 + (bit0 > vdd / 2)
         if index != window:
             raise SystemExit(f"ready window {window + 1} named detector {index + 3}, not {window + 3}")
-        if not DWELL * CLOCK * 0.95 < down - up < DWELL * CLOCK * 1.05:
-            raise SystemExit(f"ready window {window + 1} lasted {(down - up) * 1e9:.1f} ns, not {DWELL} cycles")
-        readings.append(pair)
-        windows.append((up, down))
-    return readings, values[20], values[21], int(values[22])
+        if not dwell * CLOCK * 0.95 < down - up < dwell * CLOCK * 1.05:
+            raise SystemExit(f"ready window {window + 1} lasted {(down - up) * 1e9:.1f} ns, not {dwell} cycles")
+        pins.append(pair)
+        outputs.append(output)
+    return {"pins": pins, "outputs": outputs, "lna_ic": values[24], "done": values[25], "points": int(values[26])}
 
 
 def compile_sequencer(work):
@@ -176,57 +207,64 @@ def main():
     work = env["dir"]
     vdd = float(env["vdd"])
     cal_loads = tp.read_loads("bench/cal6.csv")
-    total_points, total_cpu = 0, 0.0
+    counts = sequence()
+    vvp = compile_sequencer(work)
+    tp.say(f"main at {env['corner']}: SETTLE {counts['SETTLE']}, STEP {counts['STEP']}, DWELL {counts['DWELL']}; "
+           "calibration, reference and both tester passes run side by side")
+
+    # start the independent runs together, one ngspice thread each
+    decks = {
+        "cal": gamma_bench.deck(env, cal_loads, {}, points=POINTS),
+        "reference": reference_deck(env),
+        "top_off": top_deck(env, vvp, False, counts),
+        "top_on": top_deck(env, vvp, True, counts),
+    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(run, work, name, text) for name, text in decks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    total_cpu = sum(cpu for _, cpu in results.values())
 
     # calibrate on the test path at this corner
-    tp.say(f"main at {env['corner']}: calibration on the test path")
-    text, cpu = run(work, "cal", gamma_bench.deck(env, cal_loads, {}, points=POINTS))
-    rows = tp.parse_rows(text, 1 + len(tp.SWEEP_DBM) + len(cal_loads), [l for l, _ in gamma_bench.LIT_VCE])
-    total_points += sum(r["points"] for r in rows)
-    total_cpu += cpu
+    rows = tp.parse_rows(results["cal"][0], 1 + len(tp.SWEEP_DBM) + len(cal_loads),
+                         [l for l, _ in gamma_bench.LIT_VCE])
+    total_points = sum(r["points"] for r in rows)
     cal_csv = os.path.join(work, "cal.csv")
     tp.write_readings(cal_csv, [rows[0] | {"load": "off"}] + rows[1:])
     cal_json = os.path.join(work, "cal.json")
     gamma_bench.azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
 
     # small-signal reference
-    text, cpu = run(work, "reference", reference_deck(env))
-    total_cpu += cpu
-    match = re.search(r"^ref ([-\d.e+]+),([-\d.e+]+)", text, re.M)
+    match = re.search(r"^ref ([-\d.e+]+),([-\d.e+]+)", results["reference"][0], re.M)
     if not match:
         raise SystemExit("the reference run printed no S11")
     reference = complex(float(match[1]), float(match[2]))
 
     # the tester's two passes through the whole top
-    vvp = compile_sequencer(work)
     passes = {}
-    for tone_on in (False, True):
-        label = "on" if tone_on else "off"
-        tp.say(f"main at {env['corner']}: sequenced readout, tone {label}")
-        text, cpu = run(work, f"top_{label}", top_deck(env, vvp, tone_on))
-        passes[label] = parse_top(text, vdd)
-        total_points += passes[label][3]
-        total_cpu += cpu
-        tp.say(f"tone {label}: pairs " + " ".join(f"{v * 1e3:.4f}" for v in passes[label][0]) + " mV")
+    for label in ("off", "on"):
+        passes[label] = parse_top(results[f"top_{label}"][0], vdd, counts["DWELL"])
+        total_points += passes[label]["points"]
+        tp.say(f"tone {label}: pairs at the pins " + " ".join(f"{v * 1e3:.4f}" for v in passes[label]["pins"])
+               + " mV")
 
     readings = os.path.join(work, "lna.csv")
     with open(readings, "w") as handle:
         handle.write("load,tone_dbm,v3,v4,v5,v6\n")
-        handle.write("lna,," + ",".join(f"{v:.9g}" for v in passes["off"][0]) + "\n")
-        handle.write(f"lna,{tp.TONE_DBM}," + ",".join(f"{v:.9g}" for v in passes["on"][0]) + "\n")
+        handle.write("lna,," + ",".join(f"{v:.9g}" for v in passes["off"]["pins"]) + "\n")
+        handle.write(f"lna,{tp.TONE_DBM}," + ",".join(f"{v:.9g}" for v in passes["on"]["pins"]) + "\n")
     table = gamma_bench.azo_reflect("gamma", "--cal", cal_json, "--det", readings)
     cells = table.splitlines()[1].split(",")
     measured = complex(float(cells[2]), float(cells[3]))
 
-    # tone-off pair offsets, on the test path and through the whole top
-    offsets = [abs(a - b) for a, b in zip(rows[0]["pairs"], passes["off"][0])]
+    # tone-off pair offsets at the detector outputs, calibration deck against the top
+    offsets = [abs(a - b) for a, b in zip(rows[0]["pairs"], passes["off"]["outputs"])]
 
     print(f"err = {abs(measured - reference):.6f}")
     print(f"gamma_mag = {abs(measured):.5f}")
     print(f"gamma_deg = {math.degrees(math.atan2(measured.imag, measured.real)):.2f}")
     print(f"s11_mag = {abs(reference):.5f}")
     print(f"s11_deg = {math.degrees(math.atan2(reference.imag, reference.real)):.2f}")
-    print(f"lna_ic_test_ma = {passes['on'][1] * 1e3:.4f}")
+    print(f"lna_ic_test_ma = {passes['on']['lna_ic'] * 1e3:.4f}")
     print(f"offset_delta_uv = {max(offsets) * 1e6:.2f}")
     print(f"timepoints = {total_points}")
     print(f"cpu_s = {total_cpu:.1f}")

@@ -113,20 +113,12 @@ def bench_sources(points, vdd_node="vdd", controls=None):
     return lines
 
 
-def tester():
-    """The tester on both pins, without the analog pad cells (see the main bench's notes)."""
-    return [
-        "* tester on the test pins",
-        "ctestp tp_p 0 10p",
-        "rtestp tp_p 0 10meg",
-        "ctestn tp_n 0 10p",
-        "rtestn tp_n 0 10meg",
-    ]
-
-
 def pins():
     return [
         "* test pins: analog pad and tester",
+        "* The pad cells leave their substrate net sub! open, so it is made global and tied to ground.",
+        ".global sub!",
+        "vsub sub! 0 0",
         "vio iovdd 0 {vddio}",
         "xpadp 0 vdd 0 iovdd pinp tp_p sg13g2_IOPadAnalog",
         "xpadn 0 vdd 0 iovdd pinn tp_n sg13g2_IOPadAnalog",
