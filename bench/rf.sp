@@ -46,6 +46,10 @@ if ic_finger_ma <= 0
   echo "error: LNA collector current not found"
 end
 echo "ic_finger_ma = $&ic_finger_ma"
+let ic_low = @q.xlna.xq1.qnpn13g2[ic]
+let vdd_high = v(vdd) + 0.05
+set ic_low_value = $&ic_low
+set vdd_high_value = $&vdd_high
 
 * Band, 24.0 to 24.25 GHz in 25 MHz steps
 sp lin 11 24e9 24.25e9 0
@@ -64,23 +68,50 @@ echo "s11_max_db = $&s11_max_db"
 echo "s11_lna_com_mag = $&s11_lna_com_mag"
 echo "s11_lna_com_deg = $&s11_lna_com_deg"
 
-* Stability, 1 to 60 GHz
-sp lin 60 1e9 60e9 0
+* Gain peak and stability, 1 to 60 GHz in 100 MHz steps
+sp lin 591 1e9 60e9 0
+let gain_wide_db = db(s_2_1)
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let k_wide = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2) / (2 * abs(s_1_2 * s_2_1))
-let k_wide_min = vecmin(k_wide)
-let k_min = k_wide_min
+let gain_peak_db = vecmax(gain_wide_db)
+let k_min = vecmin(k_wide)
+let peak_index = 0
+let k_index = 0
+let i = 0
+while i < length(k_wide)
+  if gain_wide_db[i] >= gain_peak_db
+    let peak_index = i
+  end
+  if k_wide[i] <= k_min
+    let k_index = i
+  end
+  let i = i + 1
+end
+let gain_peak_ghz = real(frequency[peak_index]) / 1e9
+let k_min_ghz = real(frequency[k_index]) / 1e9
 if $k_band_value < k_min
   let k_min = $k_band_value
+  let k_min_ghz = 24.125
 end
+echo "gain_peak_db = $&gain_peak_db"
+echo "gain_peak_ghz = $&gain_peak_ghz"
 echo "k_min = $&k_min"
+echo "k_min_ghz = $&k_min_ghz"
 
 * Noise figure at 24.125 GHz against a 290 K source
 noise v(rfout) v1 lin 1 24.125e9 24.125e9
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 echo "nf_db = $&nf_db"
 
-* run statistics for the post script
+* LNA current against supply, from a second point 50 mV higher
+* The supply is stepped after the small-signal runs, so they all see the corner's own VDD.
+alter vdd dc = $vdd_high_value
+op
+let ic_high = @q.xlna.xq1.qnpn13g2[ic]
+let lna_ic_vdd_pct_v = 100 * (ic_high / $ic_low_value - 1) / 0.05
+echo "lna_ic_vdd_pct_v = $&lna_ic_vdd_pct_v"
+
+* Report run statistics for the post script
 rusage time
 rusage tranpoints
 .endc

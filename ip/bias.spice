@@ -13,15 +13,23 @@ xcdref dref vss cap_cmim w=20u l=20u
 xqc pgate dref vss vss npn13G2 Nx=1   ; 100 uA copy of the stack
 
 * PMOS mirror to the HBT reference
-* The drop across xrlow lowers the diode drain to near the output drain, so both copies see similar Vds.
-xrlow pdrain pgate vss rppd w=1u l=7.7u   ; 2 kohm, 0.2 V at IREF
+* The copy has only VDD - Vbe across it at 1.08 V and runs near triode. xmc holds the
+* diode's drain at the copy's drain voltage instead, so both see the same Vds at every
+* VDD and the ratio holds whether or not they saturate.
 xmp1 pdrain pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xmp2 vref pgate vdd vdd sg13_lv_pmos w=460u l=1u ng=92 as=88.9p ad=87.4p ps=505.6u pd=495u   ; trimmed for 6 mA in the LNA at tt, wide for slow_cold headroom
+xmp2 vref pgate vdd vdd sg13_lv_pmos w=490u l=1u ng=98 as=94.7p ad=93.1p ps=538.6u pd=527.2u   ; trimmed for 6 mA in the LNA at tt
+xmc pgate gc pdrain pdrain sg13_lv_pmos w=40u l=0.5u ng=10 as=8.2p ad=6.8p ps=53.12u pd=42.72u   ; own well, so VDD does not move its Vth
+
+* Drain level for xmc
+* xmr is one finger of xmc at one tenth of its current, so its source sits at vref
+* and xmc's source, one Vsg above gc, lands on vref too.
+xmr gc gc vref vref sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrg gc vss vss rppd w=0.5u l=58u   ; about 30 kohm, 10 uA at gc
 
 * HBT reference, 1:10 to the LNA device
 xqref vref qbase eref vss npn13G2 Nx=1
 xrbase vref qbase vss rppd w=0.5u l=38u   ; ten times the feed, so both base-current drops match
-xreref eref vss vss rsil w=2u l=0.72u   ; ten times the LNA emitter coil loss
+xreref eref vss vss rsil w=2u l=0.57u   ; ten times the LNA emitter coil loss
 xcref vref vss cap_cmim w=20u l=20u   ; 600 fF, holds the feed end quiet at 24 GHz
 
 * Base feed
@@ -45,6 +53,7 @@ xmn7 nbias det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 
 * Wire estimates
 cw1 pdrain vss 5f
+cw9 gc vss 2f
 cw6 pgate vss 3f
 cw2 vref vss 5f
 cw3 qbase vss 2f

@@ -8,13 +8,15 @@ xlb nin vb coil l=0.38n cp=8f   ; tunes out the input capacitance through the sw
 
 * Amplifier
 xq1 col vb emit vss npn13G2 Nx=10   ; 0.6 mA a finger, taken from the bias mirror
-xle emit vss coil l=0.07n cp=2f   ; sets the real input part and keeps K above 1.2 at fast_cold
+xle emit vss coil l=0.055n cp=2f   ; sets the real input part, held back for gain at slow_hot
 
 * Load
 xlc vdd load coil l=0.295n cp=8f
 * Keep the small series resistor in the load branch because it damps the gain peak below the band.
 xrs load col vss rsil w=4u l=0.5u   ; about 3 ohm
-xrp vdd col vss rppd w=2u l=5.6u   ; about 760 ohm, lowers the load Q for stability
+* The load shunt is rsil, which with its +3100 ppm/K is about 430 ohm at fast_cold and 850 ohm
+* at slow_hot. It damps the load most where the device is fastest and K is lowest.
+xrp vdd col vss rsil w=0.5u l=45u   ; about 630 ohm at tt
 
 * Output match and DC block
 xcout col out cap_cmim w=11.5u l=11.5u   ; 198 fF series arm of the L match
