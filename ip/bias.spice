@@ -24,7 +24,9 @@ xmc pgate gc pdrain pdrain sg13_lv_pmos w=40u l=0.5u ng=10 as=8.2p ad=6.8p ps=53
 * xmr is one finger of xmc at one tenth of its current, so its source sits at vref
 * and xmc's source, one Vsg above gc, lands on vref too.
 xmr gc gc vref vref sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrg gc vss vss rppd w=0.5u l=58u   ; about 30 kohm, 10 uA at gc
+xrg gc vss vss rppd w=0.5u l=68u   ; about 35 kohm, 9 uA at gc
+* xrg runs xmr slightly below xmc's density, so the diode drain sits a few mV above vref.
+* That offset cancels the rise of xqc with its own Vce at 1.08 V.
 
 * HBT reference, 1:10 to the LNA device
 xqref vref qbase eref vss npn13G2 Nx=1
