@@ -31,7 +31,7 @@ xrg gc vss vss rppd w=0.5u l=68u   ; about 35 kohm, 9 uA at gc
 * HBT reference, 1:10 to the LNA device
 xqref vref qbase eref vss npn13G2 Nx=1
 xrbase vref qbase vss rppd w=0.5u l=38u   ; ten times the feed, so both base-current drops match
-xreref eref vss vss rsil w=2u l=0.57u   ; ten times the LNA emitter coil loss
+xreref eref vss vss rsil w=2u l=0.47u   ; ten times the LNA emitter coil loss
 xcref vref vss cap_cmim w=20u l=20u   ; 600 fF, holds the feed end quiet at 24 GHz
 
 * Base feed

@@ -8,18 +8,18 @@ xlb nin vb coil l=0.38n cp=8f   ; tunes out the input capacitance through the sw
 
 * Amplifier
 xq1 col vb emit vss npn13G2 Nx=10   ; 0.6 mA a finger, taken from the bias mirror
-xle emit vss coil l=0.055n cp=2f   ; sets the real input part, held back for gain at slow_hot
+xle emit vss coil l=0.046n cp=2f   ; sets the real input part, held back for gain at slow_hot
 
 * Load
-xlc vdd load coil l=0.295n cp=8f
+xlc vdd load coil l=0.27n cp=8f
 * Keep the small series resistor in the load branch because it damps the gain peak below the band.
-xrs load col vss rsil w=4u l=0.5u   ; about 3 ohm
-* The load shunt is rsil, which with its +3100 ppm/K is about 430 ohm at fast_cold and 850 ohm
+xrs load col vss rsil w=4u l=1.5u   ; about 5 ohm
+* The load shunt is rsil, which with its +3100 ppm/K is about 550 ohm at fast_cold and 1.1 kohm
 * at slow_hot. It damps the load most where the device is fastest and K is lowest.
-xrp vdd col vss rsil w=0.5u l=45u   ; about 630 ohm at tt
+xrp vdd col vss rsil w=0.5u l=58u   ; about 810 ohm at tt
 
 * Output match and DC block
-xcout col out cap_cmim w=11.5u l=11.5u   ; 198 fF series arm of the L match
+xcout col out cap_cmim w=12.5u l=12.5u   ; 234 fF series arm of the L match
 
 * Wire estimates
 cw1 nin vss 3f
