@@ -68,7 +68,7 @@ echo "s11_max_db = $&s11_max_db"
 echo "s11_lna_com_mag = $&s11_lna_com_mag"
 echo "s11_lna_com_deg = $&s11_lna_com_deg"
 
-* Gain peak and stability, 1 to 60 GHz in 100 MHz steps
+* Find the gain peak and the least K, 1 to 60 GHz in 100 MHz steps
 sp lin 591 1e9 60e9 0
 let gain_wide_db = db(s_2_1)
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
@@ -103,7 +103,7 @@ noise v(rfout) v1 lin 1 24.125e9 24.125e9
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 echo "nf_db = $&nf_db"
 
-* LNA current against supply, from a second point 50 mV higher
+* Step the supply 50 mV up for the LNA current's sensitivity
 * The supply is stepped after the small-signal runs, so they all see the corner's own VDD.
 alter vdd dc = $vdd_high_value
 op

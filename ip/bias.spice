@@ -21,7 +21,7 @@ xmp2 vref pgate vdd vdd sg13_lv_pmos w=490u l=1u ng=98 as=94.7p ad=93.1p ps=538.
 xmc pgate gc pdrain pdrain sg13_lv_pmos w=40u l=0.5u ng=10 as=8.2p ad=6.8p ps=53.12u pd=42.72u   ; own well, so VDD does not move its Vth
 
 * Drain level for xmc
-* xmr is one finger of xmc at one tenth of its current, so its source sits at vref
+* xmr is one finger of xmc at about a tenth of its current, so its source sits at vref
 * and xmc's source, one Vsg above gc, lands on vref too.
 xmr gc gc vref vref sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrg gc vss vss rppd w=0.5u l=68u   ; about 35 kohm, 9 uA at gc
