@@ -67,7 +67,7 @@ def reference_deck(env):
         f".include {env['header']}",
         f".include {env['netlist']}",
         "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array",
-        "xbias iref den vb idet vcas nbias vdd 0 bias",
+        "xbias iref den vb idet vcas vdd 0 bias",
         "xlna lin lout vb vdd 0 lna",
         "rp3 p3 0 50", "rp4 p4 0 50", "rp5 p5 0 50", "rp6 p6 0 50",
         "vdd vdd 0 {vdd}",

@@ -14,7 +14,7 @@ vdeten deten_drive 0 0
 rdeten deten_drive det_en 50
 
 * Receive chain
-xbias iref det_en vb idet vcas nbias vdd 0 bias
+xbias iref det_en vb idet vcas vdd 0 bias
 xswitch rfin test com sw_test vdd 0 spdt_switch
 xlna com rfout vb vdd 0 lna
 
@@ -25,7 +25,7 @@ rtest test 0 50
 * LNA alone, for its own reflection at com
 iref_alone 0 iref_alone dc 100u
 riref_alone iref_alone 0 1meg
-xbias_alone iref_alone 0 vb_alone idet_alone vcas_alone nbias_alone vdd 0 bias
+xbias_alone iref_alone 0 vb_alone idet_alone vcas_alone vdd 0 bias
 xlna_alone lna_in lna_out vb_alone vdd 0 lna
 rload_alone lna_out 0 50
 

@@ -8,8 +8,8 @@
 xsixport tone dut p3 p4 p5 p6 vss sixport
 xswitch rfin dut com sw_test_buf vdd vss spdt_switch
 xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd vss det_array
-xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3_buf sel4_buf sel5_buf sel6_buf nbias tp_p tp_n vdd vss test_mux
-xbias iref det_en_buf vb idet vcas nbias vdd vss bias
+xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3_buf sel4_buf sel5_buf sel6_buf tp_p tp_n vdd vss test_mux
+xbias iref det_en_buf vb idet vcas vdd vss bias
 
 * Place the receive path
 xlna com rfout vb vdd vss lna
@@ -29,7 +29,6 @@ xbuf_sel6 sel6_buf sel6 vdd vss sg13g2_buf_4
 * Add wire estimates on bias and controls
 cw_idet idet vss 5f
 cw_vcas vcas vss 5f
-cw_nbias nbias vss 5f
 cw_sw sw_test_buf vss 8f
 cw_det det_en_buf vss 5f
 cw_sel3 sel3_buf vss 5f

@@ -1,13 +1,18 @@
 * LNA and detector bias
 
-.subckt bias iref det_en vb idet vcas nbias vdd vss
+.subckt bias iref det_en vb idet vcas vdd vss
 
-* Quiet reference stack
-* IREF comes from the tester's own supply, so the stack's voltages do not follow VDD.
-xrup iref dref vss rppd w=1u l=5.7u   ; 1.5 kohm, lifts vcas 0.15 V above the diode
-xqd dref dref vss vss npn13G2 Nx=1   ; 100 uA, the detectors' current density
-xcvcas iref vss cap_cmim w=20u l=20u   ; 600 fF, keeps RF off the cascode gates
-xcdref dref vss cap_cmim w=20u l=20u
+* Quiet reference diode
+* IREF comes from the tester's own supply, so dref does not follow VDD.
+xqd dref dref vss vss npn13G2 Nx=1   ; 100 uA, the density of every detector instance
+xrpin iref dref vss rppd w=2u l=0.5u   ; about 70 ohm, the pin's route to the diode
+xcdref dref vss cap_cmim w=20u l=20u   ; 600 fF
+
+* Cascode gate
+* vcas draws no DC, so the filter only keeps the detectors' RF and the det_en
+* step off the cascode gates.
+xrvcas dref vcas vss rppd w=0.5u l=38u   ; 20 kohm
+xcvcas vcas vss cap_cmim w=20u l=20u   ; 600 fF, 12 ns
 
 * Reference copy into the PMOS mirror
 xqc pgate dref vss vss npn13G2 Nx=1   ; 100 uA copy of the stack
@@ -43,15 +48,10 @@ xmp3 det_enb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 
 * Detector bias switch
 * A PMOS passes dref because an NMOS would have only VDD - Vbe of gate drive at slow_cold.
-* It carries the detectors' base current alone, a few uA.
-xmp4 idet det_enb dref vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Its well sits on dref, not VDD, so the body effect cannot carry VDD into the
+* detectors' base current drop.
+xmp4 idet det_enb dref dref sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=14.36u pd=7.76u
 xmn4 idet det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the detectors off in normal mode
-
-* Pin follower bias, gated by det_en
-xmp5 fsrc det_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=9.36u
-xmp6 nbias pgate fsrc vdd sg13_lv_pmos w=40u l=1u ng=8 as=8.5p ad=7.6p ps=48.5u pd=43u   ; 50 uA copy
-xmn6 nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; diode of the follower sinks
-xmn7 nbias det_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the sinks off in normal mode
 
 * Wire estimates
 cw1 pdrain vss 5f
@@ -59,9 +59,8 @@ cw9 gc vss 2f
 cw6 pgate vss 3f
 cw2 vref vss 5f
 cw3 qbase vss 2f
-cw4 fsrc vss 3f
 cw5 det_enb vss 2f
 cw7 dref vss 3f
-cw8 nbias vss 3f
+cw8 vcas vss 3f
 
 .ends bias
