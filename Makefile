@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 SIM      = $(SIGNOFF) sim $(CONFIG)
 BUILD   := build/signoff
 
-.PHONY: setup typ test pytest signoff corners mc core model logic datasheet clean
+.PHONY: setup typ test pytest signoff corners crossings mc core model logic datasheet clean
 
 # Install the calibration command and its test runner in a virtual environment
 # under build/, because the system Python may be externally managed.
@@ -44,8 +44,30 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Every bench at the four locked corners, with the table of what each printed
+corners:
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	python3 doc/results.py build/signoff/azo --out doc/corners.rst --title "Results at the corners" \
+	  --source "Every figure that each bench printed in the last make corners run (signoff run signoff/azo.toml), on the schematic." \
+	  && exit $$status
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS := crossings/azo_crossings.toml
+CROSSING_CORNERS := smos_fhbt_cold fast_hot_low fpass_sdev spass_fdev
+crossings:
+	rm -rf build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in rf settle psrr; do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0; \
+	    mkdir -p build/crossings/spec/$$bench; \
+	    cp -r build/signoff/azo_crossings.sim.$$bench/spec/$$bench/$$corner build/crossings/spec/$$bench/; \
+	  done; \
+	done
+	python3 doc/results.py build/crossings --out doc/crossings.rst --title "Results at the crossings" \
+	  --source "Every figure that rf, settle and psrr printed at the crossings (make crossings, signoff sim crossings/azo_crossings.toml), on the schematic, without mismatch."
+
 # Parts that are not built yet; each is listed in signoff/pending
-corners mc core model logic datasheet:
+mc core model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
