@@ -73,9 +73,9 @@ def test_path(com_load=True):
         "* test path",
         "xsix tone dut p3 p4 p5 p6 0 sixport",
         "xsw rfin dut com swt vdd 0 spdt_switch",
-        "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vdd 0 det_array",
+        "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet iref vdd 0 det_array",
         "xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 test_mux",
-        "xbias iref den vb idet vdd 0 bias",
+        "xbias iref den vb idet iref nbias vdd 0 bias",
     ]
     if com_load:
         lines += [
