@@ -13,13 +13,13 @@ xbias iref den vb idet iref nbias vdd 0 bias
 rload com 0 50
 rant rfin 0 50
 
-* supply through the package, 20 mV step at 120 ns
-vsup vsrc 0 dc {vdd} ac 1 pwl(0 {vdd} 120n {vdd} 120.1n {vdd+0.02})
+* supply through the package, 20 mV step at 30 ns
+vsup vsrc 0 dc {vdd} ac 1 pwl(0 {vdd} 30n {vdd} 30.1n {vdd+0.02})
 rsup vsrc vsup1 0.5
 lsup vsup1 vdd 1n
 
-* sensor logic on the same rail, 20 mA at 10 MHz
-ilogic vdd 0 pulse(0 20m 0 1n 1n 49n 100n)
+* sensor logic on the same rail, 20 mA at 10 MHz from the step on
+ilogic vdd 0 pulse(0 20m 30n 1n 1n 49n 100n)
 
 * reference current from the quiet bench supply
 vref vref 0 {vdd}
@@ -59,26 +59,27 @@ end
 echo "psrr_ac_min_db = $&worst_ac"
 destroy all
 
-* Both runs average over one 100 ns period of the logic load, from 20 ns to
-* the step at 120 ns and from 140 ns to 240 ns.
+* Both runs read from 20 ns to the step at 30 ns, and over one 100 ns period
+* of the logic load from 50 ns to 150 ns. The step thus includes the load's
+* mean drop, and every figure is taken against the change measured at vdd.
 
 * tone off: readings before the step and the emitter currents on both sides
 alter @vtone[sin] = [ 0 0 24.125e9 0 0 ]
 save v(vdd) v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) v(xdet.e3) v(xdet.e3d) v(xdet.e4) v(xdet.e4d) v(xdet.e5) v(xdet.e5d) v(xdet.e6) v(xdet.e6d)
-tran 0.2n 240n 0 0.2n
+tran 0.2n 150n 0 0.2n
 set offplot = $curplot
 let points_off = length(time)
 echo "points_off = $&points_off"
-meas tran vdd_before avg v(vdd) from=20n to=120n
-meas tran vdd_after avg v(vdd) from=140n to=240n
+meas tran vdd_before avg v(vdd) from=20n to=30n
+meas tran vdd_after avg v(vdd) from=50n to=150n
 let emitters = v(xdet.e3) + v(xdet.e3d) + v(xdet.e4) + v(xdet.e4d) + v(xdet.e5) + v(xdet.e5d) + v(xdet.e6) + v(xdet.e6d)
-meas tran emit_before avg emitters from=20n to=120n
-meas tran emit_after avg emitters from=140n to=240n
+meas tran emit_before avg emitters from=20n to=30n
+meas tran emit_after avg emitters from=50n to=150n
 let idet_vdd = 100*(emit_after - emit_before)/emit_before/(vdd_after - vdd_before)
 echo "idet_vdd_pct_v = $&idet_vdd"
 foreach pair 3 4 5 6
   let diff = v(o$pair) - v(o{$pair}d)
-  meas tran off{$pair} avg diff from=20n to=120n
+  meas tran off{$pair} avg diff from=20n to=30n
   let offset_mv = 1000*off{$pair}
   echo "offset{$pair}_mv = $&offset_mv"
 end
@@ -86,28 +87,28 @@ end
 * tone on: step and 10 MHz ripple
 * The tone-off plot is kept, so its readings come from the same mismatch sample.
 alter @vtone[sin] = [ 0 0.2 24.125e9 0 0 ]
-tran 3.454e-12 240n 0 3.454e-12
+tran 3.454e-12 150n 0 3.454e-12
 let points_on = length(time)
 echo "points_on = $&points_on"
 let omega = 2*pi*1e7
-meas tran vdd_before avg v(vdd) from=20n to=120n
-meas tran vdd_after avg v(vdd) from=140n to=240n
+meas tran vdd_before avg v(vdd) from=20n to=30n
+meas tran vdd_after avg v(vdd) from=50n to=150n
 let cos_vdd = v(vdd)*cos(omega*time)
 let sin_vdd = v(vdd)*sin(omega*time)
-meas tran vdd_c integ cos_vdd from=140n to=240n
-meas tran vdd_s integ sin_vdd from=140n to=240n
+meas tran vdd_c integ cos_vdd from=50n to=150n
+meas tran vdd_s integ sin_vdd from=50n to=150n
 let ripple_vdd = sqrt(vdd_c^2 + vdd_s^2)
 let worst = 1e3
 let share_max = 0
 foreach pair 3 4 5 6
   let diff = v(o$pair) - v(o{$pair}d)
-  meas tran before avg diff from=20n to=120n
-  meas tran after avg diff from=140n to=240n
+  meas tran before avg diff from=20n to=30n
+  meas tran after avg diff from=50n to=150n
   let step_db = 20*log10(abs(vdd_after - vdd_before)/(abs(after - before) + 1e-12))
   let cos_diff = diff*cos(omega*time)
   let sin_diff = diff*sin(omega*time)
-  meas tran diff_c integ cos_diff from=140n to=240n
-  meas tran diff_s integ sin_diff from=140n to=240n
+  meas tran diff_c integ cos_diff from=50n to=150n
+  meas tran diff_s integ sin_diff from=50n to=150n
   let ripple_db = 20*log10(ripple_vdd/(sqrt(diff_c^2 + diff_s^2) + 1e-15))
   let signal = before - {$offplot}.off{$pair}
   let share = 100*abs((after - before)*0.01/(vdd_after - vdd_before)/signal)
