@@ -13,14 +13,15 @@ rswtest swtest_drive sw_test 50
 vdeten deten_drive 0 0
 rdeten deten_drive det_en 50
 
-* Receive chain
-xbias iref det_en vb idet vcas vdd 0 bias
+* Receive chain, with the test arm loaded by the six-port and the idle detectors
+xsix tone test p3 p4 p5 p6 0 sixport
 xswitch rfin test com sw_test vdd 0 spdt_switch
+xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array
+xbias iref det_en vb idet vcas vdd 0 bias
 xlna com rfout vb vdd 0 lna
 
-* Six-port and detector stand-ins
-rtest test 0 50
-
+* Tester's tone port, idle in 50 ohm
+rtone tone 0 50
 
 * LNA alone, for its own reflection at com
 iref_alone 0 iref_alone dc 100u
