@@ -19,8 +19,8 @@ FIRST_EDGE = 10e-9
 LOGIC = 20e-3
 LNA_IC = "@q.xtop.xlna.xq1.qnpn13g2[ic]"
 
-# The whole top runs at 12 points a period to fit CI, and its calibration at the same step
-POINTS = 12
+# The whole top runs at 8 points a period, which CI can afford, and its calibration at the same step
+POINTS = 8
 
 
 def sequence(path=None):

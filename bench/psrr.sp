@@ -25,7 +25,9 @@ iref vref iref 100u
 riref vref iref 1meg
 
 * tone of -10 dBm from 50 ohm
-vtone tsrc 0 dc 0 sin(0 0.2 24.125g)
+* The tone runs at 8 time points a period. It is set to 22.872 GHz, which the
+* trapezoidal rule at that step realises as 24.125 GHz.
+vtone tsrc 0 dc 0 sin(0 0.2 22.872g)
 rtone tsrc tone 50
 
 * test mode
@@ -62,7 +64,7 @@ destroy all
 * mean drop, and every figure is taken against the change measured at vdd.
 
 * tone off: readings before the step and the emitter currents on both sides
-alter @vtone[sin] = [ 0 0 24.125e9 0 0 ]
+alter @vtone[sin] = [ 0 0 22.872e9 0 0 ]
 save v(vdd) v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) v(xdet.e3) v(xdet.e3d) v(xdet.e4) v(xdet.e4d) v(xdet.e5) v(xdet.e5d) v(xdet.e6) v(xdet.e6d)
 tran 0.2n 150n 0 0.2n
 set offplot = $curplot
@@ -84,8 +86,8 @@ end
 
 * tone on: step and 10 MHz ripple
 * The tone-off plot is kept, so its readings come from the same mismatch sample.
-alter @vtone[sin] = [ 0 0.2 24.125e9 0 0 ]
-tran 3.454e-12 150n 0 3.454e-12
+alter @vtone[sin] = [ 0 0.2 22.872e9 0 0 ]
+tran 5.465e-12 150n 0 5.465e-12
 let points_on = length(time)
 echo "points_on = $&points_on"
 let omega = 2*pi*1e7

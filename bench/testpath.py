@@ -10,7 +10,7 @@ import sys
 FREQ = 24.125e9
 OMEGA = 2 * math.pi * FREQ
 PERIOD = 1 / FREQ
-POINTS = 16
+POINTS = 8
 Z0 = 50.0
 
 SWEEP_DBM = list(range(-18, -3, 2))

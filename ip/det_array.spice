@@ -15,7 +15,7 @@ xQ3d c3 b3 e3 vss npn13G2 Nx=1
 xRe3 e3 vss vss rppd w=1u l=1u                  ; 330 ohm, sets 27 uA a device and cuts its mismatch by 2.4
 xCe3 e3 vss cap_cmim w=25.8u l=25.8u            ; 1 pF, RF ground of the emitters
 xCc3 c3 vss cap_cmim w=14.1u l=14.1u            ; 0.3 pF, shorts the RF collector current
-xMc3 d3 vcas c3 vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; wide, so Vce keeps 0.45 V at slow_hot
+xMc3 d3 vcas c3 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; wide and 0.5 um long for the least Vgs, so Vce keeps about 0.4 V with the gate on Vbe
 xRd3 vdd d3 vss rppd w=2u l=14u                 ; 1.85 kohm load, 0.2 V drop
 xCd3 d3 vss cap_cmim w=14.1u l=14.1u            ; 0.3 pF, first pole of the output filter
 xRo3 d3 o3 vss rppd w=2u l=1.28u                ; 200 ohm output filter
@@ -38,7 +38,7 @@ xQ3dd c3d b3d e3d vss npn13G2 Nx=1
 xRe3d e3d vss vss rppd w=1u l=1u                ; matches Re3
 xCe3d e3d vss cap_cmim w=25.8u l=25.8u          ; matches Ce3
 xCc3d c3d vss cap_cmim w=14.1u l=14.1u          ; matches Cc3
-xMc3d d3d vcas c3d vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc3
+xMc3d d3d vcas c3d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
 xRd3d vdd d3d vss rppd w=2u l=14u               ; matches Rd3
 xCd3d d3d vss cap_cmim w=14.1u l=14.1u          ; matches Cd3
 xRo3d d3d o3d vss rppd w=2u l=1.28u             ; matches Ro3
@@ -60,7 +60,7 @@ xQ4d c4 b4 e4 vss npn13G2 Nx=1
 xRe4 e4 vss vss rppd w=1u l=1u                  ; matches Re3
 xCe4 e4 vss cap_cmim w=25.8u l=25.8u            ; matches Ce3
 xCc4 c4 vss cap_cmim w=14.1u l=14.1u            ; matches Cc3
-xMc4 d4 vcas c4 vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc3
+xMc4 d4 vcas c4 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
 xRd4 vdd d4 vss rppd w=2u l=14u                 ; matches Rd3
 xCd4 d4 vss cap_cmim w=14.1u l=14.1u            ; matches Cd3
 xRo4 d4 o4 vss rppd w=2u l=1.28u                ; matches Ro3
@@ -83,7 +83,7 @@ xQ4dd c4d b4d e4d vss npn13G2 Nx=1
 xRe4d e4d vss vss rppd w=1u l=1u                ; matches Re4
 xCe4d e4d vss cap_cmim w=25.8u l=25.8u          ; matches Ce4
 xCc4d c4d vss cap_cmim w=14.1u l=14.1u          ; matches Cc4
-xMc4d d4d vcas c4d vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc4
+xMc4d d4d vcas c4d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc4
 xRd4d vdd d4d vss rppd w=2u l=14u               ; matches Rd4
 xCd4d d4d vss cap_cmim w=14.1u l=14.1u          ; matches Cd4
 xRo4d d4d o4d vss rppd w=2u l=1.28u             ; matches Ro4
@@ -105,7 +105,7 @@ xQ5d c5 b5 e5 vss npn13G2 Nx=1
 xRe5 e5 vss vss rppd w=1u l=1u                  ; matches Re3
 xCe5 e5 vss cap_cmim w=25.8u l=25.8u            ; matches Ce3
 xCc5 c5 vss cap_cmim w=14.1u l=14.1u            ; matches Cc3
-xMc5 d5 vcas c5 vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc3
+xMc5 d5 vcas c5 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
 xRd5 vdd d5 vss rppd w=2u l=14u                 ; matches Rd3
 xCd5 d5 vss cap_cmim w=14.1u l=14.1u            ; matches Cd3
 xRo5 d5 o5 vss rppd w=2u l=1.28u                ; matches Ro3
@@ -128,7 +128,7 @@ xQ5dd c5d b5d e5d vss npn13G2 Nx=1
 xRe5d e5d vss vss rppd w=1u l=1u                ; matches Re5
 xCe5d e5d vss cap_cmim w=25.8u l=25.8u          ; matches Ce5
 xCc5d c5d vss cap_cmim w=14.1u l=14.1u          ; matches Cc5
-xMc5d d5d vcas c5d vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc5
+xMc5d d5d vcas c5d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc5
 xRd5d vdd d5d vss rppd w=2u l=14u               ; matches Rd5
 xCd5d d5d vss cap_cmim w=14.1u l=14.1u          ; matches Cd5
 xRo5d d5d o5d vss rppd w=2u l=1.28u             ; matches Ro5
@@ -150,7 +150,7 @@ xQ6d c6 b6 e6 vss npn13G2 Nx=1
 xRe6 e6 vss vss rppd w=1u l=1u                  ; matches Re3
 xCe6 e6 vss cap_cmim w=25.8u l=25.8u            ; matches Ce3
 xCc6 c6 vss cap_cmim w=14.1u l=14.1u            ; matches Cc3
-xMc6 d6 vcas c6 vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc3
+xMc6 d6 vcas c6 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
 xRd6 vdd d6 vss rppd w=2u l=14u                 ; matches Rd3
 xCd6 d6 vss cap_cmim w=14.1u l=14.1u            ; matches Cd3
 xRo6 d6 o6 vss rppd w=2u l=1.28u                ; matches Ro3
@@ -173,7 +173,7 @@ xQ6dd c6d b6d e6d vss npn13G2 Nx=1
 xRe6d e6d vss vss rppd w=1u l=1u                ; matches Re6
 xCe6d e6d vss cap_cmim w=25.8u l=25.8u          ; matches Ce6
 xCc6d c6d vss cap_cmim w=14.1u l=14.1u          ; matches Cc6
-xMc6d d6d vcas c6d vss sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches Mc6
+xMc6d d6d vcas c6d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc6
 xRd6d vdd d6d vss rppd w=2u l=14u               ; matches Rd6
 xCd6d d6d vss cap_cmim w=14.1u l=14.1u          ; matches Cd6
 xRo6d d6d o6d vss rppd w=2u l=1.28u             ; matches Ro6

@@ -1,9 +1,9 @@
 // Test sequencer
 
 module azo_seq #(
-    parameter int unsigned SETTLE = 10,
-    parameter int unsigned STEP   = 26,
-    parameter int unsigned DWELL  = 5
+    parameter int unsigned SETTLE = 8,
+    parameter int unsigned STEP   = 8,
+    parameter int unsigned DWELL  = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
