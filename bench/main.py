@@ -39,7 +39,7 @@ def sequence(path=None):
 def timing(counts):
     """Clock edge at which the request is taken, start of the readout, and the sequence's end."""
     taken = FIRST_EDGE + math.ceil((REQUEST - FIRST_EDGE) / CLOCK) * CLOCK
-    readout = taken + (1 + counts["SETTLE"]) * CLOCK
+    readout = taken + counts["SETTLE"] * CLOCK
     done = readout + 4 * (counts["STEP"] + counts["DWELL"]) * CLOCK
     return taken, readout, done
 
@@ -88,7 +88,7 @@ def reference_deck(env):
 def top_deck(env, vvp, tone_on, counts):
     half = float(env["vdd"]) / 2
     _, readout, done = timing(counts)
-    stop = done + 2 * CLOCK
+    stop = done + CLOCK
     amplitude = tp.tone_amplitude(tp.TONE_DBM) if tone_on else 0.0
     step = tp.time_step(POINTS) if tone_on else 50e-12
     lines = [

@@ -4,9 +4,10 @@ Design review
 The plan of azo-reflect-lna was reviewed before any circuit was designed, and
 again by a second reading of the plan and the specification. Each finding below
 has a failing case worked by hand, a fix, and the test or run that covers it.
-The status column says what has been run on the first-cut transistors. Figures
-name the run that made them, and all of them come from the schematic (no block
-is drawn yet).
+The status column of the first table says what was run on the first-cut
+transistors. The later tables cover the review of those transistors and of the
+change to the bias, detectors and mux that followed. Figures name the run that
+made them, and all of them come from the schematic (no block is drawn yet).
 
 Findings
 --------
@@ -149,52 +150,215 @@ Findings
        NF = 1 + inoise^2 / (4 k 290 K 50 ohm).
      - rf in the CI run on f5592d3: 3.68 dB at slow_hot, 2.73 dB at tt.
 
-Time points and CPU
--------------------
+Review of the first-cut transistors
+-----------------------------------
 
-The table compares the plan's time-point budget with the CI run of
-``signoff run signoff/azo.toml`` on commit f5592d3 at tt. Points are ngspice's
-transient time points; seconds are ngspice's analysis time for decks and the
-bench's own CPU time for command benches. Eight runs shared eight cores, so the
-seconds include some contention.
+The first cut was read block by block and its CI run repeated. Each finding was
+repaired on the schematic. "Design run" means ``signoff sim signoff/azo.toml
+BENCH --corner C`` during design; "CI run" means the closing run of ``.ci/run``
+named in the README.
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 30 8 27 30
 
-   * - Bench
-     - Plan, points a corner
-     - Points at tt
-     - Seconds at tt
-   * - rf
-     - small-signal only
-     - 0
-     - 0.3
-   * - idd
-     - none at 24 GHz
-     - 2,008
-     - 11.6
-   * - settle
-     - 0.05 M
-     - 28,694
-     - 48.7
-   * - psrr
-     - 0.2 M a sample, 8 samples
-     - 124,573 a sample (12 points a period)
-     - 214 a sample
-   * - gamma
-     - 0.4 M
-     - 263,505
-     - 465
-   * - main
-     - 1.2 M
-     - 970,960 (12 points a period)
-     - 3214
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - S21 peaked at 17.5 GHz, and gain_min at slow_hot was 9.28 dB, 8.94 dB
+       with an estimate of the drawn switch.
+     - serious
+     - The peak is the device's own roll-off, not a mistuned load: S22 was
+       already -35 dB in band. The load shunt is now rsil (its +3100 ppm/K
+       damps hardest at fast_cold), the emitter coil 46 pH, the load coil
+       0.27 nH and the output arm 234 fF.
+     - rf prints gain_peak_ghz, k_min and k_min_ghz. Design runs: gain_min
+       10.14 dB at slow_hot (11.90 tt, 11.51 slow_cold, 13.38 fast_cold), K at
+       least 1.128 (at 17 to 19 GHz), so the aim of 10.5 dB at slow_hot is
+       missed and K above 1.1 was kept, as the trade allows. With the
+       drawn-switch estimate 9.87 dB at slow_hot. The spread between slow_hot
+       and fast_cold grew from 2.8 to 3.25 dB.
+   * - D2
+     - At slow_cold the PMOS copies had 0.15 to 0.22 V across them; the LNA
+       current moved by 124 %/V and idet by 74 %/V of VDD.
+     - serious
+     - The mirror's diode side is held at the copy's drain voltage (vref) by
+       xmc and xmr. The detectors take their bias from the IREF diode itself,
+       with no PMOS and no resistor from VDD.
+     - rf prints lna_ic_vdd_pct_v, psrr prints idet_vdd_pct_v. Design runs:
+       LNA current 4.2 %/V at slow_cold and -3.7 %/V at slow_hot, but 15.8 %/V
+       at tt and 38 %/V at fast_cold, most of it the LNA's own self-heating
+       (about 9 K per volt at 1.4 kK/W), which a diode-connected reference
+       cannot follow. idet moves by 0.5 %/V at tt.
+   * - D3
+     - psrr was 22.1 to 26.0 dB in the worst of 8 samples.
+     - serious
+     - Each detector is four separate npn13G2 with a shared 330 ohm emitter
+       resistor, under an NMOS cascode whose gate sits on the quiet reference.
+       Bias from IREF alone.
+     - psrr row, 8 samples. Design runs (before the cascode was lengthened):
+       worst 55.5 to 61.0 dB. ripple_share_max_pct, the project's own row at
+       0.25 %, is 0.15 % at tt and 0.09 % at fast_cold but 0.32 % at slow_hot
+       and 0.27 % at slow_cold (attempt 1, pending). Most of it is the switch:
+       its series gate is driven at VDD, so its on-resistance and the
+       reflection at dut follow VDD (0.03 % with the switch on a quiet supply).
+   * - D4
+     - main's burst load did not reach p3's window, so the ripple case was
+       not exercised.
+     - serious
+     - main draws 20 mA at 10 MHz until the readout starts, then a steady
+       20 mA through the whole tone-on readout and nothing through the
+       tone-off readout, so every pair is read 10 mV apart. Every deck places
+       sixport, switch, detectors, mux and bias first and in that order.
+     - main at every corner in CI. make mc, which would run it on the worst
+       psrr seed, is not built yet.
+   * - D5
+     - rf ended the switch's test arm in 50 ohm and one HBT.
+     - minor
+     - rf loads it with the six-port, the detector array and the bias, with
+       det_en low.
+     - rf. The gain at tt did not move (11.90 dB).
+   * - D6
+     - The pads were left out of main and settle because a rising pin stalled
+       ngspice.
+     - serious
+     - The kit's dantenna model (in the pad's secondary protection) jumps in
+       current and stored charge at a reverse bias of 3 n Vt, and a pin
+       rising from 0 V at the tone's step cannot cross that point. The
+       benches drive the pads' iovss at -0.2 V, so the junctions start beyond
+       it. Pad leakage rises from 0.63 to 0.75 nA a pin at ss and 85 C.
+     - main and settle carry the pads. A 12 ns pin rise at the tone's step:
+       3489 points in 29.5 s, against a stall after 140 ps before. The pads
+       still cost about 3.5 times as much a point as the path without them.
+   * - D7
+     - CI took 106 minutes and 227 CPU-minutes.
+     - serious
+     - Pins driven from lower impedance (1.85 kohm detector loads, 0.24 kohm
+       mux gates), so SETTLE 10, STEP 8 and DWELL 1 replace 10, 26 and 5.
+       main's four ngspice runs start side by side. Tone-off passes run at a
+       50 ps step. The test-mode benches run at 8 points a period with the
+       warped tone. psrr covers 150 ns instead of 430.
+     - The time table below. The budget of 200 CPU-minutes is not met yet
+       (see signoff/pending).
+   * - D8
+     - settle was 19.1 ns at fast_cold.
+     - minor
+     - Shorter output filter (1.6 ns) behind the cascode.
+     - settle design runs: 8.0 ns at tt, 9.5 slow_hot, 9.3 slow_cold, 6.6
+       fast_cold.
+   * - D9
+     - ``make setup`` failed where the system Python is externally managed,
+       and a binary file made azo-reflect stop with a traceback.
+     - minor
+     - A virtual environment under build/; every input file is read as UTF-8
+       and refused with status 2 when it is not text.
+     - ``test_binary_or_non_utf8_file_refused`` (binary, Latin-1 and NUL
+       bytes, in each of the four file roles) and
+       ``test_binary_file_refused_by_installed_command`` pass.
 
-The point counts are within the plan. The cost of a point is not: the plan
-priced it at 1 ms, and the test path takes about 1.8 ms (gamma) and the whole
-top about 3.3 ms, because every PSP MOS and every r3_cmc resistor of the kit
-is a compiled model. The main bench therefore runs at 12 points a period, with
-its tone placed so that the step realises 24.125 GHz, and the kit's analog pads
-are left out of the 24 GHz runs (signoff/pending). The whole CI run took
-106 minutes on eight cores against the aim of 30; main, which signoff
-starts after the benches of the rows above it, is the longest part.
+The planned corner work was reviewed once more (P1 to P5). P1 set the CPU
+budget and the drawing of the core in .ci/run, P2 added the ripple share, P3
+moved the ripple case into psrr under mismatch and put the blocks in one order,
+P4 moved R6's offset comparison to the detector outputs (main prints
+offset_delta_uv from xtop.o3 minus o3d and so on), and P5 set the trade of gain
+against K recorded under D1.
+
+Review of the bias, detector and mux change
+-------------------------------------------
+
+The change to the bias, det_array and test_mux was given to a reviewer with only
+the specification and a description of the change. Its first form buffered the
+pins with NMOS followers. The findings led to a second form, without followers,
+which a second reviewer read the same way. Both reviewers checked their numbers
+in their own small ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - Four Nx = 1 detectors on a reference of one Nx = 1 at 100 uA run
+       400 uA a side, and a 2.4 kohm load would need 0.96 V.
+     - serious
+     - A 330 ohm emitter resistor shared by the four sets 27 uA a device.
+     - psrr and gamma print the operating points.
+   * - C2
+     - A follower at the pins turns the supply's common-mode ripple into a
+       differential error through its level-dependent gain: 24.7 dB at a
+       50 mV lit-to-dummy difference.
+     - serious
+     - The followers were dropped. The mux drives the pins from the
+       detectors' own outputs.
+     - main at every corner.
+   * - C3
+     - vcas taken at the iref pin, 0.15 V above the diode, leaves 53 mV to a
+       1.08 V rail for whatever sources IREF in service.
+     - serious
+     - The pin sits on the diode, and vcas is a filtered copy of it. The
+       cascode is 80/0.5 um for the least Vgs.
+     - gamma prints vce_lit_min_v.
+   * - C4
+     - main at 900 ns with the pads costs 21 to 38 minutes a corner.
+     - serious
+     - Tone-off at 50 ps, the four runs side by side, 8 points a period.
+     - The time table. Not met yet.
+   * - C5, E6
+     - A 75 mV pair step needs 66 ns with a follower, and without one tau is
+       about 18 ns at 600 ohm; STEP 6 leaves 76 uV.
+     - minor
+     - With 1.85 kohm loads tau is about 29 ns. STEP 8 leaves a residue that
+       differs between the passes only by the previous pair's signal times
+       e^-5.5.
+     - settle prints pin_step60_ns (233 ns at tt); main's err.
+   * - C6, E4
+     - det_en rising pulls dref down by charge sharing, the LNA reference
+       collapses for about 100 ns, and in test mode the LNA runs 3 to 8 %
+       low because the detectors' base current comes from IREF.
+     - minor
+     - SETTLE 10 (200 ns) plus STEP 8 before pair 3 is read. The test-mode
+       shift is not removed; main's reference is the LNA's S11 at its
+       test-mode bias, and the datasheet must state it.
+     - main prints lna_ic_test_ma (6.09 mA at tt against 6.08 mA in rf).
+   * - C7
+     - A follower's gain is not common to every pair.
+     - minor
+     - No follower.
+     - none needed
+   * - C8
+     - An NMOS pass device for dref would have 0.22 V of gate drive.
+     - minor
+     - PMOS xmp4.
+     - rf and psrr
+   * - E1
+     - The whole-top run still misses CI's time.
+     - serious
+     - As C4.
+     - The time table. Not met yet.
+   * - E2
+     - The PMOS switch dref to idet has its well on VDD, so body effect puts
+       VDD into the base-current drop: 3.3 to 79 %/V.
+     - serious
+     - The well of xmp4 sits on dref.
+     - psrr prints idet_vdd_pct_v.
+   * - E3
+     - Four bases load the step-up: the input moves to 47 + j96 ohm and the
+       signal falls to 0.6 times.
+     - serious
+     - Lb 0.74 nH and Rb 1.2 kohm bring the input back to 61 + j4.6 ohm.
+       The weakest reading is 2.9 mV at slow_hot.
+     - psrr prints each pair's signal.
+   * - E5
+     - With vcas on Vbe a small cascode leaves 0.21 to 0.33 V on the
+       collector.
+     - minor
+     - An 80/0.5 um cascode, whose Vgs is 60 to 70 mV below a 40/0.3 um one.
+     - gamma prints vce_lit_min_v.
+

@@ -112,10 +112,11 @@ Sequencer's XSPICE devices tightened the time step
 
 Supply rejection lost under mismatch
    psrr gave 26 dB at tt in the worst of 8 mismatch samples. The kit's HBT
-   mismatch puts up to 125 mV of offset on a pair, and idet moves by 33% per
-   volt of VDD, because the bias block's idet copy (L = 1 um) has the whole
-   supply change across its drain while its diode does not. Not fixed yet; the
-   row stays in signoff/pending.
+   mismatch puts up to 125 mV of offset on a pair, and idet moved by 33% per
+   volt of VDD, because the bias block's idet copy (L = 1 um) had the whole
+   supply change across its drain while its diode did not. The detectors now
+   take their bias from the IREF diode, each is four separate devices on a
+   shared emitter resistor, and a cascode holds their Vce (see below).
 
 Main reading 0.018 from the LNA's S11
    With supply decoupling in place, the whole top read the LNA 0.018 away
@@ -141,3 +142,57 @@ Command benches found no blocks
    A command bench receives only the cells named in its ``cell`` key, so the
    first gamma and main runs stopped at an unknown subcircuit. Both now list
    every block they place, the kit's sg13g2_buf_4 and the analog pad.
+
+Repairs after the first cut
+---------------------------
+
+These were met while the LNA, bias, detectors, mux and benches were repaired,
+in design runs of one bench at one corner.
+
+LNA gain peak could not be moved into the band
+   A smaller load coil and series arm moved the peak to 19 to 22 GHz but cost
+   0.3 to 1.1 dB in band, and 15% more current gave 0.25 dB. The band already
+   sat at the best the device allows. The rppd load shunt became rsil, whose
+   rise with temperature damps most at fast_cold, and the K margin this freed
+   bought a 46 pH emitter coil.
+
+Mirror cascode gate collapsed
+   xmc with its gate on ground pulled the diode side fully on and the LNA drew
+   15 to 47 mA. Its gate now comes from xmr, one finger of it at a tenth of
+   its current, whose source sits on vref.
+
+Level shifters rejected
+   The kit's pnpMPA has a beta of 1.1, and a thick-oxide PMOS tracked Vbe to
+   within -36 to +68 mV only, so neither could set the diode side's drain.
+
+Cascode gates floating
+   The first bias gave its vcas port no connection, so the cascode gates sat
+   at 0.31 V and the detectors had 8 mV of Vce. vcas is now a filtered copy of
+   the reference diode's node.
+
+Detector cascode too small
+   A 4/0.5 um cascode left 0.22 V of Vce. It is 80/0.5 um, whose Vgs is 60 to
+   70 mV below a 40/0.3 um device at every corner (0.5 um has less Vgs than
+   0.13 um in this kit).
+
+Input match lost with four bases
+   Splitting each detector into four devices loaded the step-up with four
+   times the base capacitance, and its input moved to 173 + j72 ohm. Lb was
+   cut to 0.74 nH and Rb raised to 1.2 kohm (61 + j4.6 ohm).
+
+Pads stalled a rising pin
+   In the kit's dantenna model ibv is not scaled by area and nbv is 48.9, so
+   the breakdown point, adjusted for temperature, lands near -23 V and every
+   reverse bias beyond -3 n Vt uses the breakdown formula. Current and stored
+   charge jump there, and Newton cannot cross the point at a ps step. No
+   simulator option helped. The benches drive the pads' iovss at -0.2 V, so
+   the junctions start beyond the jump.
+
+psrr figures read per pair from the wrong sample
+   ``$off{$pair}`` did not expand per pair and gave a signal of -3010 mV. The
+   deck keeps the tone-off plot and reads ``{$offplot}.off{$pair}``.
+
+psrr cost per point doubled
+   32 HBTs with self-heating and 8 PSP cascodes made a point cost about
+   3.6 ms against 1.8 ms, so 64% fewer points saved only 20 to 30% of the
+   time. The bench now runs at 8 points a period with the warped tone.

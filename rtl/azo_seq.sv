@@ -1,7 +1,7 @@
 // Test sequencer
 
 module azo_seq #(
-    parameter int unsigned SETTLE = 8,
+    parameter int unsigned SETTLE = 10,
     parameter int unsigned STEP   = 8,
     parameter int unsigned DWELL  = 1
 ) (

@@ -71,6 +71,10 @@ is `signoff run signoff/azo.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list in `signoff/pending`, which CI prints.
 
+`make setup` creates a virtual environment in `build/venv` and installs the
+calibration command and its test runner there, so the system Python is never
+changed.
+
 Run the whole IP at typical (small-signal and noise in normal mode, then test mode
 on the fifteen bench loads, then the sequenced readout of the LNA):
 
@@ -81,11 +85,18 @@ measurement, then `signoff run` on every configuration in `signoff/`):
 
     make setup test
 
+Run every bench at the four locked corners and write `doc/corners.rst`, or run the
+shortest bench of each block at the crossings of the specification's ranges
+(`crossings/azo_crossings.toml`, outside CI) and write `doc/crossings.rst`:
+
+    make corners
+    make crossings
+
 `make typ` leaves the tester's files in `runs/tt/`. You can then calibrate and
 read them yourself:
 
-    azo-reflect cal --loads bench/cal6.csv --det runs/tt/cal.csv > cal.json
-    azo-reflect gamma --cal cal.json --det runs/tt/test9.csv
+    build/venv/bin/azo-reflect cal --loads bench/cal6.csv --det runs/tt/cal.csv > cal.json
+    build/venv/bin/azo-reflect gamma --cal cal.json --det runs/tt/test9.csv
 
 ## Calibration files
 
@@ -101,7 +112,8 @@ coefficient at the switch's common port in 50 ohm.
 lie on or near one circle or line. `gamma` refuses a reading whose three circles
 miss one another by more than 0.03 rms, and, when a file holds three or more
 distinct loads, a detector order that another order of v4 to v6 fits nearly as
-well. Every refusal exits with status 2 and writes nothing.
+well. A file that is not UTF-8 text is refused too. Every refusal exits with
+status 2 and writes nothing.
 
 ## Layout of the project
 
@@ -112,5 +124,6 @@ well. Every refusal exits with status 2 and writes nothing.
 | `azo_reflect/` | The calibration and readout command |
 | `bench/` | ngspice benches, the bench loads and the scripts of the command benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review and design failures |
+| `crossings/` | The configuration of the crossing corners, which CI does not run |
+| `doc/` | Design review, design failures, the results tables and their generator |
 | `tests/` | Unit tests, their cases and the planted faults |
