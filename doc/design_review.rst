@@ -200,9 +200,11 @@ named in the README.
        resistor, under an NMOS cascode whose gate sits on the quiet reference.
        Bias from IREF alone.
      - psrr row, 8 samples. Design runs (before the cascode was lengthened):
-       worst 55.5 to 61.0 dB. ripple_share_max_pct, the project's own row at
-       0.25 %, is 0.15 % at tt and 0.09 % at fast_cold but 0.32 % at slow_hot
-       and 0.27 % at slow_cold (attempt 1, pending). Most of it is the switch:
+       worst 55.5 to 61.0 dB. CI run: worst 57.6, 55.6, 53.3 and 61.2 dB at
+       tt, slow_hot, slow_cold and fast_cold. ripple_share_max_pct, the
+       project's own row at 0.25 %, is 0.18 % at tt and 0.10 % at fast_cold
+       but 0.36 % at slow_hot and 0.32 % at slow_cold in the CI run (attempt
+       1, pending). Most of it is the switch:
        its series gate is driven at VDD, so its on-resistance and the
        reflection at dut follow VDD (0.03 % with the switch on a quiet supply).
    * - D4
@@ -213,8 +215,9 @@ named in the README.
        20 mA through the whole tone-on readout and nothing through the
        tone-off readout, so every pair is read 10 mV apart. Every deck places
        sixport, switch, detectors, mux and bias first and in that order.
-     - main at every corner in CI. make mc, which would run it on the worst
-       psrr seed, is not built yet.
+     - main at every corner. CI run: err 0.0074, 0.0082, 0.0087 and 0.0088
+       at tt, slow_hot, slow_cold and fast_cold. make mc, which would run it
+       on the worst psrr seed, is not built yet.
    * - D5
      - rf ended the switch's test arm in 50 ohm and one HBT.
      - minor
@@ -241,14 +244,14 @@ named in the README.
        main's four ngspice runs start side by side. Tone-off passes run at a
        50 ps step. The test-mode benches run at 8 points a period with the
        warped tone. psrr covers 150 ns instead of 430.
-     - The time table below. The budget of 200 CPU-minutes is not met yet
-       (see signoff/pending).
+     - The time table below. The CI run took 42.9 minutes on eight cores,
+       within 45, and 284 CPU-minutes, over the budget of 200 (pending).
    * - D8
      - settle was 19.1 ns at fast_cold.
      - minor
      - Shorter output filter (1.6 ns) behind the cascode.
-     - settle design runs: 8.0 ns at tt, 9.5 slow_hot, 9.3 slow_cold, 6.6
-       fast_cold.
+     - settle in the CI run: 8.4 ns at tt, 10.1 at slow_hot, 9.8 at
+       slow_cold and 7.0 at fast_cold.
    * - D9
      - ``make setup`` failed where the system Python is externally managed,
        and a binary file made azo-reflect stop with a traceback.
@@ -323,10 +326,11 @@ in their own small ngspice runs.
        collapses for about 100 ns, and in test mode the LNA runs 3 to 8 %
        low because the detectors' base current comes from IREF.
      - minor
-     - SETTLE 10 (200 ns) plus STEP 8 before pair 3 is read. The test-mode
-       shift is not removed; main's reference is the LNA's S11 at its
-       test-mode bias, and the datasheet must state it.
-     - main prints lna_ic_test_ma (6.09 mA at tt against 6.08 mA in rf).
+     - SETTLE 10 (200 ns) plus STEP 8 before pair 3 is read. main's
+       reference is the LNA's S11 at its test-mode bias.
+     - main prints lna_ic_test_ma. CI run: 6.09, 5.69, 5.92 and 6.58 mA
+       against 6.09, 5.79, 5.89 and 6.51 mA in normal mode (rf), so the shift
+       that the review estimated was not seen.
    * - C7
      - A follower's gain is not common to every pair.
      - minor
@@ -362,3 +366,58 @@ in their own small ngspice runs.
      - An 80/0.5 um cascode, whose Vgs is 60 to 70 mV below a 40/0.3 um one.
      - gamma prints vce_lit_min_v.
 
+Time points and CPU
+-------------------
+
+The closing run of ``.ci/run`` on a clean clone of commit fdbd8dd with an empty
+HOME took 2572 s on eight cores and 17,045 CPU seconds (284 CPU-minutes), by
+``/usr/bin/time`` around the whole script. The table gives each bench's time
+points and CPU seconds a corner in that run. Seconds are ngspice's analysis time
+for decks and the bench's own CPU time for command benches. Up to fourteen runs
+shared eight cores, so the seconds include contention.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Points a run
+     - Seconds a run
+     - CPU seconds in all
+   * - main
+     - 4 corners, 4 ngspice runs each
+     - 282,000 to 284,000
+     - 3,228 to 3,564
+     - 13,381
+   * - psrr
+     - 32 samples
+     - 28,625 to 28,689
+     - 95 to 263
+     - 4,625
+   * - gamma
+     - 4 corners
+     - 128,108 to 128,645
+     - 474 to 524
+     - 1,973
+   * - settle
+     - 4 corners
+     - 28,754 to 28,771
+     - 236 to 256
+     - 977
+   * - idd
+     - tt
+     - 2,008
+     - 12
+     - 12
+   * - rf
+     - 4 corners, and 4 more for the planted fault
+     - small-signal only
+     - 1 to 3
+     - 6, and the fault's runs (not counted)
+
+main is 79 % of the total. Its tone-on pass runs the whole top with both pads at
+8 points a period over 45 cycles of the 50 MHz clock, and the pads make a point
+cost about 3.5 times as much as the path without them. A two-core machine would
+need about 142 minutes, over CI's stop at 120, so the budget of 200 CPU-minutes
+stays open in signoff/pending. Detector outputs of lower impedance would shorten
+STEP and SETTLE, which is the next lever.

@@ -16,9 +16,10 @@ def collect(root):
     found = defaultdict(dict)
     for folder, _, files in os.walk(root):
         parts = os.path.relpath(folder, root).split(os.sep)
-        if "spec" not in parts:
+        # Planted-fault runs live under faults/ and are left out
+        if parts[0] != "spec":
             continue
-        tail = parts[parts.index("spec") + 1:]
+        tail = parts[1:]
         if len(tail) < 2:
             continue
         bench, run = tail[0], "/".join(tail[1:])
@@ -36,19 +37,37 @@ def collect(root):
     return found
 
 
+def by_corner(runs):
+    """Runs grouped by corner, mismatch samples together."""
+    groups = defaultdict(list)
+    for run, figures in runs.items():
+        groups[re.sub(r"_sample_\d+$", "", run)].append(figures)
+    return groups
+
+
+def cell(samples, name):
+    values = [float(f[name]) for f in samples if name in f]
+    if not values:
+        return "missing"
+    if len(samples) == 1:
+        return f"{values[0]:.6g}"
+    return f"{min(values):.6g} to {max(values):.6g} ({len(values)} of {len(samples)} samples)"
+
+
 def table(found, title, source):
     lines = [title, "=" * len(title), "", source, ""]
     for bench in sorted(found):
-        runs = sorted(found[bench])
-        names = sorted({n for r in runs for n in found[bench][r]})
+        groups = by_corner(found[bench])
+        corners = sorted(groups)
+        names = sorted({n for c in corners for f in groups[c] for n in f})
         lines += [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", ""]
         lines.append("   * - Figure")
-        lines += [f"     - {r}" for r in runs]
-        lines.append("   * - printed")
-        lines += [f"     - {'yes' if found[bench][r] else 'no figures, the run failed'}" for r in runs]
+        lines += [f"     - {c}" for c in corners]
+        lines.append("   * - runs that printed")
+        lines += [f"     - {sum(1 for f in groups[c] if f)} of {len(groups[c])}" for c in corners]
         for name in names:
             lines.append(f"   * - {name}")
-            lines += [f"     - {found[bench][r].get(name, 'missing')}" for r in runs]
+            lines += [f"     - {cell(groups[c], name)}" for c in corners]
         lines.append("")
     return "\n".join(lines)
 

@@ -30,37 +30,51 @@ applied.
 
 ## Results
 
-These figures come from the schematic (no block is drawn yet), in the CI run of
-`signoff run signoff/azo.toml` on commit f5592d3, at the four locked corners. psrr is
-the worst of 8 fixed-seed mismatch samples at each corner. The full list of what is
-not met or not built is in `signoff/pending`.
+These figures come from the schematic (no block is drawn yet), in the run of
+`.ci/run` on a clean clone of commit fdbd8dd with an empty HOME, at the four locked
+corners. psrr and the ripple share are the worst of 8 fixed-seed mismatch samples
+at each corner. The full list of what is not met or not built is in
+`signoff/pending`, and `doc/corners.rst` holds every figure that each bench printed
+in that run. The run took 42.9 minutes on eight cores and 284 CPU-minutes.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Gain, RFIN to RFOUT, 24.0 to 24.25 GHz (dB) | at least 9 | 10.83 | 9.28 | 10.46 | 12.11 |
-| Noise figure at 24.125 GHz, 290 K source (dB) | at most 6 | 2.73 | 3.68 | 2.49 | 1.92 |
-| S11 at RFIN over the band (dB) | at most -8 | -18.5 | -19.2 | -19.7 | -18.2 |
-| Rollett K, 1 to 60 GHz | above 1 | 1.27 | 1.38 | 1.21 | 1.22 |
-| LNA current a finger (mA) | | 0.601 | 0.537 | 0.522 | 0.672 |
-| Normal-mode supply current (mA) | at most 10 | 6.75 | | | |
-| Gamma error over the nine test loads | at most 0.05 | 0.00008 | 0.00003 | 0.00008 | 0.00031 |
-| Lowest lit detector Vce (V) | | 0.878 | 0.780 | 0.748 | 0.958 |
-| Detector settling to 1% (ns) | at most 20 | 14.6 | 13.9 | 15.4 | 19.1 |
-| Pin settling, first selection (ns) | | 149 | 186 | 197 | 124 |
-| Supply rejection with mismatch (dB) | at least 36 | 26.0 | 25.5 | 22.1 | 25.5 |
-| Gamma read through the whole top, error | at most 0.05 | 0.003 | 0.003 | 0.004 | 0.004 |
-| LNA current in test mode (mA) | | 6.06 | 5.39 | 5.22 | 6.79 |
+| Gain, RFIN to RFOUT, 24.0 to 24.25 GHz (dB) | at least 9 | 11.90 | 10.14 | 11.51 | 13.38 |
+| Frequency of the gain peak (GHz) | | 17.9 | 17.5 | 17.2 | 18.1 |
+| Noise figure at 24.125 GHz, 290 K source (dB) | at most 6 | 2.73 | 3.69 | 2.49 | 1.92 |
+| S11 at RFIN over the band (dB) | at most -8 | -14.7 | -16.4 | -15.7 | -14.9 |
+| Rollett K, 1 to 60 GHz (least, at GHz) | above 1 | 1.18 at 18.2 | 1.33 at 17.7 | 1.13 at 17.2 | 1.13 at 18.6 |
+| LNA current a finger (mA) | | 0.609 | 0.579 | 0.589 | 0.651 |
+| LNA current's move with VDD (%/V) | | 15.7 | -3.8 | 3.9 | 38.1 |
+| Normal-mode supply current (mA) | at most 10 | 6.79 | | | |
+| Gamma error over the nine test loads | at most 0.05 | 0.0018 | 0.0032 | 0.0039 | 0.0031 |
+| Lowest lit detector collector (V) | | 0.451 | 0.394 | 0.438 | 0.514 |
+| Detector settling to 1% (ns) | at most 20 | 8.4 | 10.1 | 9.8 | 7.0 |
+| Pin settling to 20 uV, first selection (ns) | | 318 | 354 | 353 | 285 |
+| Supply rejection with mismatch (dB) | at least 36 | 57.6 | 55.6 | 53.3 | 61.2 |
+| Reading change for 10 mV of supply, share of the signal (%) | at most 0.25 (own row) | 0.18 | 0.36 | 0.32 | 0.10 |
+| Detector bias move with VDD (%/V) | | 1.1 | 1.3 | 1.1 | 0.9 |
+| Gamma read through the whole top, error | at most 0.05 | 0.0074 | 0.0082 | 0.0087 | 0.0088 |
+| LNA current in test mode (mA) | | 6.09 | 5.69 | 5.92 | 6.58 |
 
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
-bench calibrates the same way, then runs the whole top with the sequencer in d_cosim,
-reads each pair through the mux at the pins during its ready window with the tone off
-and on, and compares the gamma that `azo-reflect` returns with the LNA's small-signal
-S11 at the common port. Both run the tone slightly below 24.125 GHz (23.814 GHz at 16
-time points a period, 23.571 GHz at 12), because the trapezoidal rule at a fixed step
-realises every coil and capacitor at a frequency above the tone. The offset puts that
-realised frequency at 24.125 GHz.
+bench calibrates the same way, then runs the whole top with the sequencer in d_cosim
+and the kit's analog pads on the pins, reads each pair through the mux and pads
+during its ready window with the tone off and on, and compares the gamma that
+`azo-reflect` returns with the LNA's small-signal S11 at the common port. In the
+tone-on pass the sensor logic draws a steady 20 mA through the whole readout, and
+nothing in the tone-off pass, so every pair is read at supplies about 10 mV apart.
+The test-mode benches run at 8 time points a period with the tone at 22.872 GHz,
+because the trapezoidal rule at a fixed step realises every coil and capacitor at a
+frequency above the tone, and that offset puts the realised frequency at
+24.125 GHz.
 
+The tester reads the LNA's S11 at its test-mode bias, within 2% of its normal-mode
+current at every corner (rf gives 6.09, 5.79, 5.89 and 6.51 mA for the whole
+device). The analog pads' iovss is driven at -0.2 V in
+the benches, because the kit's dantenna model stalls ngspice where a rising pin
+crosses a reverse bias of 3 n Vt (see `doc/failures.rst`).
 
 ## Using it
 
