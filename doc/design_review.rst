@@ -84,8 +84,9 @@ Findings
        20 ns, and STEP = 15 leaves 0.6 mV on a weak reading.
      - serious
      - settle_ns is taken at the detector outputs with the mux deselected,
-       pin_settle_ns is printed apart, STEP = 26, pair 3 is selected during
-       SETTLE, and the filter tau is about 2 ns.
+       pin_settle_ns is printed apart, STEP = 26 in the first cut (8 since
+       the repairs, see D7), pair 3 is selected during SETTLE, and the
+       filter tau is about 2 ns.
      - CI run on f5592d3: settle_ns from 13.9 (slow_hot) to 19.1
        (fast_cold), pin_settle_ns from 124 to 197 (first selection from 0 V,
        tone off, pins without the pad cells). The run with self-heating off
