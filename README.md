@@ -65,7 +65,7 @@ during its ready window with the tone off and on, and compares the gamma that
 `azo-reflect` returns with the LNA's small-signal S11 at the common port. In the
 tone-on pass the sensor logic draws a steady 20 mA through the whole readout, and
 nothing in the tone-off pass, so every pair is read at supplies about 10 mV apart.
-The test-mode benches run at 8 time points a period with the tone at 22.872 GHz,
+The gamma, main and psrr benches run at 8 time points a period with the tone at 22.872 GHz,
 because the trapezoidal rule at a fixed step realises every coil and capacitor at a
 frequency above the tone, and that offset puts the realised frequency at
 24.125 GHz.
