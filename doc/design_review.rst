@@ -372,7 +372,8 @@ Time points and CPU
 
 The closing run of ``.ci/run`` on a clean clone of commit fdbd8dd with an empty
 HOME took 2572 s on eight cores and 17,045 CPU seconds (284 CPU-minutes), by
-``/usr/bin/time`` around the whole script. The table gives each bench's time
+``/usr/bin/time`` around the whole script. A repeat on commit 461796a, which
+changed documents only, gave the same figures in 2396 s and 16,124 CPU seconds. The table gives each bench's time
 points and CPU seconds a corner in that run. Seconds are ngspice's analysis time
 for decks and the bench's own CPU time for command benches. Up to fourteen runs
 shared eight cores, so the seconds include contention.

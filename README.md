@@ -35,7 +35,8 @@ These figures come from the schematic (no block is drawn yet), in the run of
 corners. psrr and the ripple share are the worst of 8 fixed-seed mismatch samples
 at each corner. The full list of what is not met or not built is in
 `signoff/pending`, and `doc/corners.rst` holds every figure that each bench printed
-in that run. The run took 42.9 minutes on eight cores and 284 CPU-minutes.
+in that run. The run took 42.9 minutes on eight cores and 284 CPU-minutes, and a
+repeat on commit 461796a gave the same figures in 39.9 minutes and 269 CPU-minutes.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
