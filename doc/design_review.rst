@@ -234,8 +234,9 @@ named in the README.
        rising from 0 V at the tone's step cannot cross that point. The
        benches drive the pads' iovss at -0.2 V, so the junctions start beyond
        it. Pad leakage rises from 0.63 to 0.75 nA a pin at ss and 85 C.
-     - main and settle carry the pads. A 12 ns pin rise at the tone's step:
-       3489 points in 29.5 s, against a stall after 140 ps before. The pads
+     - main and settle carry the pads. Design run of the test path and mux
+       at tt, a 12 ns pin rise at the tone's step: 3489 points in 29.5 s,
+       against a stall after 140 ps before. The pads
        still cost about 3.5 times as much a point as the path without them.
    * - D7
      - CI took 106 minutes and 227 CPU-minutes.
@@ -358,7 +359,8 @@ in their own small ngspice runs.
        signal falls to 0.6 times.
      - serious
      - Lb 0.74 nH and Rb 1.2 kohm bring the input back to 61 + j4.6 ohm.
-       The weakest reading is 2.9 mV at slow_hot.
+       The weakest signal is 3.2 mV at slow_hot in the CI run (psrr,
+       8 samples).
      - psrr prints each pair's signal.
    * - E5
      - With vcas on Vbe a small cascode leaves 0.21 to 0.33 V on the

@@ -196,3 +196,10 @@ psrr cost per point doubled
    32 HBTs with self-heating and 8 PSP cascodes made a point cost about
    3.6 ms against 1.8 ms, so 64% fewer points saved only 20 to 30% of the
    time. The bench now runs at 8 points a period with the warped tone.
+
+Mux leakage over 1 nA before the first selection
+   With 56/8 um gates, one off gate leaks 0.62 nA at ss and 85 C, 4.0 nA at tt
+   and 20 nA at ff when a pin sits at 0 V and the detector output at
+   VDD - 0.15 V. That state exists only before pair 3 is first selected, when
+   nothing is read. During the readout three off gates leak 0.27 to 0.7 nA a
+   pin with about 60 mV across them. Not fixed; listed in signoff/pending.
