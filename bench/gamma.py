@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import testpath as tp  # noqa: E402
 
-LIT_VCE = [(f"vce{p}", f"v(xdet.{node})") for p, node in zip(tp.PAIRS, ("c3", "c4", "c5", "c6"))]
+LIT_VCE = [(f"vce{p}", f"v(xdet.xcore.{node})") for p, node in zip(tp.PAIRS, ("c3", "c4", "c5", "c6"))]
 
 
 def deck(env, cal_loads, test_loads, points=tp.POINTS):

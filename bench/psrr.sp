@@ -65,14 +65,14 @@ destroy all
 
 * tone off: readings before the step and the emitter currents on both sides
 alter @vtone[sin] = [ 0 0 22.872e9 0 0 ]
-save v(vdd) v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) v(xdet.e3) v(xdet.e3d) v(xdet.e4) v(xdet.e4d) v(xdet.e5) v(xdet.e5d) v(xdet.e6) v(xdet.e6d)
+save v(vdd) v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) v(xdet.xcore.e3) v(xdet.xcore.e3d) v(xdet.xcore.e4) v(xdet.xcore.e4d) v(xdet.xcore.e5) v(xdet.xcore.e5d) v(xdet.xcore.e6) v(xdet.xcore.e6d)
 tran 0.2n 150n 0 0.2n
 set offplot = $curplot
 let points_off = length(time)
 echo "points_off = $&points_off"
 meas tran vdd_before avg v(vdd) from=20n to=30n
 meas tran vdd_after avg v(vdd) from=50n to=150n
-let emitters = v(xdet.e3) + v(xdet.e3d) + v(xdet.e4) + v(xdet.e4d) + v(xdet.e5) + v(xdet.e5d) + v(xdet.e6) + v(xdet.e6d)
+let emitters = v(xdet.xcore.e3) + v(xdet.xcore.e3d) + v(xdet.xcore.e4) + v(xdet.xcore.e4d) + v(xdet.xcore.e5) + v(xdet.xcore.e5d) + v(xdet.xcore.e6) + v(xdet.xcore.e6d)
 meas tran emit_before avg emitters from=20n to=30n
 meas tran emit_after avg emitters from=50n to=150n
 let idet_vdd = 100*(emit_after - emit_before)/emit_before/(vdd_after - vdd_before)
