@@ -26,10 +26,11 @@ class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.frame = pya.DCplxTrans()
 
     def box(self, layer, x1, y1, x2, y2):
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+        self.cell.shapes(self.layout.layer(*layer)).insert(self.frame * box)
 
     def wire(self, level, points, width=None):
         """A Manhattan wire on metal level 1 to 6 through the points."""
@@ -59,15 +60,16 @@ class Sheet:
         self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         self.box(METALS[0], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
-    def place(self, device, x, y, flip=False):
-        """A kit device with its origin at (x, y), flipped left to right if asked."""
-        trans = pya.DCplxTrans(1, 180, True, x, y) if flip else pya.DCplxTrans(1, 0, False, x, y)
-        self.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+    def place(self, device, x, y, flip=False, angle=0):
+        """A kit device with its origin at (x, y), turned and then flipped left to right if asked."""
+        trans = pya.DCplxTrans(1, 180 + angle, True, x, y) if flip else pya.DCplxTrans(1, angle, False, x, y)
+        self.cell.insert(pya.DCellInstArray(device.cell_index(), self.frame * trans))
         return trans
 
     def label(self, level, text, x, y):
         metal = METALS[level - 1]
-        self.cell.shapes(self.layout.layer(metal[0], 25)).insert(pya.DText(text, x, y))
+        point = self.frame * pya.DPoint(x, y)
+        self.cell.shapes(self.layout.layer(metal[0], 25)).insert(pya.DText(text, point.x, point.y))
 
 
 class Kit:
@@ -232,13 +234,219 @@ def switch(layout, kit_cells):
     return sheet
 
 
+def capacitor(sheet, kit_cells, x, y, size, tab, reach=3.4):
+    """A square cap_cmim with its corner at (x, y) and its top plate brought out on a TopMetal1 tab.
+
+    tab is the side ("down", "up", "left" or "right") on which the tab leaves.
+    The tab ends on a Metal5 island with a TopVia1, taken down to Metal4;
+    returns that Metal4 point and the cap's box."""
+    sheet.place(kit_cells.pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
+    middle = size / 2
+    ends = {"down": (x + middle, y - 0.6 - reach), "up": (x + middle, y + size + 0.6 + reach),
+            "left": (x - 0.6 - reach, y + middle), "right": (x + size + 0.6 + reach, y + middle)}
+    ex, ey = ends[tab]
+    cx, cy = x + middle, y + middle
+    sheet.box(METALS[5], min(cx, ex) - 1.0, min(cy, ey) - 1.0, max(cx, ex) + 1.0, max(cy, ey) + 1.0)
+    sheet.box(METALS[4], ex - 0.6, ey - 0.6, ex + 0.6, ey + 0.6)
+    sheet.box(VIAS[4], ex - 0.21, ey - 0.21, ex + 0.21, ey + 0.21)
+    sheet.via(ex, ey, 4, 5, 2, 2)
+    return pya.DPoint(ex, ey), pya.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
+
+
+def quad(sheet, kit_cells):
+    """The lit detector's four npn13G2 in its half of the quad, and their straps.
+
+    The dummy's half is the same drawing turned by 180 degrees, which gives
+    ABBA over BAAB. Exits go up on Metal3: base at x -12.5, collector at -7.2
+    and emitter at -1.0."""
+    npn = kit_cells.npn()
+    for x, y, angle in ((-10.8, 4.5, 0), (10.8, 4.5, 0), (-3.6, -4.5, 180), (3.6, -4.5, 180)):
+        sheet.place(npn, x, y, angle=angle)
+        up = 1 if angle == 0 else -1
+
+        # Run the collector stub out to its track and the base stub to the middle track
+        collector = 9.8 if up > 0 else -9.0
+        sheet.box(METALS[0], x - 0.2, y + 1.13 * up, x + 0.2, collector)
+        sheet.via(x, collector, 1, 2)
+        base_x = x - 0.5 * up
+        sheet.box(METALS[0], base_x - 0.2, y - 1.14 * up, base_x + 0.2, 0.5)
+        sheet.via(base_x, 0.5, 1, 2)
+
+        # Take the emitter up to Metal4
+        sheet.via(x, y + 0.45, 2, 4)
+
+    # Draw the tracks and the exits
+    sheet.wire(2, [(-10.8, 9.8), (10.8, 9.8)], 0.4)
+    sheet.wire(2, [(-7.2, -9.0), (3.6, -9.0)], 0.4)
+    sheet.wire(2, [(-12.5, 0.5), (10.3, 0.5)], 0.4)
+    sheet.wire(4, [(-10.8, 4.95), (10.8, 4.95)], 0.4)
+    sheet.wire(4, [(-3.6, -4.05), (3.6, -4.05)], 0.4)
+    sheet.via(-7.2, -9.0, 2, 3)
+    sheet.via(-7.2, 9.8, 2, 3)
+    sheet.via(-12.5, 0.5, 2, 3)
+    sheet.via(-1.0, -4.05, 3, 4)
+    sheet.via(-1.0, 4.95, 3, 4)
+    sheet.wire(3, [(-7.2, -9.0), (-7.2, 86.2)], 0.4)
+    sheet.wire(3, [(-12.5, 0.5), (-12.5, 63.0)], 0.4)
+    sheet.wire(3, [(-1.0, -4.05), (-1.0, 30.0)], 0.4)
+
+
+def resistor(sheet, kit_cells, x, y, width, length):
+    """An rppd with its body's corner at (x, y); returns its bottom and top pin centres."""
+    sheet.place(kit_cells.pcell("rppd", w=f"{width}u", l=f"{length}u", b=0), x, y)
+    return (x + width / 2, y - 0.28), (x + width / 2, y + length + 0.28)
+
+
+def half(sheet, kit_cells, names, lit):
+    """One detector of a pair above its quad: lit, or turned by 180 degrees for the dummy."""
+    quad(sheet, kit_cells)
+
+    # Draw the bias and supply buses on Metal4
+    buses = {"vss": 12.0, "idet": 13.4, "vcas": 14.8, "vdd": 16.2}
+    for name, y in buses.items():
+        sheet.wire(4, [(-32, y), (32, y)], 0.8 if name == "vss" else 0.6)
+
+    # Place the base feed: Rb from b to g, Rg from idet to g
+    rb_bottom, rb_top = resistor(sheet, kit_cells, -14.5, 20, 1, 4.55)
+    rg_bottom, rg_top = resistor(sheet, kit_cells, -18.5, 20, 0.5, 3.7)
+    sheet.wire(1, [(rb_bottom[0], rb_bottom[1]), (-12.5, rb_bottom[1])], 0.3)
+    sheet.via(-12.5, rb_bottom[1], 1, 3)
+    sheet.wire(1, [rg_top, (-16, rg_top[1]), (-16, rb_top[1]), rb_top], 0.3)
+    sheet.via(-16, rb_top[1], 1, 3)
+    sheet.wire(3, [(-16, rb_top[1]), (-16, 30.0)], 0.4)
+    sheet.via(rg_bottom[0], rg_bottom[1], 1, 3)
+    sheet.wire(3, [rg_bottom, (rg_bottom[0], buses["idet"])], 0.4)
+    sheet.via(rg_bottom[0], buses["idet"], 3, 4)
+
+    # Place the cascode: source strips to c, drain strips to d, gate to vcas
+    cascode = pya.DCplxTrans(1, 0, False, -10.0, 19.0)
+    sheet.place(kit_cells.pcell("nmos", w="80u", l="0.5u", ng=8), -10.0, 19.0)
+    bars = strip_vias(sheet, cascode, 8, 0.88, {0: 1.5, 1: 8.5})
+    gate_bar(sheet, cascode, 8, 0.88, 0.5)
+    sheet.box(METALS[0], -10.8, 18.52, -9.7, 18.8)
+    sheet.via(-10.6, 18.66, 1, 3)
+    sheet.wire(3, [(-10.6, 18.66), (-10.6, buses["vcas"])], 0.4)
+    sheet.via(-10.6, buses["vcas"], 3, 4)
+    sheet.via(-7.2, bars[0][2], 2, 3)
+    sheet.wire(2, [(bars[1][1], bars[1][2]), (4.0, bars[1][2])], 0.4)
+    sheet.via(4.0, bars[1][2], 2, 3)
+    sheet.wire(3, [(4.0, 19.72), (4.0, 84.1)], 0.4)
+
+    # Tie the substrate above the cascode up to the vss plates
+    sheet.place(kit_cells.pcell("ptap1", w="6u", l="0.6u"), -10.0, 29.7)
+    sheet.via(-6.0, 30.0, 1, 5)
+    sheet.box(METALS[4], -6.5, 29.6, -5.5, 34.0)
+
+    # Place the emitter resistor, the load and the output filter resistor
+    re_bottom, re_top = resistor(sheet, kit_cells, 0.5, 20, 1, 1)
+    sheet.wire(1, [(-1.0, re_bottom[1]), re_bottom], 0.3)
+    sheet.via(-1.0, re_bottom[1], 1, 3)
+    sheet.via(re_top[0], re_top[1], 1, 3)
+    sheet.wire(3, [re_top, (re_top[0], buses["vss"])], 0.4)
+    sheet.via(re_top[0], buses["vss"], 3, 4)
+    rd_bottom, rd_top = resistor(sheet, kit_cells, 5.5, 19, 2, 14)
+    sheet.via(rd_bottom[0], rd_bottom[1], 1, 3)
+    sheet.wire(3, [rd_bottom, (rd_bottom[0], buses["vdd"])], 0.4)
+    sheet.via(rd_bottom[0], buses["vdd"], 3, 4)
+    sheet.wire(1, [(4.0, rd_top[1]), rd_top], 0.3)
+    sheet.via(4.0, rd_top[1], 1, 3)
+    ro_bottom, ro_top = resistor(sheet, kit_cells, 9, 20, 2, 1.28)
+    sheet.via(ro_bottom[0], ro_bottom[1], 1, 2)
+    sheet.wire(2, [ro_bottom, (4.0, ro_bottom[1])], 0.4)
+    sheet.via(4.0, ro_bottom[1], 2, 3)
+    sheet.wire(1, [ro_top, (12.0, ro_top[1])], 0.3)
+    sheet.via(12.0, ro_top[1], 1, 3)
+    sheet.wire(3, [(12.0, ro_top[1]), (12.0, 88.2)], 0.4)
+
+    # Place the caps: Cg and Ce next to the devices, Cin, Co, Cd and Cc above
+    island, _ = capacitor(sheet, kit_cells, -29, 34, 25.8, "down")
+    sheet.wire(4, [(island.x, island.y), (-16, island.y)], 0.6)
+    sheet.via(-16, island.y, 3, 4)
+    island, _ = capacitor(sheet, kit_cells, 1, 34, 25.8, "down")
+    sheet.wire(4, [(island.x, island.y), (-1.0, island.y)], 0.6)
+    sheet.via(-1.0, island.y, 3, 4)
+    island_in, _ = capacitor(sheet, kit_cells, -31, 66, 5, "up")
+    island, _ = capacitor(sheet, kit_cells, -24, 66, 18.2, "up")
+    sheet.wire(4, [(island.x, island.y), (12.0, island.y)], 0.6)
+    sheet.via(12.0, island.y, 3, 4)
+    island, _ = capacitor(sheet, kit_cells, -3, 66, 14.1, "up")
+    sheet.via(4.0, island.y, 3, 4)
+    sheet.wire(4, [(island.x, island.y), (4.0, island.y)], 0.6)
+    island, _ = capacitor(sheet, kit_cells, 14, 66, 14.1, "up", reach=5.5)
+    sheet.wire(4, [(island.x, island.y), (-7.2, island.y)], 0.6)
+    sheet.via(-7.2, island.y, 3, 4)
+
+    # Join Cin's bottom plate to b
+    sheet.box(METALS[4], -29, 62.8, -28, 66)
+    sheet.via(-28.5, 63.0, 4, 5)
+    sheet.wire(4, [(-28.5, 63.0), (-12.5, 63.0)], 0.4)
+    sheet.via(-12.5, 63.0, 3, 4)
+
+    # Join the other bottom plates on Metal5 and take them down to the vss bus
+    sheet.box(METALS[4], -3.0, 40, 1.0, 54)
+    sheet.box(METALS[4], -5.4, 70, -3.4, 78)
+    sheet.box(METALS[4], 11.5, 70, 13.6, 78)
+    sheet.box(METALS[4], -5.4, 60, -4.2, 66)
+    sheet.box(METALS[4], 27.0, 40, 31.0, 54)
+    sheet.box(METALS[4], 28.3, 70, 31.0, 78)
+    sheet.box(METALS[4], 29.5, 11.6, 31.0, 78)
+    sheet.via(30.25, buses["vss"], 4, 5)
+
+    # Terminate the dummy's input in 50 ohm, or bring the lit one out
+    if lit:
+        sheet.label(4, names["in"], island_in.x, island_in.y)
+    else:
+        rt_bottom, rt_top = resistor(sheet, kit_cells, -31, 78, 10, 1.66)
+        sheet.via(island_in.x, island_in.y, 1, 4)
+        sheet.wire(1, [(island_in.x, island_in.y), (island_in.x, rt_bottom[1])], 0.4)
+        sheet.via(-24.4, rt_top[1], 1, 5)
+
+    # Label the pair's own ports
+    sheet.label(3, names["b"], -12.5, 40.0)
+    sheet.label(3, names["g"], -16.0, 27.0)
+    sheet.label(3, names["o"], 12.0, 50.0)
+
+
+def detector(layout, kit_cells):
+    sheet = Sheet(layout, "det_core")
+    pitch = 64.0
+    places = {pair: (index - 1.5) * pitch for index, pair in enumerate((3, 4, 5, 6))}
+
+    # Draw each pair's lit half and its dummy half, turned about the quad's centre
+    for pair, x in places.items():
+        sheet.frame = pya.DCplxTrans(1, 0, False, x, 0)
+        half(sheet, kit_cells, {"in": f"in{pair}", "b": f"b{pair}", "g": f"g{pair}", "o": f"o{pair}"}, True)
+        sheet.frame = pya.DCplxTrans(1, 180, False, x, 0)
+        half(sheet, kit_cells, {"b": f"b{pair}d", "g": f"g{pair}d", "o": f"o{pair}d"}, False)
+
+    # Place a tied dummy npn13G2 at each end of the row of quads
+    for x, angle in ((places[3] - 20, 0), (places[6] + 20, 180)):
+        sheet.frame = pya.DCplxTrans(1, angle, False, x, 0)
+        sheet.place(kit_cells.npn(), 0, 0)
+        sheet.box(METALS[0], -0.975, -1.26, 0.975, 1.25)
+        sheet.via(0, 0, 2, 4)
+        sheet.wire(4, [(0, 0), (0, 12.0)], 0.4)
+
+    # Join each bus of the lit halves to its twin under the quads, at the left end
+    sheet.frame = pya.DCplxTrans()
+    left = places[3] - 32
+    for step, (name, y) in enumerate((("vss", 12.0), ("idet", 13.4), ("vcas", 14.8), ("vdd", 16.2))):
+        x = left - 1.0 - step
+        for side in (1, -1):
+            sheet.wire(4, [(left, y * side), (x, y * side)], 0.8 if name == "vss" else 0.6)
+            sheet.via(x, y * side, 3, 4)
+        sheet.wire(3, [(x, -y), (x, y)], 0.4)
+        sheet.label(3, name, x, 0)
+    return sheet
+
+
 def main():
     start = time.time()
     os.makedirs(OUT, exist_ok=True)
     layout = pya.Layout()
     layout.dbu = 0.001
     kit_cells = Kit(layout)
-    for build in (switch,):
+    for build in (switch, detector):
         sheet = build(layout, kit_cells)
         path = os.path.join(OUT, sheet.cell.name + ".gds")
         options = pya.SaveLayoutOptions()
