@@ -4,9 +4,9 @@ import os
 import sys
 import time
 
-kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-sys.path.append(os.path.join(kit, "libs.tech/klayout/python"))
-sys.path.append(os.path.join(kit, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+sys.path.append(os.path.join(KIT, "libs.tech/klayout/python"))
+sys.path.append(os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -14,10 +14,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
 
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
-WIDTH = [0.16, 0.2, 0.2, 0.2, 0.2, 1.64]
 
 
 class Sheet:
@@ -32,33 +31,26 @@ class Sheet:
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.layout.layer(*layer)).insert(self.frame * box)
 
-    def wire(self, level, points, width=None):
+    def wire(self, level, points, width):
         """A Manhattan wire on metal level 1 to 6 through the points."""
-        half = (width or WIDTH[level - 1] * 2) / 2
+        half = width / 2
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.box(METALS[level - 1], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
     def via(self, x, y, low, high, columns=1, rows=1):
         """A stack of via arrays from metal level low to high, centred on (x, y)."""
         for level in range(low, high):
-            size, pitch, pad = (0.42, 0.84, 0.1) if level == 5 else (0.19, 0.5, 0.1)
+            size, pitch = (0.42, 0.84) if level == 5 else (0.19, 0.5)
             width, height = (columns - 1) * pitch + size, (rows - 1) * pitch + size
             for i in range(columns):
                 for j in range(rows):
                     cx, cy = x - width / 2 + size / 2 + i * pitch, y - height / 2 + size / 2 + j * pitch
                     self.box(VIAS[level - 1], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-            top_pad = 0.42 if level == 5 else pad
-            for metal, margin in ((level, pad), (level + 1, top_pad)):
-                grow = max(margin, (0.4 - width) / 2, (0.4 - height) / 2)
-                if metal == 6:
-                    grow = max(margin, (1.64 - width) / 2, (1.64 - height) / 2)
-                self.box(METALS[metal - 1], x - width / 2 - grow, y - height / 2 - grow, x + width / 2 + grow, y + height / 2 + grow)
 
-    def poly_contact(self, x, y):
-        """A gate contact with its poly and Metal1 pads."""
-        self.box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        self.box(METALS[0], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            # Keep every pad at least 0.4 um wide, for the Metal2 to Metal5 area rule
+            for metal, margin, least in ((level, 0.1, 0.4), (level + 1, 0.42, 1.64) if level == 5 else (level + 1, 0.1, 0.4)):
+                grow = max(margin, (least - width) / 2, (least - height) / 2)
+                self.box(METALS[metal - 1], x - width / 2 - grow, y - height / 2 - grow, x + width / 2 + grow, y + height / 2 + grow)
 
     def place(self, device, x, y, flip=False, angle=0):
         """A kit device with its origin at (x, y), turned and then flipped left to right if asked."""
@@ -88,7 +80,7 @@ class Kit:
     def npn(self):
         if "npn" not in self.cells:
             library = pya.Layout()
-            library.read(os.path.join(kit, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+            library.read(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
             source = library.cell("npn13G2")
             target = self.layout.create_cell("npn13G2")
             target.copy_tree(source)
@@ -132,10 +124,10 @@ def gate_bar(sheet, trans, fingers, pitch, length):
 def inverter(sheet, kit_cells, x, y, flip):
     """A small inverter, nmos below pmos; returns its gate pad, drain via point and rails in cell um."""
     trans = pya.DCplxTrans(1, 180, True, x, y) if flip else pya.DCplxTrans(1, 0, False, x, y)
-    sheet.place(kit_cells.pcell("nmos", w="1u", l="0.13u", ng=1), *(lambda p: (p.x, p.y))(trans * pya.DPoint(0, 0)), flip=flip)
-    sheet.place(kit_cells.pcell("pmos", w="2u", l="0.13u", ng=1), *(lambda p: (p.x, p.y))(trans * pya.DPoint(0, 2.2)), flip=flip)
-    sheet.place(kit_cells.pcell("ptap1", w="1u", l="1u"), *(lambda p: (p.x, p.y))(trans * pya.DPoint(0, -2.0)), flip=flip)
-    sheet.place(kit_cells.pcell("ntap1", w="1u", l="1u"), *(lambda p: (p.x, p.y))(trans * pya.DPoint(0, 5.0)), flip=flip)
+    for name, params, height in (("nmos", {"w": "1u", "l": "0.13u", "ng": 1}, 0), ("pmos", {"w": "2u", "l": "0.13u", "ng": 1}, 2.2),
+                                 ("ptap1", {"w": "1u", "l": "1u"}, -2.0), ("ntap1", {"w": "1u", "l": "1u"}, 5.0)):
+        point = trans * pya.DPoint(0, height)
+        sheet.place(kit_cells.pcell(name, **params), point.x, point.y, flip=flip)
 
     def box(layer, x1, y1, x2, y2):
         a, b = trans * pya.DPoint(x1, y1), trans * pya.DPoint(x2, y2)
@@ -239,7 +231,7 @@ def capacitor(sheet, kit_cells, x, y, size, tab, reach=3.4):
 
     tab is the side ("down", "up", "left" or "right") on which the tab leaves.
     The tab ends on a Metal5 island with a TopVia1, taken down to Metal4;
-    returns that Metal4 point and the cap's box."""
+    returns that Metal4 point."""
     sheet.place(kit_cells.pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
     middle = size / 2
     ends = {"down": (x + middle, y - 0.6 - reach), "up": (x + middle, y + size + 0.6 + reach),
@@ -250,7 +242,7 @@ def capacitor(sheet, kit_cells, x, y, size, tab, reach=3.4):
     sheet.box(METALS[4], ex - 0.6, ey - 0.6, ex + 0.6, ey + 0.6)
     sheet.box(VIAS[4], ex - 0.21, ey - 0.21, ex + 0.21, ey + 0.21)
     sheet.via(ex, ey, 4, 5, 2, 2)
-    return pya.DPoint(ex, ey), pya.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
+    return pya.DPoint(ex, ey)
 
 
 def quad(sheet, kit_cells):
@@ -359,20 +351,20 @@ def half(sheet, kit_cells, names, lit):
     sheet.wire(3, [(12.0, ro_top[1]), (12.0, 88.2)], 0.4)
 
     # Place the caps: Cg and Ce next to the devices, Cin, Co, Cd and Cc above
-    island, _ = capacitor(sheet, kit_cells, -29, 34, 25.8, "down")
+    island = capacitor(sheet, kit_cells, -29, 34, 25.8, "down")
     sheet.wire(4, [(island.x, island.y), (-16, island.y)], 0.6)
     sheet.via(-16, island.y, 3, 4)
-    island, _ = capacitor(sheet, kit_cells, 1, 34, 25.8, "down")
+    island = capacitor(sheet, kit_cells, 1, 34, 25.8, "down")
     sheet.wire(4, [(island.x, island.y), (-1.0, island.y)], 0.6)
     sheet.via(-1.0, island.y, 3, 4)
-    island_in, _ = capacitor(sheet, kit_cells, -31, 66, 5, "up")
-    island, _ = capacitor(sheet, kit_cells, -24, 66, 18.2, "up")
+    island_in = capacitor(sheet, kit_cells, -31, 66, 5, "up")
+    island = capacitor(sheet, kit_cells, -24, 66, 18.2, "up")
     sheet.wire(4, [(island.x, island.y), (12.0, island.y)], 0.6)
     sheet.via(12.0, island.y, 3, 4)
-    island, _ = capacitor(sheet, kit_cells, -3, 66, 14.1, "up")
+    island = capacitor(sheet, kit_cells, -3, 66, 14.1, "up")
     sheet.via(4.0, island.y, 3, 4)
     sheet.wire(4, [(island.x, island.y), (4.0, island.y)], 0.6)
-    island, _ = capacitor(sheet, kit_cells, 14, 66, 14.1, "up", reach=5.5)
+    island = capacitor(sheet, kit_cells, 14, 66, 14.1, "up", reach=5.5)
     sheet.wire(4, [(island.x, island.y), (-7.2, island.y)], 0.6)
     sheet.via(-7.2, island.y, 3, 4)
 
