@@ -9,6 +9,9 @@ BUILD   := build/signoff
 
 .PHONY: setup typ test pytest signoff corners crossings mc core model logic datasheet clean
 
+GDS := build/gds/switch_core.gds build/gds/det_core.gds
+EXTRACTED := build/extracted/switch_core.reduced.spice build/extracted/det_core.reduced.spice
+
 # Install the calibration command and its test runner in a virtual environment
 # under build/, because the system Python may be externally managed.
 setup: $(PYTHON)
@@ -19,7 +22,7 @@ $(PYTHON):
 
 # Whole IP at typical: small-signal and noise, supply current, settling, supply
 # rejection, the fifteen loads through the calibration, and the sequenced readout
-typ:
+typ: $(EXTRACTED)
 	mkdir -p runs/tt
 	$(SIM) rf --corner tt | tee runs/tt/rf.txt
 	$(SIM) idd --corner tt | tee runs/tt/idd.txt
@@ -37,7 +40,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: $(EXTRACTED)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -45,7 +48,7 @@ signoff:
 	done
 
 # Every bench at the four locked corners, with the table of what each printed
-corners:
+corners: $(EXTRACTED)
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	python3 doc/results.py build/signoff/azo --out doc/corners.rst --title "Results at the corners" \
 	  --source "Every figure that each bench printed in the last make corners run (signoff run signoff/azo.toml), on the schematic." \
@@ -54,7 +57,7 @@ corners:
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := crossings/azo_crossings.toml
 CROSSING_CORNERS := smos_fhbt_cold fast_hot_low fpass_sdev spass_fdev
-crossings:
+crossings: $(EXTRACTED)
 	rm -rf build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in rf settle psrr; do \
@@ -66,8 +69,30 @@ crossings:
 	python3 doc/results.py build/crossings --out doc/crossings.rst --title "Results at the crossings" \
 	  --source "Every figure that rf, settle and psrr printed at the crossings (make crossings, signoff sim crossings/azo_crossings.toml), on the schematic, without mismatch."
 
+# Switch and detector cores, drawn from the kit's cells
+$(GDS) &: layout/core.py
+	klayout -b -r layout/core.py
+
+# Extract them, and join each drawn device's fingers again
+$(EXTRACTED) &: $(GDS) layout/reduce.py
+	$(SIGNOFF) extract signoff/core.toml switch_core det_core
+	for cell in switch_core det_core; do \
+	  python3 layout/reduce.py build/extracted/$$cell.spice --out build/extracted/$$cell.reduced.spice || exit 1; \
+	done
+
+# Draw the cores, check and extract them, and rerun every bench on them
+core: $(EXTRACTED)
+	$(SIGNOFF) run signoff/core.toml
+	$(MAKE) corners
+
+# Mismatch at every corner: psrr at 10 MHz and 1 MHz, gamma, and main on two psrr seeds,
+# outside CI; the table goes to doc/mc.rst (MC_ARGS="--corners tt" narrows it)
+MC_ARGS ?=
+mc: $(EXTRACTED)
+	python3 mc/mc.py $(MC_ARGS)
+
 # Parts that are not built yet; each is listed in signoff/pending
-mc core model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -16,6 +16,7 @@ def deck(env, cal_loads, test_loads, points=tp.POINTS):
         "* azo gamma: tone-off, sweep, six calibration loads and nine test loads at com",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        *tp.wrappers(),
         ".options reltol=1e-3",
     ]
     lines += tp.test_path()

@@ -1,4 +1,7 @@
 Normal-mode supply current
+* Blocks around the drawn cores
+.include ip/spdt_switch.spice
+.include ip/det_array.spice
 
 * Place the top
 .include ip/azo_top.spice

@@ -66,6 +66,7 @@ def reference_deck(env):
         "* azo main reference: small-signal S11 of the LNA at com, test-mode bias",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        *tp.wrappers(),
         "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array",
         "xbias iref den vb idet vcas vdd 0 bias",
         "xlna lin lout vb vdd 0 lna",
@@ -95,6 +96,7 @@ def top_deck(env, vvp, tone_on, counts):
         f"* azo main: whole top with its sequencer, tone {'on' if tone_on else 'off'}",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        *tp.wrappers(),
         f".include {tp.ROOT}/ip/azo_top.spice",
         "* Keep the tone's time step. Without xtrtol, ngspice tightens trtol to 1 for the",
         "* sequencer's XSPICE devices and the run takes 40% more points.",
@@ -210,7 +212,7 @@ def main():
     counts = sequence()
     vvp = compile_sequencer(work)
     tp.say(f"main at {env['corner']}: SETTLE {counts['SETTLE']}, STEP {counts['STEP']}, DWELL {counts['DWELL']}; "
-           "calibration, reference and both tester passes run side by side")
+           "the tone-on pass runs beside the calibration, reference and tone-off pass")
 
     # start the independent runs together, one ngspice thread each
     decks = {
@@ -219,9 +221,14 @@ def main():
         "top_off": top_deck(env, vvp, False, counts),
         "top_on": top_deck(env, vvp, True, counts),
     }
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        futures = {name: pool.submit(run, work, name, text) for name, text in decks.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    # The tone-on pass takes longer than the other three together, so it runs beside them,
+    # and main adds two ngspice runs, not four, to the cores that the other benches share.
+    def chain(names):
+        return {name: run(work, name, decks[name]) for name in names}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(chain, ["top_on"]), pool.submit(chain, ["cal", "reference", "top_off"])]
+        results = {name: result for future in futures for name, result in future.result().items()}
     total_cpu = sum(cpu for _, cpu in results.values())
 
     # calibrate on the test path at this corner

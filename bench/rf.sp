@@ -1,4 +1,7 @@
 * RF bench in normal mode
+* Blocks around the drawn cores
+.include ip/spdt_switch.spice
+.include ip/det_array.spice
 
 .options reltol=1e-4
 

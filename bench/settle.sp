@@ -1,4 +1,7 @@
 azo settle: tone step into the detector pairs, then a first selection onto the pins
+* Blocks around the drawn cores
+.include ip/spdt_switch.spice
+.include ip/det_array.spice
 
 * test path
 xsix tone dut p3 p4 p5 p6 0 sixport

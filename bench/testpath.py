@@ -67,6 +67,11 @@ def read_loads(path):
     return {r["load"]: complex(float(r["re"]), float(r["im"])) for r in rows}
 
 
+def wrappers():
+    """The switch and detector array around their drawn cores, with the coils that stay outside."""
+    return [f".include {ROOT}/ip/spdt_switch.spice", f".include {ROOT}/ip/det_array.spice"]
+
+
 def test_path(com_load=True):
     """Six-port, switch, detector array and mux first and in this order, so mismatch draws line up."""
     lines = [
@@ -133,7 +138,7 @@ def pins():
     ]
 
 
-def state_commands(name, dbm, gamma, points, stop_ns=30.0, window_ns=5.0, probes=()):
+def state_commands(name, dbm, gamma, points, stop_ns=24.0, window_ns=4.0, probes=()):
     """alter, tran and measure for one tone level and load; echoes one 'row' line."""
     amplitude = 0.0 if dbm is None else tone_amplitude(dbm)
     lines = [f"alter @vtone[sin] = [ 0 {amplitude:.6g} {tone_frequency(points):.9g} 0 0 ]"]
@@ -163,12 +168,14 @@ def state_commands(name, dbm, gamma, points, stop_ns=30.0, window_ns=5.0, probes
 
 def run_ngspice(deck_path, log_path):
     """Run one ngspice process on one thread; returns its log text and CPU seconds."""
-    before = os.times()
+    # CPU of this child alone (os.wait4), since main runs several children side by side
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=os.path.dirname(deck_path))
-    after = os.times()
-    cpu = after.children_user - before.children_user + after.children_system - before.children_system
+        child = subprocess.Popen(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                 cwd=os.path.dirname(deck_path))
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    result = child
     text = open(log_path, errors="replace").read()
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on {deck_path} (exit {result.returncode}); see {log_path}")

@@ -369,6 +369,91 @@ in their own small ngspice runs.
      - An 80/0.5 um cascode, whose Vgs is 60 to 70 mV below a 40/0.3 um one.
      - gamma prints vce_lit_min_v.
 
+Review of the test arm's gate drive
+-----------------------------------
+
+The ripple share misses its own row at the slow corners because the test arm's
+series gate sits at VDD. One change was proposed: the inverter that drives the
+test arm's gates takes its supply from the bias block's vcas instead of VDD.
+A reviewer given only the specification and a description of the change broke
+it with its own small ngspice runs (schematic switch and bias, no six-port, no
+mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The cascodes' Cgd couples VDD into the 20 kohm vcas node, so the gate
+       sees -14 dB of ripple at 10 MHz, and a low gate makes the switch six
+       times as sensitive: 0.40 % at 10 MHz against 0.33 % today.
+     - serious
+     - The gate supply was moved to dref, the diode node itself (-48 dB at
+       10 MHz in the reviewer's run).
+     - psrr at slow_hot and slow_cold, 8 samples (design runs below).
+   * - R2
+     - The first design run used an ideal 0.85 V, while vcas is 0.742 V at
+       slow_hot.
+     - serious
+     - The design runs were repeated with the real bias.
+     - As R1.
+   * - R3
+     - The test arm's resistance rises from 10.7 to 26.9 ohm at slow_hot and
+       its loss from 1.5 to 2.8 dB.
+     - serious
+     - Not fixed. This finding is why the change was not adopted (below).
+     - gamma at slow_hot (design run below).
+   * - R4
+     - The description overstated dref: 0.860, 0.790 and 0.742 V at -40, 27
+       and 85 C.
+     - minor
+     - Noted. The figures here use the kit's values.
+     - Reviewer's operating points.
+   * - R5
+     - A weaker gate compresses the test arm at -10 dBm by 0.07 dB into a
+       5 ohm load, about 0.008 in gamma.
+     - minor
+     - As R3.
+     - As R3.
+   * - R6
+     - The antenna shunt is weaker in test mode and isolation falls from 26.0
+       to 22.0 dB.
+     - minor
+     - None needed for a terminated antenna pad at sort.
+     - Reviewer's .sp run.
+   * - R7, R8
+     - Power orders: with VDD off and IREF on, the test arm's gates sit at
+       0.79 V. With IREF off, the test arm never turns on.
+     - minor
+     - None needed at sort, where IREF comes first.
+     - Reasoning.
+   * - R9
+     - xmp2 needs its own well on the gate supply, apart from VDD's.
+     - minor
+     - Would have been drawn so.
+     - Reasoning.
+   * - R10, R11
+     - The load on vcas at the sw_test edge and normal mode were checked and
+       found without fault.
+     - none
+     - None needed.
+     - Reviewer's transient runs.
+
+With the gate supply on dref, design runs on the schematic gave a worst ripple
+share of 0.134 % at slow_hot and 0.072 % at slow_cold (psrr, 8 samples each,
+worst supply rejection 56.2 and 57.2 dB), within the project's 0.25 %. The
+gamma bench at slow_hot then refused load t4, because its three circles missed
+one another by 0.0306 rms against the limit of 0.03, and the calibration's own
+fit rms rose from 0.0016 to 0.045. The weak test arm makes the six-port's
+network depend on the load, which the calibration cannot absorb. The change
+was therefore not built. The ripple share stays open in signoff/pending with
+both attempts.
+
 Time points and CPU
 -------------------
 

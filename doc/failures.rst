@@ -203,3 +203,62 @@ Mux leakage over 1 nA before the first selection
    VDD - 0.15 V. That state exists only before pair 3 is first selected, when
    nothing is read. During the readout three off gates leak 0.27 to 0.7 nA a
    pin with about 60 mV across them. Not fixed; listed in signoff/pending.
+
+Drawn core
+----------
+
+Figures in this section come from design runs on the extracted cores at tt,
+unless a corner is named.
+
+Switch contacts past the poly at the end fingers
+   The first switch layout had 8 errors each of Cnt.g, Cnt.h, M1.c and M1.c1,
+   because the last gate contact overhung the poly and Metal1 bar by 15 nm.
+   The bar now runs 0.1 um past the end fingers.
+
+Notch and spacing errors in the detector core
+   A via pad on the g net left a 0.08 um Metal1 notch (16 M1.b errors), and the
+   Metal5 vss strap between the capacitor rows sat 0.2 um from two plates
+   (16 M5.b errors). The via moved onto the path's corner, and the strap now
+   overlaps Co and keeps 0.6 um from Cd.
+
+Benches kept the schematic cores
+   With the switch and detector array listed as cells, signoff put the
+   extracted netlist only in place of a cell that a deck places itself, so
+   every deck still simulated the cores' schematics. The two wrappers are now
+   included by the decks, and only the cores are cells.
+
+Extracted cores doubled the cost of a time point
+   Magic writes every MOS finger as its own device (108 instead of 16 in the
+   two cores), 44 floating metal pieces as nodes, and 617 capacitors in
+   det_core. The gamma bench took 753 CPU s at tt against about 420 on the
+   schematic. layout/reduce.py joins the fingers again, replaces floating
+   metal by its series capacitance to ground and grounds couplings under
+   0.1 fF. On two states of the gamma deck this cut 35.9 CPU s to 21.8 (19.9
+   on the schematic), and the readings moved by 0.03 %.
+
+Detector signal down by 36 to 60 % on the drawn core
+   Each base net carries 15 fF in the layout against the 3 fF wire estimate,
+   and the 0.74 nH base coil no longer tuned the step-up. The input of a
+   detector moved from 62 + j6 to 163 + j80 ohm, and the tone-on reading at
+   -10 dBm into the matched load fell from 6.4 to 3.0 mV on pair 4. The base
+   coils are now 0.60 nH (64 - j2 ohm).
+
+A dangling base feed stopped a run
+   In a design run with the test arm's gate on dref, the first Newton step of
+   the test-path deck hit a singular matrix at the LNA's unloaded base feed
+   (vb), and the bench's own check refused the run although gmin stepping
+   recovered. A 10 Mohm load on vb cured it there. The change was not adopted,
+   and the benches were left as they are.
+
+Gate drive from dref
+   Driving the test arm's gates from dref instead of VDD cut the ripple share
+   to 0.134 % at slow_hot, but the test arm's resistance rose to 27 ohm and the
+   gamma bench refused load t4 at slow_hot (circles 0.0306 rms apart against
+   0.03). Not adopted (doc/design_review.rst, R1 to R11).
+
+main's CPU figure counted other runs
+   main read its ngspice runs' CPU from os.times() around each run, while
+   four runs went side by side, so a run's figure took in every child that
+   ended during it (13,381 CPU s reported for 4 corners in the CI run). Each
+   run's own CPU now comes from os.wait4, and main runs the tone-on pass beside
+   a chain of the other three, so it adds two runs, not four, to the cores.

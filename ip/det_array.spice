@@ -7,14 +7,14 @@ xcore in3 in4 in5 in6 b3 g3 b3d g3d b4 g4 b4d g4d b5 g5 b5d g5d b6 g6 b6d g6d
 + o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd vss det_core
 
 * Base coils
-xLb3 b3 g3 coil l=0.74n cp=5f                   ; shunt arm, tunes out the four bases
-xLb3d b3d g3d coil l=0.74n cp=5f                ; matches Lb3
-xLb4 b4 g4 coil l=0.74n cp=5f
-xLb4d b4d g4d coil l=0.74n cp=5f
-xLb5 b5 g5 coil l=0.74n cp=5f
-xLb5d b5d g5d coil l=0.74n cp=5f
-xLb6 b6 g6 coil l=0.74n cp=5f
-xLb6d b6d g6d coil l=0.74n cp=5f
+xLb3 b3 g3 coil l=0.60n cp=5f                   ; shunt arm, tunes out the four bases and the core's 15 fF a base
+xLb3d b3d g3d coil l=0.60n cp=5f                ; matches Lb3
+xLb4 b4 g4 coil l=0.60n cp=5f
+xLb4d b4d g4d coil l=0.60n cp=5f
+xLb5 b5 g5 coil l=0.60n cp=5f
+xLb5d b5d g5d coil l=0.60n cp=5f
+xLb6 b6 g6 coil l=0.60n cp=5f
+xLb6d b6d g6d coil l=0.60n cp=5f
 
 * Routes to the coils
 Cwb3 b3 vss 3f

@@ -80,8 +80,8 @@ crosses a reverse bias of 3 n Vt (see `doc/failures.rst`).
 ## Using it
 
 You need the machine's EDA tools on the path: ngspice 45 with its XSPICE code
-models and the Icarus bridge, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. The project's sign-off
+models and the Icarus bridge, Icarus Verilog, KLayout, Magic and Netgen, the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. The project's sign-off
 is `signoff run signoff/azo.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list in `signoff/pending`, which CI prints.
@@ -107,11 +107,42 @@ shortest bench of each block at the crossings of the specification's ranges
     make corners
     make crossings
 
+Draw the switch and detector cores, check them (DRC, LVS and one row on each
+core, `signoff/core.toml`), and rerun every bench on their extracted netlists:
+
+    make core
+
+Run the mismatch records outside CI (psrr at 10 MHz and 1 MHz with 8 samples,
+gamma with 4 samples, and main on the worst and the best psrr seed, at every
+corner) and write `doc/mc.rst`:
+
+    make mc
+
 `make typ` leaves the tester's files in `runs/tt/`. You can then calibrate and
 read them yourself:
 
     build/venv/bin/azo-reflect cal --loads bench/cal6.csv --det runs/tt/cal.csv > cal.json
     build/venv/bin/azo-reflect gamma --cal cal.json --det runs/tt/test9.csv
+
+## Drawn core
+
+`layout/core.py` draws the switch and the detector array from the kit's PCells
+and the npn13G2 cell of sg13g2_pr.gds, into `build/gds`. The coils, the six-port
+and the wiring to them stay outside the core, so the drawn cells are `switch_core`
+and `det_core`, and `ip/spdt_switch.spice` and `ip/det_array.spice` add the coils
+around them. Each lit detector's four HBTs and its dummy's four form a
+common-centroid quad, the four quads sit in one row with a tied dummy HBT at each
+end, and the switch is mirrored about com.
+
+![Drawn cores: det_core (left) and switch_core (right)](doc/core_layout.png)
+
+Every bench simulates the cores from Magic's extraction (capacitance only),
+reduced by `layout/reduce.py`: the MOS fingers of each drawn device are joined
+into one multi-finger device again, floating metal becomes its series
+capacitance to ground, and couplings under 0.1 fF go to ground at both ends.
+The drawn base nets carry 15 fF each, so the base coils are 0.60 nH, not the
+0.74 nH that the schematic's wire estimate needed. `doc/core_layout.png` is
+written by `klayout -b -r layout/picture.py`.
 
 ## Calibration files
 
@@ -135,10 +166,12 @@ status 2 and writes nothing.
 | Folder | Contents |
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit a file, and `azo_top.spice` that joins them |
+| `layout/` | `core.py`, which draws the switch and detector cores, `reduce.py` for their extracted netlists, and `picture.py` for the plot |
 | `rtl/` | The sequencer `azo_seq.sv` and its d_cosim wrapper |
 | `azo_reflect/` | The calibration and readout command |
 | `bench/` | ngspice benches, the bench loads and the scripts of the command benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, which CI does not run |
+| `mc/` | The mismatch records of `make mc`, which CI does not run |
 | `doc/` | Design review, design failures, the results tables and their generator |
 | `tests/` | Unit tests, their cases and the planted faults |
