@@ -243,6 +243,13 @@ Detector signal down by 36 to 60 % on the drawn core
    -10 dBm into the matched load fell from 6.4 to 3.0 mV on pair 4. The base
    coils are now 0.60 nH (64 - j2 ohm).
 
+End dummies stopped the whole top
+   Magic keeps the two tied dummy HBTs at the ends of the detector row, with
+   every terminal on vss. With no bias their first Newton step was singular,
+   and main's own check refused the tone-on pass at tt after 35 minutes.
+   layout/reduce.py leaves out every device whose terminals sit on one net, as
+   LVS does, which changes nothing electrically.
+
 A dangling base feed stopped a run
    In a design run with the test arm's gate on dref, the first Newton step of
    the test-path deck hit a singular matrix at the LNA's unloaded base feed

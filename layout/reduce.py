@@ -10,6 +10,9 @@ from collections import OrderedDict
 # parallel, and each costs a full PSP evaluation a time point, so they are merged back into
 # one device with ng fingers, as the schematic has it.
 #
+# A device with every terminal on one net (a dummy at a row's end) carries nothing, and an
+# HBT with no bias makes the first Newton step singular, so it is left out.
+#
 # Floating metal and couplings of a few aF fill the circuit matrix and cost more time than
 # they carry capacitance. Floating metal is replaced by its series capacitance to ground, and
 # couplings below GROUND_BELOW go to ground at both ends. Every other capacitor and device is
@@ -25,6 +28,21 @@ GROUND_BELOW = 0.1e-15
 
 def value(text, unit):
     return float(text) * SCALE[unit.lower()]
+
+
+def drop_shorted(lines):
+    """Devices whose terminals all sit on one net, which LVS drops as well."""
+    kept, dropped = [], 0
+    for line in lines:
+        fields = line.split()
+        if line[:1] in "Xx" and len(fields) > 2:
+            first_parameter = next((i for i, f in enumerate(fields) if "=" in f), len(fields))
+            nodes = fields[1:first_parameter - 1]
+            if len(nodes) > 1 and len(set(nodes)) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    return kept, dropped
 
 
 def decouple(lines, ground_below):
@@ -113,11 +131,12 @@ def main():
         lines = handle.read().splitlines()
     if not any(MOS.match(line) for line in lines):
         sys.exit(f"reduce: {args.netlist} has no MOS device")
+    lines, shorted = drop_shorted(lines)
     lines, counts = decouple(lines, GROUND_BELOW)
     text, fingers, merged = merge(lines)
     header = (f"* reduced by layout/reduce.py from {args.netlist}: {fingers} MOS fingers into {merged} devices, "
               f"{counts['floating']} floating nets and {counts['grounded']} couplings under "
-              f"{GROUND_BELOW * 1e15:g} fF to ground")
+              f"{GROUND_BELOW * 1e15:g} fF to ground, {shorted} shorted devices left out")
     with open(args.out, "w") as handle:
         handle.write("\n".join([header] + text) + "\n")
     print(header[2:])
