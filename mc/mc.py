@@ -25,7 +25,7 @@ def say(text):
 
 
 def simulate(out, bench, corner, *options):
-    """One signoff sim into its own folder; returns its figures by run and whether it passed."""
+    """One signoff sim into its own folder; returns its figures by run and whether it exited 0."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, *options]
     say(" ".join(command[1:]))
     start = time.time()
@@ -72,16 +72,17 @@ def run_corner(work, corner, samples, gamma_samples, jobs):
     os.makedirs(base, exist_ok=True)
     row = {"corner": corner, "failed": []}
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fast = pool.submit(simulate, os.path.join(base, "psrr_10mhz"), "psrr", corner,
-                           "--samples", str(samples), "-j", str(jobs // 2))
-        slow = pool.submit(simulate, os.path.join(base, "psrr_1mhz"), "psrr", corner,
-                           "--samples", str(samples), "--at", "ripple_hz=1e6", "-j", str(jobs // 2))
-        psrr = {"10mhz": fast.result(), "1mhz": slow.result()}
-    for label, (runs, passed) in psrr.items():
-        if not passed:
-            row["failed"].append(f"psrr {label}")
+    # Run the long 1 MHz samples on every core first, then the 10 MHz ones
+    psrr = {
+        "1mhz": simulate(os.path.join(base, "psrr_1mhz"), "psrr", corner,
+                         "--samples", str(samples), "--at", "ripple_hz=1e6", "-j", str(jobs)),
+        "10mhz": simulate(os.path.join(base, "psrr_10mhz"), "psrr", corner,
+                          "--samples", str(samples), "-j", str(jobs)),
+    }
+    for label, (runs, _) in psrr.items():
         values = figure(runs, "psrr_min_db")
+        if len(values) < samples:
+            row["failed"].append(f"psrr {label} ({len(values)} of {samples} samples)")
         row[f"psrr_{label}"] = worst(values, True) + (len(values),)
         row[f"share_{label}"] = worst(figure(runs, "ripple_share_max_pct"), False)
 
@@ -101,16 +102,18 @@ def run_corner(work, corner, samples, gamma_samples, jobs):
         gamma = pool.submit(simulate, os.path.join(base, "gamma"), "gamma", corner,
                             "--samples", str(gamma_samples), "-j", str(max(1, jobs - 4)))
         for seed, future in mains.items():
-            runs, passed = future.result()
+            runs, _ = future.result()
             figures = next(iter(runs.values()), {})
             drawn_seed, mismatch = header_seed(os.path.join(base, f"main_seed{seed}"), "main")
-            if not passed or drawn_seed != seed or not mismatch:
-                row["failed"].append(f"main seed {seed}")
+            if "err" not in figures:
+                row["failed"].append(f"main seed {seed} (no err)")
+            elif drawn_seed != seed or not mismatch:
+                row["failed"].append(f"main seed {seed} (header without seed {seed} and mismatch)")
             row[f"main_{seed}"] = figures
-        runs, passed = gamma.result()
-        if not passed:
-            row["failed"].append("gamma")
+        runs, _ = gamma.result()
         values = figure(runs, "err_max")
+        if len(values) < gamma_samples:
+            row["failed"].append(f"gamma ({len(values)} of {gamma_samples} samples)")
         row["gamma"] = worst(values, False) + (len(values),)
     return row
 
