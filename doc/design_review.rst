@@ -7,7 +7,8 @@ has a failing case worked by hand, a fix, and the test or run that covers it.
 The status column of the first table says what was run on the first-cut
 transistors. The later tables cover the review of those transistors and of the
 change to the bias, detectors and mux that followed. Figures name the run that
-made them, and all of them come from the schematic (no block is drawn yet).
+made them. Figures before the drawn core come from the schematic, and those
+from the extracted switch and detector cores say so.
 
 Findings
 --------
@@ -457,56 +458,76 @@ both attempts.
 Time points and CPU
 -------------------
 
-The closing run of ``.ci/run`` on a clean clone of commit fdbd8dd with an empty
-HOME took 2572 s on eight cores and 17,045 CPU seconds (284 CPU-minutes), by
-``/usr/bin/time`` around the whole script. A repeat on commit 461796a, which
-changed documents only, gave the same figures in 2396 s and 16,124 CPU seconds. The table gives each bench's time
-points and CPU seconds a corner in that run. Seconds are ngspice's analysis time
-for decks and the bench's own CPU time for command benches. Up to fourteen runs
-shared eight cores, so the seconds include contention.
+The run of ``.ci/run`` on a clean clone of commit cd21716 with an empty HOME
+took 2574 s (42.9 minutes) on eight cores and 17,629 CPU seconds (294
+CPU-minutes), by ``/usr/bin/time`` around the whole script. It was the first
+run on the extracted cores. The table gives each bench's time points and CPU
+seconds in that run. Seconds are ngspice's analysis time for decks, and for
+command benches the CPU of the bench's own ngspice runs, each read with
+os.wait4. Up to twelve runs shared eight cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Step or bench
      - Runs
      - Points a run
      - Seconds a run
      - CPU seconds in all
+   * - Draw, extract and reduce the cores
+     - 1
+     -
+     - 0.3 (draw), about 4 (extract)
+     - about 5
    * - main
-     - 4 corners, 4 ngspice runs each
-     - 282,000 to 284,000
-     - 3,228 to 3,564
-     - 13,381
+     - 4 corners, 4 ngspice runs each, two at a time
+     - 266,640 to 268,179
+     - 2,626 to 2,637
+     - 10,519
    * - psrr
      - 32 samples
-     - 28,625 to 28,689
-     - 95 to 263
-     - 4,625
+     - 28,296 to 28,660
+     - 104 to 242
+     - 5,140
    * - gamma
      - 4 corners
-     - 128,108 to 128,645
-     - 474 to 524
-     - 1,973
+     - 102,519 to 102,890
+     - 470 to 495
+     - 1,913
    * - settle
      - 4 corners
-     - 28,754 to 28,771
-     - 236 to 256
-     - 977
+     - 28,754 to 28,774
+     - 255 to 275
+     - 1,062
    * - idd
      - tt
      - 2,008
-     - 12
-     - 12
+     - 11
+     - 11
    * - rf
      - 4 corners, and 4 more for the planted fault
      - small-signal only
-     - 1 to 3
-     - 6, and the fault's runs (not counted)
+     - 1 to 4
+     - 8, and the fault's runs (not counted)
+   * - signoff/core.toml
+     - DRC, LVS, extraction, two benches at 4 corners, the layout fault
+     - small-signal and operating points
+     - 2 to 12 a check
+     - about 40
 
-main is 79 % of the total. Its tone-on pass runs the whole top with both pads at
-8 points a period over 45 cycles of the 50 MHz clock, and the pads make a point
-cost about 3.5 times as much as the path without them. A two-core machine would
-need about 142 minutes, over CI's stop at 120, so the budget of 200 CPU-minutes
-stays open in signoff/pending. Detector outputs of lower impedance would shorten
-STEP and SETTLE, which is the next lever.
+main is 60 % of the total. The CPU time of one deck moved by 1.6 times with the
+machine's load (150 ns of the tone-on top took 208 CPU s in one run and 341 in
+another an hour later, with at most four runs on the machine), so the figures
+above carry that spread. The previous closing run (commit fdbd8dd, on the
+schematic) took 284 CPU-minutes. Its main figure of 13,381 CPU s counted, in
+each of main's runs, the CPU of every sibling run that ended during it. A
+separate run of main at tt on that design took 1,697 CPU s, so main's true
+share was nearer 6,800 CPU s.
+
+Since that run, the extracted cores were reduced so that they cost no more a
+point than the schematic (a gamma run cost 753 CPU s on Magic's own netlist),
+main runs two ngspice processes at a time instead of four, and the test-path
+states end at 24 ns instead of 30, which cut gamma's points by 20 % with readings
+within 0.02 % (gamma at tt, design runs). The whole run is within 45 minutes,
+but 294 CPU-minutes is over the budget of 200, which stays open in
+signoff/pending.

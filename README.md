@@ -30,33 +30,44 @@ applied.
 
 ## Results
 
-These figures come from the schematic (no block is drawn yet), in the run of
-`.ci/run` on a clean clone of commit fdbd8dd with an empty HOME, at the four locked
-corners. psrr and the ripple share are the worst of 8 fixed-seed mismatch samples
-at each corner. The full list of what is not met or not built is in
-`signoff/pending`, and `doc/corners.rst` holds every figure that each bench printed
-in that run. The run took 42.9 minutes on eight cores and 284 CPU-minutes, and a
-repeat on commit 461796a gave the same figures in 39.9 minutes and 269 CPU-minutes.
+These figures come from the run of `.ci/run` on a clean clone of commit cd21716
+with an empty HOME, at the four locked corners. Every bench simulates the switch
+and detector array from their extracted layouts (capacitance only, reduced as
+described under Drawn core) and every other block from its schematic. The Source
+column says which extracted core a row's bench includes. psrr and the ripple share are the worst of 8 fixed-seed mismatch samples at
+each corner. The full list of what is not met or not built is in
+`signoff/pending`, and `doc/corners.rst` and `doc/core.rst` hold every figure
+that each bench printed in that run. The run took 42.9 minutes on eight cores
+and 294 CPU-minutes.
 
-| Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Gain, RFIN to RFOUT, 24.0 to 24.25 GHz (dB) | at least 9 | 11.90 | 10.14 | 11.51 | 13.38 |
-| Frequency of the gain peak (GHz) | | 17.9 | 17.5 | 17.2 | 18.1 |
-| Noise figure at 24.125 GHz, 290 K source (dB) | at most 6 | 2.73 | 3.69 | 2.49 | 1.92 |
-| S11 at RFIN over the band (dB) | at most -8 | -14.7 | -16.4 | -15.7 | -14.9 |
-| Rollett K, 1 to 60 GHz (least, at GHz) | above 1 | 1.18 at 18.2 | 1.33 at 17.7 | 1.13 at 17.2 | 1.13 at 18.6 |
-| LNA current a finger (mA) | | 0.609 | 0.579 | 0.589 | 0.651 |
-| LNA current's move with VDD (%/V) | | 15.7 | -3.8 | 3.9 | 38.1 |
-| Normal-mode supply current (mA) | at most 10 | 6.79 | | | |
-| Gamma error over the nine test loads | at most 0.05 | 0.0018 | 0.0032 | 0.0039 | 0.0031 |
-| Lowest lit detector collector (V) | | 0.451 | 0.394 | 0.438 | 0.514 |
-| Detector settling to 1% (ns) | at most 20 | 8.4 | 10.1 | 9.8 | 7.0 |
-| Pin settling to 20 uV, first selection (ns) | | 318 | 354 | 353 | 285 |
-| Supply rejection with mismatch (dB) | at least 36 | 57.6 | 55.6 | 53.3 | 61.2 |
-| Reading change for 10 mV of supply, share of the signal (%) | at most 0.25 (own row) | 0.18 | 0.36 | 0.32 | 0.10 |
-| Detector bias move with VDD (%/V) | | 1.1 | 1.3 | 1.1 | 0.9 |
-| Gamma read through the whole top, error | at most 0.05 | 0.0074 | 0.0082 | 0.0087 | 0.0088 |
-| LNA current in test mode (mA) | | 6.09 | 5.69 | 5.92 | 6.58 |
+| Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| Gain, RFIN to RFOUT, 24.0 to 24.25 GHz (dB) | at least 9 | extracted switch | 11.88 | 10.12 | 11.50 | 13.35 |
+| Frequency of the gain peak (GHz) | | extracted switch | 17.8 | 17.4 | 17.1 | 18.0 |
+| Noise figure at 24.125 GHz, 290 K source (dB) | at most 6 | extracted switch | 2.78 | 3.76 | 2.55 | 1.95 |
+| S11 at RFIN over the band (dB) | at most -8 | extracted switch | -14.3 | -15.9 | -15.3 | -14.3 |
+| Rollett K, 1 to 60 GHz (least, at GHz) | above 1 | extracted switch | 1.19 at 18.1 | 1.34 at 17.6 | 1.14 at 17.1 | 1.13 at 18.5 |
+| LNA current a finger (mA) | | schematic | 0.609 | 0.579 | 0.589 | 0.651 |
+| LNA current's move with VDD (%/V) | | schematic | 15.7 | -3.8 | 3.9 | 38.1 |
+| Normal-mode supply current (mA) | at most 10 | extracted cores | 6.79 | | | |
+| Gamma error over the nine test loads | at most 0.05 | extracted cores | 0.0015 | 0.0045 | 0.0041 | 0.0051 |
+| Lowest lit detector collector (V) | | extracted cores | 0.452 | 0.394 | 0.439 | 0.515 |
+| Detector settling to 1% (ns) | at most 20 | extracted cores | 8.6 | 10.3 | 10.0 | 7.1 |
+| Pin settling to 20 uV, first selection (ns) | | extracted cores | 317 | 354 | 353 | 285 |
+| Supply rejection with mismatch (dB) | at least 36 | extracted cores | 56.9 | 55.5 | 54.2 | 58.7 |
+| Reading change for 10 mV of supply, share of the signal (%) | at most 0.25 (own row) | extracted cores | 0.17 | 0.34 | 0.30 | 0.09 |
+| Detector bias move with VDD (%/V) | | extracted cores | 0.9 | 1.1 | 0.9 | 0.7 |
+| Gamma read through the whole top, error | at most 0.05 | extracted cores | 0.0074 | 0.0072 | 0.0076 | 0.0076 |
+| LNA current in test mode (mA) | | extracted cores | 6.09 | 5.69 | 5.92 | 6.58 |
+| Switch loss, test to com, 24.125 GHz (dB) | at most 1.5 (own row) | extracted switch | 1.04 | 1.32 | 1.14 | 0.88 |
+| Switch isolation, ant to com, test state (dB) | at least 20 (own row) | extracted switch | 22.1 | 20.6 | 21.4 | 23.2 |
+| Detector output, lowest with the tone off (V) | at least 0.7 (own row) | extracted detectors | 1.00 | 0.85 | 0.90 | 1.16 |
+| VDD less the highest detector output (V) | at least 0.15 (own row) | extracted detectors | 0.20 | 0.23 | 0.18 | 0.16 |
+
+`signoff run signoff/core.toml` passed in the same run: zero DRC errors, LVS
+matched for both cores (det_core 46,509 um2, switch_core 1,399 um2), the four
+rows above met at every corner, and the planted fault (a dummy's collector via
+left out) caught by LVS.
 
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
