@@ -204,9 +204,30 @@ def run(work, name, text):
     return tp.run_ngspice(path, os.path.join(work, f"{name}.log"))
 
 
+def mismatch_header(env, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed, for make mc.
+
+    main's rows have no samples, so signoff gives it no mismatch. make mc sets AZO_MC_SEED
+    to read the top on the mismatch instance of one psrr sample, whose seed it names.
+    """
+    text = open(env["header"]).read()
+    text = re.sub(r"^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(?:_mismatch)?$", r"\1_mismatch",
+                  text, flags=re.M)
+    text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+    if text.count("_mismatch") != 5 or f".option seed={seed}" not in text:
+        raise SystemExit(f"{env['header']}: could not set the mismatch sections and seed {seed}")
+    path = os.path.join(env["dir"], "header_mc.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 def main():
     env = tp.corner()
     work = env["dir"]
+    if os.environ.get("AZO_MC_SEED"):
+        env["header"] = mismatch_header(env, int(os.environ["AZO_MC_SEED"]))
+        tp.say(f"main: mismatch sample of seed {os.environ['AZO_MC_SEED']} (AZO_MC_SEED)")
     vdd = float(env["vdd"])
     cal_loads = tp.read_loads("bench/cal6.csv")
     counts = sequence()

@@ -24,22 +24,37 @@ def say(text):
     print(f"mc: {text}", flush=True)
 
 
-def simulate(out, bench, corner, *options):
-    """One signoff sim into its own folder; returns its figures by run and whether it exited 0."""
+RESUME = False
+
+
+def simulate(out, bench, corner, *options, seed=None):
+    """One signoff sim into its own folder; returns its figures by run and whether it exited 0.
+
+    With --resume, a run whose log already ends in its exit status is read, not run again.
+    """
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, *options]
-    say(" ".join(command[1:]))
+    environment = dict(os.environ, AZO_MC_SEED=str(seed)) if seed else None
+    done = re.compile(r"^mc: exit (\d+)$", re.M)
+    if RESUME and os.path.isdir(out) and os.path.exists(out + ".log"):
+        found = done.findall(open(out + ".log").read())
+        if found:
+            say(f"{bench} at {corner} {' '.join(options)}: read from the earlier run (exit {found[-1]})")
+            return results.collect(out).get(bench, {}), found[-1] == "0"
+    say(" ".join(command[1:]) + (f" with AZO_MC_SEED={seed}" if seed else ""))
     start = time.time()
     with open(out + ".log", "w") as log:
-        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, env=environment).returncode
+    with open(out + ".log", "a") as log:
+        log.write(f"mc: exit {status}\n")
     say(f"{bench} at {corner} {' '.join(options)}: exit {status} after {time.time() - start:.0f} s")
     return results.collect(out).get(bench, {}), status == 0
 
 
 def header_seed(out, bench):
-    """Seed and mismatch libraries that the run's header gave, to show that --seed drew mismatch."""
+    """Seed and mismatch libraries of main's own header, to show that AZO_MC_SEED drew mismatch."""
     for folder, _, files in os.walk(os.path.join(out, "spec", bench)):
-        if "header.spice" in files:
-            text = open(os.path.join(folder, "header.spice")).read()
+        if "header_mc.spice" in files:
+            text = open(os.path.join(folder, "header_mc.spice")).read()
             match = re.search(r"\.option seed=(\d+)", text)
             return (int(match[1]) if match else None), "_mismatch" in text
     return None, False
@@ -96,8 +111,7 @@ def run_corner(work, corner, samples, gamma_samples, jobs):
     row["seeds"] = (worst_seed, best_seed)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
-        mains = {seed: pool.submit(simulate, os.path.join(base, f"main_seed{seed}"), "main", corner,
-                                   "--seed", str(seed))
+        mains = {seed: pool.submit(simulate, os.path.join(base, f"main_seed{seed}"), "main", corner, seed=seed)
                  for seed in (worst_seed, best_seed)}
         gamma = pool.submit(simulate, os.path.join(base, "gamma"), "gamma", corner,
                             "--samples", str(gamma_samples), "-j", str(max(1, jobs - 4)))
@@ -182,7 +196,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--work", default=os.path.join(ROOT, "build/mc"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc/mc.rst"))
+    parser.add_argument("--resume", action="store_true", help="read runs that ended earlier instead of rerunning them")
     args = parser.parse_args()
+    global RESUME
+    RESUME = args.resume
 
     rows = []
     for corner in args.corners:
