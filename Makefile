@@ -51,7 +51,7 @@ signoff: $(EXTRACTED)
 corners: $(EXTRACTED)
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	python3 doc/results.py build/signoff/azo --out doc/corners.rst --title "Results at the corners" \
-	  --source "Every figure that each bench printed in the last make corners run (signoff run signoff/azo.toml), on the schematic." \
+	  --source "Every figure that each bench printed in the last make corners run (signoff run signoff/azo.toml), on the schematic with the extracted switch and detector cores." \
 	  && exit $$status
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
@@ -67,7 +67,7 @@ crossings: $(EXTRACTED)
 	  done; \
 	done
 	python3 doc/results.py build/crossings --out doc/crossings.rst --title "Results at the crossings" \
-	  --source "Every figure that rf, settle and psrr printed at the crossings (make crossings, signoff sim crossings/azo_crossings.toml), on the schematic, without mismatch."
+	  --source "Every figure that rf, settle and psrr printed at the crossings (make crossings, signoff sim crossings/azo_crossings.toml), on the schematic with the extracted switch and detector cores, without mismatch."
 
 # Switch and detector cores, drawn from the kit's cells
 $(GDS) &: layout/core.py
