@@ -251,17 +251,25 @@ End dummies stopped the whole top
    LVS does, which changes nothing electrically.
 
 A dangling base feed stopped a run
-   In a design run with the test arm's gate on dref, the first Newton step of
-   the test-path deck hit a singular matrix at the LNA's unloaded base feed
-   (vb), and the bench's own check refused the run although gmin stepping
-   recovered. A 10 Mohm load on vb cured it there. The change was not adopted,
-   and the benches were left as they are.
+   In a design run on the schematic with the test arm's gate on dref, the first
+   Newton step of the test-path deck hit a singular matrix at the LNA's
+   unloaded base feed (vb), and the bench's own check refused the run although
+   gmin stepping recovered. A 10 Mohm load on vb cured it there. The change was
+   not adopted, and the benches were left as they are.
 
 Gate drive from dref
-   Driving the test arm's gates from dref instead of VDD cut the ripple share
-   to 0.134 % at slow_hot, but the test arm's resistance rose to 27 ohm and the
-   gamma bench refused load t4 at slow_hot (circles 0.0306 rms apart against
-   0.03). Not adopted (doc/design_review.rst, R1 to R11).
+   In design runs on the schematic, driving the test arm's gates from dref
+   instead of VDD cut the ripple share to 0.134 % at slow_hot, but the test
+   arm's resistance rose to 27 ohm and the gamma bench refused load t4 at
+   slow_hot (circles 0.0306 rms apart against 0.03). Not adopted
+   (doc/design_review.rst, R1 to R11).
+
+main ran without mismatch under --seed
+   make mc first ran main with ``signoff sim --seed``, which only moves the
+   seeds of rows that have samples (``--seed 3`` gave seeds 30001 and up), and
+   main's rows have none, so main ran on the nominal models for 10 minutes.
+   With AZO_MC_SEED set, main now writes its own header with the kit's mismatch
+   sections and that seed, and make mc checks that header.
 
 main's CPU figure counted other runs
    main read its ngspice runs' CPU from os.times() around each run, while
