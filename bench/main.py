@@ -62,15 +62,23 @@ def logic_load(tone_on, readout, stop):
 
 
 def reference_deck(env):
+    # Place the blocks in azo_top's order, so that a mismatch sample draws the same LNA and
+    # bias as in the top. The switch's com is terminated apart, so only the LNA is at lin.
     return "\n".join([
         "* azo main reference: small-signal S11 of the LNA at com, test-mode bias",
         f".include {env['header']}",
         f".include {env['netlist']}",
         *tp.wrappers(),
+        "xsix tone dut p3 p4 p5 p6 0 sixport",
+        "xsw rant dut com_apart swt vdd 0 spdt_switch",
         "xdet p3 p4 p5 p6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array",
+        "xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 test_mux",
         "xbias iref den vb idet vcas vdd 0 bias",
         "xlna lin lout vb vdd 0 lna",
-        "rp3 p3 0 50", "rp4 p4 0 50", "rp5 p5 0 50", "rp6 p6 0 50",
+        "rtone tone 0 50", "rant rant 0 50", "rcom com_apart 0 50",
+        "rsel3 sel3 0 50", "rsel4 sel4 0 50", "rsel5 sel5 0 50", "rsel6 sel6 0 50",
+        "rtestp tp_p 0 10meg", "rtestn tp_n 0 10meg",
+        "vswt cswt 0 {vdd}", "rswt cswt swt 50",
         "vdd vdd 0 {vdd}",
         "vref vref 0 {vdd}", "iref vref iref 100u", "riref vref iref 1meg",
         "vden cden 0 {vdd}", "rden cden den 50",
