@@ -455,6 +455,15 @@ network depend on the load, which the calibration cannot absorb. The change
 was therefore not built. The ripple share stays open in signoff/pending with
 both attempts.
 
+Mismatch records
+----------------
+
+make mc ran at slow_hot in full and at slow_cold without main (doc/mc.rst). Its
+first main run on the worst psrr seed at slow_hot missed by 0.18, because the
+reference deck drew another LNA and bias than the top (doc/failures.rst). With
+the reference deck in the top's block order, main read 0.0064 on that seed and
+0.0057 on the best one, which covers D3 and D4 under mismatch at that corner.
+
 Time points and CPU
 -------------------
 

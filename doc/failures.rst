@@ -271,6 +271,17 @@ main ran without mismatch under --seed
    With AZO_MC_SEED set, main now writes its own header with the kit's mismatch
    sections and that seed, and make mc checks that header.
 
+main missed by 0.18 on the worst psrr seed
+   make mc's first main run at slow_hot on seed 3 read the top's gamma as
+   0.274 at 175 degrees against a reference S11 of 0.339 at 143 degrees (err
+   0.182; 0.0094 on seed 6). The reference deck placed only the detectors, bias
+   and LNA, so under mismatch its LNA and bias drew other values than the top's
+   (6.58 mA against 5.36 mA in the LNA). The reference deck now places every
+   block in azo_top's order, with the switch's com terminated apart. Its LNA
+   then runs 5.34 mA and its S11 is 0.275 at 174 degrees (a stand-alone run of
+   the new reference on seed 3). On nominal models the two decks give the same
+   S11 at slow_hot.
+
 main's CPU figure counted other runs
    main read its ngspice runs' CPU from os.times() around each run, while
    four runs went side by side, so a run's figure took in every child that

@@ -69,6 +69,15 @@ matched for both cores (det_core 46,509 um2, switch_core 1,399 um2), the four
 rows above met at every corner, and the planted fault (a dummy's collector via
 left out) caught by LVS.
 
+`make mc` has run at slow_hot in full and at slow_cold without main so far
+(`doc/mc.rst`, written by `mc/mc.py`; tt and fast_cold are not run yet). Under
+mismatch, the supply rejection was 54.2 dB or more at 10 MHz and 55.1 dB or more
+at 1 MHz, gamma's error 0.0057 at worst over 4 samples, and main's error 0.0064
+on the worst psrr seed at slow_hot and 0.0057 on the best, with the tone-off
+offsets of the calibration deck and the top 119 and 37 uV apart at the detector
+outputs. The main runs are on commit 7b4ee8e, whose reference deck draws the same
+LNA as the top. The ripple share misses the project's 0.25 % at both corners.
+
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
 bench calibrates the same way, then runs the whole top with the sequencer in d_cosim
