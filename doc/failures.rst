@@ -230,8 +230,8 @@ Benches kept the schematic cores
 Extracted cores doubled the cost of a time point
    Magic writes every MOS finger as its own device (108 instead of 16 in the
    two cores), 44 floating metal pieces as nodes, and 617 capacitors in
-   det_core. The gamma bench took 753 CPU s at tt against about 420 on the
-   schematic. layout/reduce.py joins the fingers again, replaces floating
+   det_core. The gamma bench took 753 CPU s at tt (design run) against 423 on the
+   schematic (closing CI run on commit fdbd8dd). layout/reduce.py joins the fingers again, replaces floating
    metal by its series capacitance to ground and grounds couplings under
    0.1 fF. On two states of the gamma deck this cut 35.9 CPU s to 21.8 (19.9
    on the schematic), and the readings moved by 0.03 %.
@@ -240,7 +240,8 @@ Detector signal down by 36 to 60 % on the drawn core
    Each base net carries 15 fF in the layout against the 3 fF wire estimate,
    and the 0.74 nH base coil no longer tuned the step-up. The input of a
    detector moved from 62 + j6 to 163 + j80 ohm, and the tone-on reading at
-   -10 dBm into the matched load fell from 6.4 to 3.0 mV on pair 4. The base
+   -10 dBm into the matched load fell from 6.4 mV (schematic, CI run on commit
+   fdbd8dd) to 3.0 mV on pair 4 (extracted, design run). The base
    coils are now 0.60 nH (64 - j2 ohm).
 
 End dummies stopped the whole top

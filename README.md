@@ -75,8 +75,9 @@ mismatch, the supply rejection was 54.2 dB or more at 10 MHz and 55.1 dB or more
 at 1 MHz, gamma's error 0.0057 at worst over 4 samples, and main's error 0.0064
 on the worst psrr seed at slow_hot and 0.0057 on the best, with the tone-off
 offsets of the calibration deck and the top 119 and 37 uV apart at the detector
-outputs. The main runs are on commit 7b4ee8e, whose reference deck draws the same
-LNA as the top. The ripple share misses the project's 0.25 % at both corners.
+outputs. The psrr and gamma runs are on the design of commit cd21716, and the main runs
+on commit 7b4ee8e, whose reference deck draws the same LNA as the top. All come
+from the schematic with the extracted switch and detector cores. The ripple share misses the project's 0.25 % at both corners.
 
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
@@ -160,7 +161,7 @@ Every bench simulates the cores from Magic's extraction (capacitance only),
 reduced by `layout/reduce.py`: the MOS fingers of each drawn device are joined
 into one multi-finger device again, floating metal becomes its series
 capacitance to ground, and couplings under 0.1 fF go to ground at both ends.
-The drawn base nets carry 15 fF each, so the base coils are 0.60 nH, not the
+In Magic's extraction of det_core the base nets carry 15 fF each, so the base coils are 0.60 nH, not the
 0.74 nH that the schematic's wire estimate needed. `doc/core_layout.png` is
 written by `klayout -b -r layout/picture.py`.
 
