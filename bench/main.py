@@ -94,7 +94,7 @@ def reference_deck(env):
     ]) + "\n"
 
 
-def top_deck(env, vvp, tone_on, counts):
+def top_deck(env, vvp, tone_on, counts, pad):
     half = float(env["vdd"]) / 2
     _, readout, done = timing(counts)
     stop = done + CLOCK
@@ -104,6 +104,7 @@ def top_deck(env, vvp, tone_on, counts):
         f"* azo main: whole top with its sequencer, tone {'on' if tone_on else 'off'}",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        f".include {pad[0]}",
         *tp.wrappers(),
         f".include {tp.ROOT}/ip/azo_top.spice",
         "* Keep the tone's time step. Without xtrtol, ngspice tightens trtol to 1 for the",
@@ -125,7 +126,7 @@ def top_deck(env, vvp, tone_on, counts):
         f"vtone tsrc 0 dc 0 sin(0 {amplitude:.6g} {tp.tone_frequency(POINTS):.9g})",
         "rtone tsrc tone 50",
     ]
-    lines += tp.pins()
+    lines += tp.pins(pad[1])
     lines += [
         "* tester clock, reset and request, synchronous to the clock",
         f"vclk clk 0 pulse(0 {{vdd}} 10n 100p 100p {CLOCK / 2 - 100e-12:.6g} {CLOCK:.6g})",
@@ -240,6 +241,7 @@ def main():
     cal_loads = tp.read_loads("bench/cal6.csv")
     counts = sequence()
     vvp = compile_sequencer(work)
+    pad = tp.joined_pad(env["netlist"], work)
     tp.say(f"main at {env['corner']}: SETTLE {counts['SETTLE']}, STEP {counts['STEP']}, DWELL {counts['DWELL']}; "
            "the tone-on pass runs beside the calibration, reference and tone-off pass")
 
@@ -247,8 +249,8 @@ def main():
     decks = {
         "cal": gamma_bench.deck(env, cal_loads, {}, points=POINTS),
         "reference": reference_deck(env),
-        "top_off": top_deck(env, vvp, False, counts),
-        "top_on": top_deck(env, vvp, True, counts),
+        "top_off": top_deck(env, vvp, False, counts, pad),
+        "top_on": top_deck(env, vvp, True, counts, pad),
     }
     # The tone-on pass takes longer than the other three together, so it runs beside them,
     # and main adds two ngspice runs, not four, to the cores that the other benches share.

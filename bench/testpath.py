@@ -118,7 +118,90 @@ def bench_sources(points, vdd_node="vdd", controls=None):
     return lines
 
 
-def pins():
+PAD = "sg13g2_IOPadAnalog"
+MOS = re.compile(r"^sg13_(?:lv|hv)_[np]mos$")
+
+
+def subcircuits(text):
+    """Subcircuit bodies of a netlist by name, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = [line]
+        elif name:
+            found[name].append(line)
+            if words[:1] == [".ends"]:
+                name = None
+    return found
+
+
+def join_fingers(body):
+    """Parallel MOS instances of one subcircuit as one instance with m.
+
+    Devices with the same model, sizes, gate and bulk between the same two nets are one
+    device to the simulator, whichever side is named the drain.
+    """
+    joined, order, others = {}, [], []
+    for line in body:
+        words = line.split()
+        positional = [w for w in words[1:] if "=" not in w]
+        if words and words[0][0] in "xX" and len(positional) == 5 and MOS.match(positional[4]):
+            drain, gate, source, bulk, model = positional
+            sizes = tuple(sorted(w for w in words[1:] if "=" in w and not w.startswith("m=")))
+            count = int(next((w[2:] for w in words if w.startswith("m=")), "1"))
+            key = (model, gate, bulk, frozenset((drain, source)), sizes)
+            if key not in joined:
+                joined[key] = [words[0], drain, source, 0]
+                order.append(key)
+            joined[key][3] += count
+        else:
+            others.append(line)
+    devices = []
+    for key in order:
+        name, drain, source, count = joined[key]
+        model, gate, bulk, _, sizes = key
+        devices.append(" ".join([name, drain, gate, source, bulk, model, *sizes, f"m={count}"]))
+    return others[:1] + devices + others[1:], len(order)
+
+
+def joined_pad(netlist, work):
+    """The kit's analog pad with each clamp's fingers joined, written into the run folder.
+
+    Each of the pad's two clamps is 20 or 40 identical hv MOS fingers in parallel, and ngspice
+    spent as long on the two pads as on the whole top. Joined, they are the same circuit on
+    the nominal models at half the cost a time point. Under mismatch a joined clamp draws one
+    sample for all its fingers, which moves only its off leakage.
+    """
+    bodies = subcircuits(open(netlist).read())
+    if PAD not in bodies:
+        raise SystemExit(f"{netlist}: no subcircuit {PAD}")
+    fingers, devices, written = 0, 0, {}
+    for line in bodies[PAD][1:]:
+        words = [w for w in line.split() if "=" not in w]
+        if not (words and words[0][0] in "xX" and words[-1] in bodies):
+            continue
+        body, count = join_fingers(bodies[words[-1]])
+        total = len(bodies[words[-1]]) - len(body) + count
+        if count < total:
+            fingers, devices = fingers + total, devices + count
+            written[words[-1]] = body
+    if not written:
+        raise SystemExit(f"{netlist}: found no parallel fingers to join in {PAD}")
+    rename = {name: name + "_joined" for name in [PAD, *written]}
+    lines = [f"* {PAD} with its clamp fingers joined, written by bench/testpath.py"]
+    for body in [bodies[PAD], *written.values()]:
+        lines += [" ".join(rename.get(w, w) for w in line.split()) for line in body]
+    path = os.path.join(work, "pad_joined.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    say(f"pads: {fingers} clamp fingers joined into {devices} devices ({path})")
+    return path, rename[PAD]
+
+
+def pins(pad=PAD):
     return [
         "* test pins: analog pad and tester",
         "* The pad cells leave their substrate net sub! open, so it is made global and tied to ground.",
@@ -129,8 +212,8 @@ def pins():
         "* knee to a negative voltage, so its current and its 700 ns transit charge jump at -3 n Vt,",
         "* and a pin rising from 0 V through that point stalls a run at the tone's step.",
         "viovss iovss 0 -0.2",
-        "xpadp 0 vdd iovss iovdd pinp tp_p sg13g2_IOPadAnalog",
-        "xpadn 0 vdd iovss iovdd pinn tp_n sg13g2_IOPadAnalog",
+        f"xpadp 0 vdd iovss iovdd pinp tp_p {pad}",
+        f"xpadn 0 vdd iovss iovdd pinn tp_n {pad}",
         "ctestp pinp 0 10p",
         "rtestp pinp 0 10meg",
         "ctestn pinn 0 10p",

@@ -455,6 +455,77 @@ network depend on the load, which the calibration cannot absorb. The change
 was therefore not built. The ripple share stays open in signoff/pending with
 both attempts.
 
+Review of a wider test arm
+--------------------------
+
+A third change for the ripple share widened the test arm's series device from
+80 to 160 um (32 fingers), left its gate on VDD, and took the com coil from 0.55
+to 0.40 nH to tune out the larger off capacitance in normal mode. The core was
+drawn with the test arm twice the antenna arm's width, and it passed DRC, LVS
+and the core rows (test-arm loss 1.06 dB and isolation 21.1 dB at worst, on the
+extracted core). A fresh reviewer, given only the specification and a
+description of the change, broke it with its own runs of the switch alone at
+the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - In production the coefficients come from characterisation. With the
+       test arm's error box taken at tt and applied to a die at ss or ff (27 C,
+       1.2 V), the arm alone leaves an error of 0.085 and 0.089 in Gamma over
+       loads out to 0.9 (0.061 and 0.064 out to 0.6), against 0.052 and 0.054
+       (0.038 and 0.039) with today's arm. The doubled junction capacitance
+       spreads the arm's phase by 1.35 degrees across process instead of 0.9.
+     - serious
+     - Not fixed. This finding is why the change was not adopted (below).
+     - Reviewer's .sp runs of the switch at mos_ss and mos_ff with res_wcs and
+       res_bcs.
+   * - S2
+     - The first psrr run used the 0.55 nH coil, and no calibration was run.
+     - serious
+     - psrr was rerun with the 0.40 nH coil at slow_hot and slow_cold, and
+       gamma at slow_hot (below).
+     - Design runs on the schematic.
+   * - S3
+     - The arm's sensitivity at 24.125 GHz falls only by 0.56 times, so the
+       row is met partly through a term of the other sign.
+     - minor
+     - Recorded. The same cancellation shows in the gate-drive change above.
+     - Reviewer's arithmetic.
+   * - S4
+     - com carries 129.6 fF in normal mode and 139.0 fF in test mode, so the
+       two modes no longer load it alike; 0.38 nH would be the best coil.
+     - minor
+     - A model of the switch must take each arm's own parameters.
+     - Reviewer's .sp runs.
+   * - S5
+     - The test arm's gate settles in 23 ns instead of 12 at slow_hot, and
+       both series gates are above 0.5 V for 1.7 ns when test mode ends.
+     - minor
+     - None needed. The RF nodes sit at 0 V DC, and SETTLE is 200 ns.
+     - Reviewer's transient runs.
+   * - S6
+     - Antenna-to-com loss rises from 1.18 to 1.33 dB at slow_hot.
+     - minor
+     - None needed. It agrees with the rf runs below.
+     - Reviewer's .sp runs.
+
+Design runs on the schematic with the change gave a worst ripple share of
+0.132 % at slow_hot and 0.137 % at slow_cold (psrr, 8 samples each, worst supply
+rejection 58.6 and 58.3 dB), a Gamma error of 0.0012 at slow_hot (gamma), and in
+normal mode gain_min 10.04 dB against 10.14 and NF 3.92 dB against 3.69 at
+slow_hot (rf). The ripple share is worth about 0.004 in Gamma at the row's
+limit, while S1 moves the error of a calibration carried across process by
+about 0.03, so the change was not built. The ripple share stays open in
+signoff/pending after three attempts.
+
 Mismatch records
 ----------------
 

@@ -265,6 +265,13 @@ Gate drive from dref
    slow_hot (circles 0.0306 rms apart against 0.03). Not adopted
    (doc/design_review.rst, R1 to R11).
 
+A wider test arm spread with process
+   A test arm of 160 um with a 0.40 nH com coil met the ripple share in design
+   runs on the schematic (0.132 % at slow_hot, 0.137 % at slow_cold), but its
+   doubled junction capacitance made the arm spread with process, so that a
+   calibration carried from tt to an ss or ff die would err by 0.085 instead of
+   0.052 from the arm alone. Not adopted (doc/design_review.rst, S1 to S6).
+
 main ran without mismatch under --seed
    make mc first ran main with ``signoff sim --seed``, which only moves the
    seeds of rows that have samples (``--seed 3`` gave seeds 30001 and up), and

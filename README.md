@@ -98,6 +98,15 @@ device). The analog pads' iovss is driven at -0.2 V in
 the benches, because the kit's dantenna model stalls ngspice where a rising pin
 crosses a reverse bias of 3 n Vt (see `doc/failures.rst`).
 
+Each of the pad's two clamps is 20 or 40 identical hv MOS fingers in parallel,
+and ngspice spent as long on the two pads as on the rest of the top. The main and
+settle benches therefore write the kit's pad into their run folder with each
+clamp's fingers joined into one device of the same total width
+(`bench/testpath.py`), which is the same circuit on the nominal models. At tt,
+on the same extracted cores as the CI run of commit cd21716, main printed the
+same pin readings to the last digit as that run and settle the same figures, in
+1,347 CPU s against 2,629 for main and 122 s against 270 for settle's analysis.
+
 ## Using it
 
 You need the machine's EDA tools on the path: ngspice 45 with its XSPICE code
