@@ -529,11 +529,19 @@ signoff/pending after three attempts.
 Mismatch records
 ----------------
 
-make mc ran at slow_hot in full and at slow_cold without main (doc/mc.rst). Its
-first main run on the worst psrr seed at slow_hot missed by 0.18, because the
+make mc has run at all four corners (doc/mc.rst). Under mismatch the supply
+rejection was 54.2 dB or more at 10 MHz and 55.1 dB or more at 1 MHz, gamma's
+error 0.0058 at worst over 4 samples, and main's error 0.0096 at worst on the
+worst and best psrr seeds, which covers D3 and D4 under mismatch. The tone-off
+offsets of the calibration deck and the top were at most 119 uV apart at the
+detector outputs. The psrr and gamma runs at slow_hot and slow_cold are from the
+previous design record (commit cd21716, whose circuits are unchanged), and the
+rest from commit 5b4175b, with main joining the pads' clamp fingers. Its first
+main run on the worst psrr seed at slow_hot missed by 0.18, because the
 reference deck drew another LNA and bias than the top (doc/failures.rst). With
-the reference deck in the top's block order, main read 0.0064 on that seed and
-0.0057 on the best one, which covers D3 and D4 under mismatch at that corner.
+the reference deck in the top's block order, that seed read 0.0064 with the
+kit's pads and 0.0063 with joined clamps, where each clamp draws one mismatch
+sample for all its fingers.
 
 Time points and CPU
 -------------------

@@ -158,7 +158,8 @@ def report(rows, samples, gamma_samples, path):
         f"gamma with {gamma_samples} samples, and main on the seeds of the worst and the best psrr "
         "sample at 10 MHz, except where the last column says that a run was left out. Sample k is "
         "seed k, and every deck of a run draws its mismatch in the same block order. The figures come "
-        "from the schematic with the extracted switch and detector cores.",
+        "from the schematic with the extracted switch and detector cores, and main joins the clamp "
+        "fingers of the pads as it does in CI.",
         "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - psrr 10 MHz, worst (seed)", "     - psrr 1 MHz, worst (seed)",

@@ -69,15 +69,15 @@ matched for both cores (det_core 46,509 um2, switch_core 1,399 um2), the four
 rows above met at every corner, and the planted fault (a dummy's collector via
 left out) caught by LVS.
 
-`make mc` has run at slow_hot in full and at slow_cold without main so far
-(`doc/mc.rst`, written by `mc/mc.py`; tt and fast_cold are not run yet). Under
-mismatch, the supply rejection was 54.2 dB or more at 10 MHz and 55.1 dB or more
-at 1 MHz, gamma's error 0.0057 at worst over 4 samples, and main's error 0.0064
-on the worst psrr seed at slow_hot and 0.0057 on the best, with the tone-off
-offsets of the calibration deck and the top 119 and 37 uV apart at the detector
-outputs. The psrr and gamma runs are on the design of commit cd21716, and the main runs
-on commit 7b4ee8e, whose reference deck draws the same LNA as the top. All come
-from the schematic with the extracted switch and detector cores. The ripple share misses the project's 0.25 % at both corners.
+`make mc` has run at all four corners (`doc/mc.rst`, written by `mc/mc.py`).
+Under mismatch, the supply rejection was 54.2 dB or more at 10 MHz and 55.1 dB
+or more at 1 MHz, gamma's error 0.0058 at worst over 4 samples, and main's error
+0.0096 at worst on the worst and best psrr seeds, with the tone-off offsets of
+the calibration deck and the top at most 119 uV apart at the detector outputs.
+The psrr and gamma runs at slow_hot and slow_cold are on the design of commit
+cd21716, whose circuits are unchanged since, and the rest on commit 5b4175b. All
+come from the schematic with the extracted switch and detector cores. The ripple
+share misses the project's 0.25 % at slow_hot and slow_cold (0.34 and 0.30 %).
 
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
