@@ -546,13 +546,14 @@ sample for all its fingers.
 Time points and CPU
 -------------------
 
-The run of ``.ci/run`` on a clean clone of commit cd21716 with an empty HOME
-took 2574 s (42.9 minutes) on eight cores and 17,629 CPU seconds (294
-CPU-minutes), by ``/usr/bin/time`` around the whole script. It was the first
-run on the extracted cores. The table gives each bench's time points and CPU
-seconds in that run. Seconds are ngspice's analysis time for decks, and for
-command benches the CPU of the bench's own ngspice runs, each read with
-os.wait4. Up to twelve runs shared eight cores.
+The run of ``.ci/run`` on a clean clone of commit 5e7156d with an empty HOME
+took 1880 s (31.3 minutes) on eight cores and 12,834 CPU seconds (214
+CPU-minutes), by ``/usr/bin/time`` around the whole script. The table gives each
+bench's time points and seconds in that run. For the command benches (main,
+gamma, settle) the seconds are the CPU of the bench's own ngspice runs, each read
+with os.wait4. For psrr, idd and rf they are ngspice's own analysis time, which
+also counts the time that a run waited for a core, so psrr's column adds up to
+more than its CPU. Up to twelve runs shared eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -561,7 +562,7 @@ os.wait4. Up to twelve runs shared eight cores.
      - Runs
      - Points a run
      - Seconds a run
-     - CPU seconds in all
+     - Seconds in all
    * - Draw, extract and reduce the cores
      - 1
      -
@@ -570,52 +571,45 @@ os.wait4. Up to twelve runs shared eight cores.
    * - main
      - 4 corners, 4 ngspice runs each, two at a time
      - 266,640 to 268,179
-     - 2,626 to 2,637
-     - 10,519
+     - 1,488 to 1,602
+     - 6,158
    * - psrr
      - 32 samples
      - 28,296 to 28,660
-     - 104 to 242
-     - 5,140
+     - 84 to 230 (analysis time)
+     - 5,026 (analysis time)
    * - gamma
      - 4 corners
      - 102,519 to 102,890
-     - 470 to 495
-     - 1,913
+     - 477 to 515
+     - 1,966
    * - settle
      - 4 corners
      - 28,754 to 28,774
-     - 255 to 275
-     - 1,062
+     - 129 to 154
+     - 555
    * - idd
      - tt
      - 2,008
-     - 11
-     - 11
+     - 18 (analysis time)
+     - 18
    * - rf
      - 4 corners, and 4 more for the planted fault
      - small-signal only
      - 1 to 4
-     - 8, and the fault's runs (not counted)
+     - 9, and the fault's runs (not counted)
    * - signoff/core.toml
      - DRC, LVS, extraction, two benches at 4 corners, the layout fault
      - small-signal and operating points
-     - 2 to 12 a check
-     - about 40
+     - 2 to 17 a check
+     - about 35
 
-main is 60 % of the total. The CPU time of one deck moved by 1.6 times with the
-machine's load (150 ns of the tone-on top took 208 CPU s in one run and 341 in
-another an hour later, with at most four runs on the machine), so the figures
-above carry that spread. The previous closing run (commit fdbd8dd, on the
-schematic) took 284 CPU-minutes. Its main figure of 13,381 CPU s counted, in
-each of main's runs, the CPU of every sibling run that ended during it. A
-separate run of main at tt on that design took 1,697 CPU s, so main's true
-share was nearer 6,800 CPU s.
-
-Since that run, the extracted cores were reduced so that they cost no more a
-point than the schematic (a gamma run cost 753 CPU s on Magic's own netlist),
-main runs two ngspice processes at a time instead of four, and the test-path
-states end at 24 ns instead of 30, which cut gamma's points by 20 % with readings
-within 0.02 % (gamma at tt, design runs). The whole run is within 45 minutes,
-but 294 CPU-minutes is over the budget of 200, which stays open in
-signoff/pending.
+Since the run before (commit cd21716, 42.9 minutes and 294 CPU-minutes), main
+and settle join the clamp fingers of the kit's analog pads, which are 20 and 40
+identical hv MOS in parallel. That halved a time point of both benches and left
+every printed figure as it was (README). main fell from 10,519 to 6,158 CPU
+seconds and settle from 1,062 to 555. The whole run is within 45 minutes, but 214
+CPU-minutes is still over the budget of 200, which stays open in signoff/pending
+after three attempts. psrr and gamma now take half of it. Their 32 and 4 runs
+are set by the locked samples and corners, and their length by the detectors'
+settling and one period of the 10 MHz ripple.
