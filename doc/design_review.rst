@@ -612,4 +612,8 @@ seconds and settle from 1,062 to 555. The whole run is within 45 minutes, but 21
 CPU-minutes is still over the budget of 200, which stays open in signoff/pending
 after three attempts. psrr and gamma now take half of it. Their 32 and 4 runs
 are set by the locked samples and corners, and their length by the detectors'
-settling and one period of the 10 MHz ripple.
+settling and one period of the 10 MHz ripple. Joining each detector's four
+parallel HBTs into one instance with m = 4 was tried on 120 ns of the tone-on
+top at tt and moved a pair's differential output by 4 %, because the kit's
+VBIC subcircuit with self-heating does not scale with m as four devices do, so
+the HBTs stay separate.
