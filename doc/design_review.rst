@@ -529,7 +529,8 @@ signoff/pending after three attempts.
 Mismatch records
 ----------------
 
-make mc has run at all four corners (doc/mc.rst). Under mismatch the supply
+make mc has run at all four corners (doc/mc.rst), on the schematic with the
+extracted switch and detector cores. Under mismatch the supply
 rejection was 54.2 dB or more at 10 MHz and 55.1 dB or more at 1 MHz, gamma's
 error 0.0058 at worst over 4 samples, and main's error 0.0096 at worst on the
 worst and best psrr seeds, which covers D3 and D4 under mismatch. The tone-off
@@ -614,6 +615,7 @@ after three attempts. psrr and gamma now take half of it. Their 32 and 4 runs
 are set by the locked samples and corners, and their length by the detectors'
 settling and one period of the 10 MHz ripple. Joining each detector's four
 parallel HBTs into one instance with m = 4 was tried on 120 ns of the tone-on
-top at tt and moved a pair's differential output by 4 %, because the kit's
+top at tt (design run on the extracted cores of the CI run of commit cd21716)
+and moved a pair's differential output by 4 %, because the kit's
 VBIC subcircuit with self-heating does not scale with m as four devices do, so
 the HBTs stay separate.
