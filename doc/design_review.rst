@@ -605,13 +605,21 @@ more than its CPU. Up to twelve runs shared eight cores.
      - 2 to 17 a check
      - about 35
 
+A second run of ``.ci/run``, on a clean clone of commit 2941d51, which changes
+only documents since 5e7156d, took 1469 s (24.5 minutes) and 10,483 CPU seconds
+(175 CPU-minutes), with the same time points in every bench. Its main took 5,359
+CPU s, gamma 1,178, settle 330 and psrr 4,272 s of analysis time. The same decks
+thus cost up to 1.7 times as much CPU in one run as in the other, with the
+machine's speed.
+
 Since the run before (commit cd21716, 42.9 minutes and 294 CPU-minutes), main
 and settle join the clamp fingers of the kit's analog pads, which are 20 and 40
 identical hv MOS in parallel. That halved a time point of both benches and left
 every printed figure as it was (README). main fell from 10,519 to 6,158 CPU
-seconds and settle from 1,062 to 555. The whole run is within 45 minutes, but 214
-CPU-minutes is still over the budget of 200, which stays open in signoff/pending
-after three attempts. psrr and gamma now take half of it. Their 32 and 4 runs
+seconds and settle from 1,062 to 555. Both runs are within 45 minutes. The
+CPU budget of 200 minutes was missed in one run (214) and met in the other (175)
+on the same code, so it is not met with margin, and it stays open in
+signoff/pending after three attempts. psrr and gamma now take half of it. Their 32 and 4 runs
 are set by the locked samples and corners, and their length by the detectors'
 settling and one period of the 10 MHz ripple. Joining each detector's four
 parallel HBTs into one instance with m = 4 was tried on 120 ns of the tone-on

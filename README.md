@@ -30,7 +30,7 @@ applied.
 
 ## Results
 
-These figures come from the run of `.ci/run` on a clean clone of commit 5e7156d
+These figures come from the run of `.ci/run` on a clean clone of commit 2941d51
 with an empty HOME, at the four locked corners. Every bench simulates the switch
 and detector array from their extracted layouts (capacitance only, reduced as
 described under Drawn core) and every other block from its schematic. The Source
@@ -38,8 +38,10 @@ column says which extracted core a row's bench includes. psrr and the ripple
 share are the worst of 8 fixed-seed mismatch samples at each corner. The full
 list of what is not met or not built is in `signoff/pending`, and
 `doc/corners.rst` and `doc/core.rst` hold every figure that each bench printed in
-that run. The run took 31.3 minutes on eight cores and 214 CPU-minutes, over the
-budget of 200 (`doc/design_review.rst` has the time table).
+that run. The run took 24.5 minutes on eight cores and 175 CPU-minutes. A run of
+the same code an hour earlier (commit 5e7156d) printed the same figures and took
+31.3 minutes and 214 CPU-minutes, over the budget of 200, so the budget is not
+met with margin (`doc/design_review.rst` has the time table).
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
