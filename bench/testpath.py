@@ -13,7 +13,9 @@ PERIOD = 1 / FREQ
 POINTS = 8
 Z0 = 50.0
 
-SWEEP_DBM = list(range(-18, -3, 2))
+# Six levels fit the detector's cubic as well as eight did (tt readings: 0.001470 against
+# 0.001469), and -10 dBm lies on the sweep beside the loads' own level
+SWEEP_DBM = [-18, -15, -12, -10, -7, -4]
 TONE_DBM = -10
 PAIRS = (3, 4, 5, 6)
 
@@ -221,8 +223,13 @@ def pins(pad=PAD):
     ]
 
 
-def state_commands(name, dbm, gamma, points, stop_ns=24.0, window_ns=4.0, probes=()):
-    """alter, tran and measure for one tone level and load; echoes one 'row' line."""
+def state_commands(name, dbm, gamma, points, stop_ns=18.0, window_ns=4.0, probes=()):
+    """alter, tran and measure for one tone level and load; echoes one 'row' line.
+
+    A state ends at 18 ns. At slow_hot a pair's mean over 14 to 18 ns lies 0.12 % below its
+    settled value, and the four pairs within 0.015 % of one another, so the error is almost
+    all a common scale that the calibration takes out.
+    """
     amplitude = 0.0 if dbm is None else tone_amplitude(dbm)
     lines = [f"alter @vtone[sin] = [ 0 {amplitude:.6g} {tone_frequency(points):.9g} 0 0 ]"]
     if gamma is not None:
