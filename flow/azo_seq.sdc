@@ -1,6 +1,6 @@
 # Sequencer constraints
 
-# Clock from the tester, 50 MHz
+# Clock the sequencer from the tester at 50 MHz
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
@@ -13,7 +13,7 @@ set_timing_derate -late 1.05
 # Drive the inputs from the input pads' core-side buffers
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# Load every output as the digital output pad (39 fF) plus its wire
+# Load every output with an output pad's core-side input (39 fF) and its wire
 set_load 0.05 [all_outputs]
 
 # Budget the outputs for the output pads and the tester's strobe

@@ -11,21 +11,21 @@ export SDC_FILE           = $(AZO_ROOT)/flow/azo_seq.sdc
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan
-# The core is 100 um square, the least that holds the platform's power ring.
+# Size the die
+# The core is 100 um on a side, the least that holds the platform's power ring.
 export DIE_AREA      = 0 0 136 139
 export CORE_AREA     = 17.76 18.9 118.08 120.96
 export PLACE_DENSITY = 0.6
 
-# Tracks on the cell grid
+# Put the tracks on the cell grid
 export MAKE_TRACKS   = $(AZO_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(AZO_ROOT)/flow/fastroute.tcl
 
-# Clock tree under the Liberty fanout limit of 8
+# Keep the clock tree under the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Fill without decaps, placed ahead of the detailed router
+# Fill without decaps ahead of the detailed router
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(AZO_ROOT)/flow/fill.tcl
 

@@ -13,8 +13,7 @@ work=$(cd "$work" && pwd)
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 
 # Set up the flow's environment
-# yosys-abc stops without a terminal type, and the flow's temporary files
-# must not land in a folder that another job cleans.
+# yosys-abc needs a terminal type, which a batch job may lack.
 export TMPDIR=/tmp
 export TERM=${TERM:-xterm}
 export NUM_CORES=${NUM_CORES:-$(nproc)}
@@ -43,12 +42,20 @@ flow_variable() {
     "${flow[@]}" -s "print-$1" | sed -n "s/^$1: //p"
 }
 platform=$(flow_variable PLATFORM_DIR)
+if [ -z "$platform" ]; then
+    echo "flow: the flow names no PLATFORM_DIR" >&2
+    exit 1
+fi
 
 # Time the routed design at each corner, with that corner's Liberty alone
 mkdir -p "$work/timing"
 for corner in slow fast; do
     echo "flow: timing at the $corner corner"
     libraries=$(flow_variable "${corner^^}_LIB_FILES")
+    if [ -z "$libraries" ]; then
+        echo "flow: the flow names no Liberty for the $corner corner" >&2
+        exit 1
+    fi
     if ! CORNER_LIBS="$libraries" ROUTED_ODB="$results/5_route.odb" \
         SDC="$root/flow/azo_seq.sdc" SET_RC="$platform/setRC.tcl" \
         REPORT_DIR="$work/timing/$corner" \
