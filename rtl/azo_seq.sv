@@ -33,30 +33,46 @@ module azo_seq #(
         FINISHED
     } phase_t;
 
+    logic             reset_meta, reset_n;
+    logic             request_meta, request;
     phase_t           phase, phase_next;
     logic [WIDTH-1:0] count, count_next;
-    logic             sw_test_next, det_en_next, ready_next, done_next;
-    logic [3:0]       sel_next;
-    logic [1:0]       idx_next;
+    logic [1:0]       pair, pair_next;
+
+    // Release reset on a clock edge
+    // rst_n clears both flops at once, so reset is asserted without a clock.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // Synchronise the request
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            request_meta <= 1'b0;
+            request      <= 1'b0;
+        end else begin
+            request_meta <= test_req;
+            request      <= request_meta;
+        end
+    end
 
     // Compute the next state
     always_comb begin
-        phase_next   = phase;
-        count_next   = count;
-        sw_test_next = sw_test;
-        det_en_next  = det_en;
-        sel_next     = sel;
-        ready_next   = ready;
-        idx_next     = idx;
-        done_next    = done;
+        phase_next = phase;
+        count_next = count;
+        pair_next  = pair;
 
         case (phase)
             IDLE: begin
-                phase_next   = SETTLING;
-                count_next   = SETTLE_LAST;
-                sw_test_next = 1'b1;
-                det_en_next  = 1'b1;
-                sel_next     = 4'b0001;
+                phase_next = SETTLING;
+                count_next = SETTLE_LAST;
+                pair_next  = 2'd0;
             end
 
             SETTLING: begin
@@ -72,7 +88,6 @@ module azo_seq #(
                 if (count == '0) begin
                     phase_next = DWELLING;
                     count_next = DWELL_LAST;
-                    ready_next = 1'b1;
                 end else begin
                     count_next = count - 1'b1;
                 end
@@ -81,42 +96,46 @@ module azo_seq #(
             DWELLING: begin
                 if (count != '0) begin
                     count_next = count - 1'b1;
-                end else if (idx == 2'd3) begin
+                end else if (pair == 2'd3) begin
                     phase_next = FINISHED;
-                    ready_next = 1'b0;
-                    done_next  = 1'b1;
                 end else begin
                     phase_next = STEPPING;
                     count_next = STEP_LAST;
-                    ready_next = 1'b0;
-                    idx_next   = idx + 1'b1;
-                    sel_next   = sel << 1;
+                    pair_next  = pair + 1'b1;
                 end
             end
 
-            default: ;
+            FINISHED: ;
+
+            default: phase_next = IDLE;
         endcase
 
-        // A low test_req aborts on the next clk edge, so the tester must drive
-        // test_req synchronously to clk.
-        if (!test_req) begin
-            phase_next   = IDLE;
-            count_next   = '0;
-            sw_test_next = 1'b0;
-            det_en_next  = 1'b0;
-            sel_next     = 4'b0000;
-            ready_next   = 1'b0;
-            idx_next     = 2'd0;
-            done_next    = 1'b0;
+        if (!request) begin
+            phase_next = IDLE;
+            count_next = '0;
+            pair_next  = 2'd0;
         end
     end
 
-    // Register state and outputs
-    // Every output is a flop, so the analog switches never see a decode glitch.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            phase   <= IDLE;
-            count   <= '0;
+    // Register the state
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            phase <= IDLE;
+            count <= '0;
+            pair  <= 2'd0;
+        end else begin
+            phase <= phase_next;
+            count <= count_next;
+            pair  <= pair_next;
+        end
+    end
+
+    // Register the outputs, decoded from the next state
+    // Every output is reloaded from the state on every edge, so a flop that misses an
+    // edge agrees with the phase again one cycle later, and the analog switches never
+    // see a decode glitch.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sw_test <= 1'b0;
             det_en  <= 1'b0;
             sel     <= 4'b0000;
@@ -124,14 +143,12 @@ module azo_seq #(
             idx     <= 2'd0;
             done    <= 1'b0;
         end else begin
-            phase   <= phase_next;
-            count   <= count_next;
-            sw_test <= sw_test_next;
-            det_en  <= det_en_next;
-            sel     <= sel_next;
-            ready   <= ready_next;
-            idx     <= idx_next;
-            done    <= done_next;
+            sw_test <= phase_next != IDLE;
+            det_en  <= phase_next != IDLE;
+            sel     <= (phase_next != IDLE) ? 4'b0001 << pair_next : 4'b0000;
+            ready   <= phase_next == DWELLING;
+            idx     <= pair_next;
+            done    <= phase_next == FINISHED;
         end
     end
 
