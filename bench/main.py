@@ -13,9 +13,10 @@ import gamma as gamma_bench  # noqa: E402
 import testpath as tp  # noqa: E402
 
 CLOCK = 20e-9
-RESET = 30e-9
+RESET = 5e-9
 REQUEST = 45e-9
 FIRST_EDGE = 10e-9
+SYNC = 2
 LOGIC = 20e-3
 LNA_IC = "@q.xtop.xlna.xq1.qnpn13g2[ic]"
 
@@ -36,9 +37,21 @@ def sequence(path=None):
     return counts
 
 
+def edge_after(time):
+    """First rising clock edge strictly after `time`."""
+    return FIRST_EDGE + max(0, math.floor((time - FIRST_EDGE) / CLOCK) + 1) * CLOCK
+
+
 def timing(counts):
-    """Clock edge at which the request is taken, start of the readout, and the sequence's end."""
-    taken = FIRST_EDGE + math.ceil((REQUEST - FIRST_EDGE) / CLOCK) * CLOCK
+    """Clock edge at which the controls take the request, start of the readout, and the sequence's end.
+
+    Reset is released on the second edge after rst_n rises, and the request's two
+    synchroniser flops capture it on the next edges. The controls are decoded from the
+    next state, so they follow on the edge after that.
+    """
+    released = edge_after(RESET) + (SYNC - 1) * CLOCK
+    captured = max(edge_after(REQUEST), released + CLOCK)
+    taken = captured + SYNC * CLOCK
     readout = taken + counts["SETTLE"] * CLOCK
     done = readout + 4 * (counts["STEP"] + counts["DWELL"]) * CLOCK
     return taken, readout, done
@@ -175,7 +188,7 @@ def top_deck(env, vvp, tone_on, counts, pad):
     return "\n".join(lines) + "\n"
 
 
-def parse_top(text, vdd, dwell):
+def parse_top(text, vdd, counts):
     line = next((l for l in text.splitlines() if l.startswith("top ")), None)
     if line is None:
         raise SystemExit("the top run printed no readings")
@@ -185,12 +198,17 @@ def parse_top(text, vdd, dwell):
         raise SystemExit(f"a measure of the top run found no event: {line}") from None
     if len(values) != 6 * 4 + 3:
         raise SystemExit(f"unparsed top line: {line}")
+    dwell = counts["DWELL"]
+    _, readout, _ = timing(counts)
     pins, outputs = [], []
     for window in range(4):
         up, down, pair, output, bit0, bit1 = values[6 * window: 6 * window + 6]
         index = (bit1 > vdd / 2) * 2 + (bit0 > vdd / 2)
         if index != window:
             raise SystemExit(f"ready window {window + 1} named detector {index + 3}, not {window + 3}")
+        expected = readout + (counts["STEP"] + window * (counts["STEP"] + dwell)) * CLOCK
+        if abs(up - expected) > CLOCK * 0.05:
+            raise SystemExit(f"ready window {window + 1} rose at {up * 1e9:.1f} ns, not at {expected * 1e9:.1f} ns")
         if not dwell * CLOCK * 0.95 < down - up < dwell * CLOCK * 1.05:
             raise SystemExit(f"ready window {window + 1} lasted {(down - up) * 1e9:.1f} ns, not {dwell} cycles")
         pins.append(pair)
@@ -280,7 +298,7 @@ def main():
     # the tester's two passes through the whole top
     passes = {}
     for label in ("off", "on"):
-        passes[label] = parse_top(results[f"top_{label}"][0], vdd, counts["DWELL"])
+        passes[label] = parse_top(results[f"top_{label}"][0], vdd, counts)
         total_points += passes[label]["points"]
         tp.say(f"tone {label}: pairs at the pins " + " ".join(f"{v * 1e3:.4f}" for v in passes[label]["pins"])
                + " mV")
