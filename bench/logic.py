@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sequencer testbench and reset test in Icarus"""
 
+import glob
 import os
 import re
 import subprocess
@@ -17,10 +18,11 @@ class Run:
     top: str
     sources: tuple
     figure: str
+    model: bool = False
 
 
 RUNS = (
-    Run("bench", "azo_seq_tb", ("tb/azo_seq_tb.sv", "rtl/azo_seq.sv", "model/azo_model.sv"), "failures"),
+    Run("bench", "azo_seq_tb", ("tb/azo_seq_tb.sv", "rtl/azo_seq.sv"), "failures", model=True),
     Run("reset", "azo_seq_reset_tb", ("tb/azo_seq_reset_tb.sv", "rtl/azo_seq.sv"), "unknown_outputs"),
 )
 
@@ -59,16 +61,27 @@ def judge(text, status, figure):
     return value
 
 
+def model_sources():
+    """The model's packages first, then its other files, without its own testbenches."""
+    for path in ("model/azo_model.sv", PARAMS):
+        if not os.path.isfile(os.path.join(ROOT, path)):
+            raise RunError(f"missing {path}")
+    files = sorted(os.path.relpath(path, ROOT) for path in glob.glob(os.path.join(ROOT, "model", "*.sv")))
+    files = [path for path in files if not path.endswith("_tb.sv")]
+    return [path for path in files if path.endswith("_pkg.sv")] + [path for path in files if not path.endswith("_pkg.sv")]
+
+
 def simulate(run, work):
     missing = [path for path in run.sources if not os.path.isfile(os.path.join(ROOT, path))]
     if missing:
         raise RunError("missing " + ", ".join(missing))
+    sources = list(run.sources) + (model_sources() if run.model else [])
     vvp = os.path.join(work, f"{run.name}.vvp")
     log = os.path.join(work, f"{run.name}.log")
 
     # Compile
     command = ["iverilog", "-g2012", "-o", vvp, "-s", run.top, f'-DAZO_PARAMS="{os.path.join(ROOT, PARAMS)}"']
-    command += [os.path.join(ROOT, path) for path in run.sources]
+    command += [os.path.join(ROOT, path) for path in sources]
     built = subprocess.run(command, capture_output=True, text=True)
     if built.returncode != 0:
         raise RunError(f"iverilog failed:\n{built.stdout}{built.stderr}")
@@ -90,7 +103,7 @@ def main():
         try:
             text, status = simulate(run, work)
             for line in text.splitlines():
-                if line.startswith(("FAIL", "UNKNOWN", "case", "failed cases", "  ")):
+                if line.startswith(("FAIL", "UNKNOWN", "case ", "failed cases", "  ")):
                     say(line)
             figures[run.figure] = judge(text, status, run.figure)
         except (OSError, RunError) as error:

@@ -93,3 +93,16 @@ def test_missing_source(tmp_path):
     run = logic.Run("bench", "azo_seq_tb", ("tb/azo_seq_tb.sv", "model/nomodel.sv"), "failures")
     with pytest.raises(logic.RunError, match="missing model/nomodel.sv"):
         logic.simulate(run, str(tmp_path))
+
+
+def test_model_sources(monkeypatch, tmp_path):
+    (tmp_path / "model").mkdir()
+    monkeypatch.setattr(logic, "ROOT", str(tmp_path))
+    with pytest.raises(logic.RunError, match="missing model/azo_model.sv"):
+        logic.model_sources()
+    for name in ("azo_model.sv", "detector.sv", "azo_model_pkg.sv", "readout_tb.sv", "params_tt.txt"):
+        (tmp_path / "model" / name).write_text("")
+    assert logic.model_sources() == ["model/azo_model_pkg.sv", "model/azo_model.sv", "model/detector.sv"]
+    (tmp_path / "model" / "params_tt.txt").unlink()
+    with pytest.raises(logic.RunError, match="missing model/params_tt.txt"):
+        logic.model_sources()
