@@ -42,7 +42,7 @@ module azo_seq_reset_tb;
             logic value = outputs[BITS - 1 - n];
             if (value !== 1'b0 && value !== 1'b1 && !unknown[n]) begin
                 unknown[n] = 1'b1;
-                $display("UNKNOWN %0t ns [%s] %s is %b %s", $time / 1000, step, names[n], value, when);
+                $display("UNKNOWN %.3f ns [%s] %s is %b %s", $realtime / 1000.0, step, names[n], value, when);
             end
         end
     endtask

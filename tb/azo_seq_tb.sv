@@ -78,7 +78,7 @@ module azo_seq_tb;
 
     task automatic fail(string what);
         failures++;
-        $display("FAIL %0t ns [%s] %s", $time / 1000, case_name, what);
+        $display("FAIL %.3f ns [%s] %s", $realtime / 1000.0, case_name, what);
     endtask
 
     task automatic check(bit good, string what);
@@ -276,10 +276,10 @@ module azo_seq_tb;
                 end
             end
             first = samples[0] - settled;
-            $display("  pair %0d: reading %.4f mV, pins %.4f mV at ready's rise, worst %.2f uV off at %0t ns",
+            $display("  pair %0d: reading %.4f mV, pins %.4f mV at ready's rise, worst %.2f uV off at %0d ns",
                      k + 3, settled * 1e3, samples[0] * 1e3, worst * 1e6, (worst_at - start) / 1000);
             check(worst <= RESOLUTION,
-                  $sformatf("pins of pair %0d off the settled reading by %.2f uV at %0t ns into ready (%.2f uV at its rise), more than %.0f uV",
+                  $sformatf("pins of pair %0d off the settled reading by %.2f uV at %0d ns into ready (%.2f uV at its rise), more than %.0f uV",
                             k + 3, worst * 1e6, (worst_at - start) / 1000, first * 1e6, RESOLUTION * 1e6));
         end
     end
@@ -378,7 +378,7 @@ module azo_seq_tb;
 
     initial begin
         #(TIME_LIMIT);
-        $display("time limit: the bench did not finish within %0t ns of simulated time", TIME_LIMIT / 1000);
+        $display("time limit: the bench did not finish within %0d ns of simulated time", TIME_LIMIT / 1000);
         $fatal(1, "time limit");
     end
 
