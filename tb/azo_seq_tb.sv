@@ -134,7 +134,6 @@ module azo_seq_tb;
     // The tester stops clk in its low phase while ready is high, once a window, and
     // every output must hold until clk resumes.
     bit  clock_on, hold_on_ready, holding, held;
-    int  edges;
 
     initial forever begin
         wait (clock_on);
@@ -169,7 +168,6 @@ module azo_seq_tb;
             since = request_pipe[1] ? since + 1 : -1;
             request_pipe = reset_pipe[1] ? {request_pipe[0], test_req} : 2'b00;
             reset_pipe = {reset_pipe[0], 1'b1};
-            edges++;
             #1 check_edge();
         end
     end
