@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors on the fifteen bench loads"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gamma as gamma_bench  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+import model_fit as fit  # noqa: E402
+import testpath as tp  # noqa: E402
+
+SOURCES = ["azo_model_pkg.sv", "sixport.sv", "spdt_switch.sv", "lna.sv", "detector.sv", "test_mux.sv",
+           "azo_model.sv", "readout_tb.sv"]
+TESTER_OHM = 10e6
+
+# The model waits this many detector time constants in each state, so its filters have
+# reached their targets exactly
+WAIT_TAU = 30
+
+
+def run(work, name, text):
+    path = os.path.join(work, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return tp.run_ngspice(path, os.path.join(work, f"{name}.log"))
+
+
+def extract(env, work, pad):
+    """Block runs at this corner, then every parameter of the model."""
+    ac_text, ac_cpu = run(work, "blocks", blocks.ac_deck(env, pad))
+    det_text, det_cpu = run(work, "detector", blocks.detector_deck(env))
+    try:
+        runs, pin_ac, pin_dc = blocks.parse_ac(ac_text)
+        rows = blocks.parse_detector(det_text)
+    except ValueError as error:
+        raise SystemExit(f"block runs: {error}") from None
+    nodes = blocks.port_nodes()
+    matrices = {
+        "sixport": fit.check_passive("sixport", fit.s_matrix(runs, nodes["sixport"], [1, 2, 3, 4, 5, 6])),
+        "switch_test": fit.check_passive("switch_test", fit.s_matrix(runs, nodes["switch_test"], [1, 2, 3])),
+        "switch_normal": fit.check_passive("switch_normal", fit.s_matrix(runs, nodes["switch_normal"], [1, 2, 3])),
+        "lna": fit.s_matrix(runs, nodes["lna"], [4, 5]),
+        "det": fit.check_passive("det", fit.s_matrix(runs, nodes["det"], [1, 2, 3, 6])),
+    }
+    curves = fit.detector_curves(rows)
+    taus = fit.time_constants(os.path.join(work, "step.dat"))
+    readout = fit.readout(pin_ac, pin_dc, blocks.PIN_PROBE_A, blocks.PIN_FREQ, TESTER_OHM)
+    values = fit.parameters(float(env["vdd"]), matrices, curves, taus, readout)
+    points = sum(r["points"] for r in rows)
+    tp.say(f"block runs: small-signal {ac_cpu:.1f} CPU s; detectors {det_cpu:.1f} CPU s and {points} time points")
+    return values, ac_cpu + det_cpu, points
+
+
+def icarus(work, params, states, wait_ns, step_ns):
+    """Compile the model with its readout bench and run it; returns the readings, the step and CPU seconds."""
+    vvp = os.path.join(work, "model.vvp")
+    sources = [os.path.join(tp.ROOT, "model", name) for name in SOURCES]
+    cpu = 0.0
+    commands = [
+        ["iverilog", "-g2012", f"-DMODEL_PARAMS=\"{params}\"", "-s", "readout_tb", "-o", vvp, *sources],
+        ["vvp", "-n", vvp, f"+states={states}", f"+readings={work}/model_rows.txt", f"+step={work}/model_step.txt",
+         f"+wait_ns={wait_ns:g}", f"+step_ns={step_ns:g}", f"+step_dbm={tp.TONE_DBM}"],
+    ]
+    for command in commands:
+        with open(os.path.join(work, "icarus.log"), "a") as log:
+            child = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=work)
+            _, status, usage = os.wait4(child.pid, 0)
+        cpu += usage.ru_utime + usage.ru_stime
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise SystemExit(f"{command[0]} failed; see {work}/icarus.log")
+    text = open(os.path.join(work, "icarus.log")).read()
+    if re.search(r"error|fatal", text, re.I):
+        raise SystemExit(f"Icarus reported trouble; see {work}/icarus.log")
+    return cpu
+
+
+def model_rows(path, count):
+    rows = []
+    for line in open(path):
+        cells = line.strip()[4:].split(",") if line.startswith("row ") else None
+        if not cells or len(cells) != 2 + len(tp.PAIRS):
+            raise SystemExit(f"{path}: unparsed line: {line.strip()}")
+        try:
+            rows.append({"load": cells[0], "tone": cells[1], "pairs": [float(c) for c in cells[2:]]})
+        except ValueError:
+            raise SystemExit(f"{path}: unparsed line: {line.strip()}") from None
+    if len(rows) != count:
+        raise SystemExit(f"{path}: expected {count} rows, found {len(rows)}")
+    return rows
+
+
+def read_gamma(work, label, rows, cal_count):
+    """Calibrate on the first rows and read the test loads, as the gamma bench does."""
+    cal_csv = os.path.join(work, f"{label}_cal.csv")
+    test_csv = os.path.join(work, f"{label}_test9.csv")
+    off = rows[0] | {"load": "off"}
+    tp.write_readings(cal_csv, [off] + rows[1:cal_count])
+    tp.write_readings(test_csv, [off] + rows[cal_count:])
+    cal_json = os.path.join(work, f"{label}_cal.json")
+    gamma_bench.azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
+    table = gamma_bench.azo_reflect("gamma", "--cal", cal_json, "--det", test_csv, "--loads", "bench/test9.csv")
+    with open(os.path.join(work, f"{label}_gamma9.csv"), "w") as handle:
+        handle.write(table)
+    return fit.gamma_table(table), table
+
+
+def main():
+    env = tp.corner()
+    work = env["dir"]
+    corner = env["corner"]
+    pad = tp.joined_pad(env["netlist"], work)
+    cal_loads = tp.read_loads("bench/cal6.csv")
+    test_loads = tp.read_loads("bench/test9.csv")
+    states = [("match", None, 0j)] + [("match", dbm, 0j) for dbm in tp.SWEEP_DBM]
+    states += [(name, tp.TONE_DBM, gamma) for name, gamma in list(cal_loads.items()) + list(test_loads.items())]
+    cal_count = 1 + len(tp.SWEEP_DBM) + len(cal_loads)
+
+    # the transistors' fifteen loads beside the block runs, one ngspice thread each
+    tp.say(f"model at {corner}: the transistors' fifteen-load run beside the block runs")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_future = pool.submit(run, work, "gamma", gamma_bench.deck(env, cal_loads, test_loads))
+        values, block_cpu, block_points = extract(env, work, pad)
+
+        params = os.path.join(work, f"params_{corner}.txt")
+        fit.write_parameters(params, values, f"Generated by bench/model.py from the block runs at {corner} "
+                             f"(signoff sim signoff/azo.toml model --corner {corner})")
+        tau = max(values[f"det{p}_tau_ns"] for p in tp.PAIRS)
+        tp.say(f"parameters in {params}; largest detector time constant {tau:.3f} ns")
+
+        # the model on the same states
+        path = os.path.join(work, "model_states.txt")
+        with open(path, "w") as handle:
+            for name, dbm, gamma in states:
+                handle.write(f"{name} {'off' if dbm is None else f'{dbm:g}'} {gamma.real:.9g} {gamma.imag:.9g}\n")
+        wait_ns = max(20.0, WAIT_TAU * tau)
+        icarus_cpu = icarus(work, params, path, wait_ns, 10 * tau + 20)
+        rows_model = model_rows(os.path.join(work, "model_rows.txt"), len(states))
+        transistor_text, transistor_cpu = transistor_future.result()
+
+    # transistors' readings as the gamma bench takes them
+    extra = [label for label, _ in gamma_bench.LIT_VCE]
+    rows_transistors = tp.parse_rows(transistor_text, len(states), extra)
+    transistor_points = sum(r["points"] for r in rows_transistors)
+    tp.say(f"transistors: {transistor_cpu:.1f} CPU s and {transistor_points} time points; "
+           f"Icarus {icarus_cpu:.2f} CPU s")
+
+    # calibrate each and compare on the nine test loads
+    gamma_model, _ = read_gamma(work, "model", rows_model, cal_count)
+    gamma_transistors, _ = read_gamma(work, "transistors", rows_transistors, cal_count)
+    agree, worst = fit.agreement(gamma_model, gamma_transistors)
+    difference = fit.reading_difference(rows_model, rows_transistors)
+    for load in test_loads:
+        tp.say(f"{load}: model {gamma_model[load]:.5f}, transistors {gamma_transistors[load]:.5f}, "
+               f"apart {abs(gamma_model[load] - gamma_transistors[load]):.5f}")
+
+    # the model's own settling after a tone step
+    settle = fit.model_settling(os.path.join(work, "model_step.txt"))
+    tp.say(f"largest difference at load {worst}")
+
+    print(f"agree_max = {agree:.6f}")
+    print(f"model_err_max = {max(abs(gamma_model[k] - test_loads[k]) for k in test_loads):.6f}")
+    print(f"transistor_err_max = {max(abs(gamma_transistors[k] - test_loads[k]) for k in test_loads):.6f}")
+    print(f"det_tau_ns = {tau:.4f}")
+    print(f"settle_pred_ns = {settle * 1e9:.3f}")
+    print(f"reading_diff_max_pct = {difference * 100:.3f}")
+    print(f"timepoints = {transistor_points + block_points}")
+    print(f"cpu_s = {transistor_cpu + block_cpu:.1f}")
+    print(f"block_cpu_s = {block_cpu:.1f}")
+    print(f"icarus_cpu_s = {icarus_cpu:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except fit.ModelError as error:
+        raise SystemExit(f"model: {error}") from None

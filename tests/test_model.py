@@ -1,0 +1,181 @@
+"""Model extraction, parameter files and the comparison with the transistors"""
+
+import math
+
+import numpy as np
+import pytest
+
+from bench import model_fit as fit
+
+
+def thru_runs(series_ohm, shunt_ohm):
+    """Port voltages of a series resistor then a shunt resistor at port 2, each port driven in turn."""
+    def driven(first):
+        # node voltages with 1 V behind 50 ohm at the driven port and 50 ohm at the other
+        z0 = 50.0
+        if first:
+            load = 1 / (1 / shunt_ohm + 1 / z0)
+            v1 = (series_ohm + load) / (z0 + series_ohm + load)
+            return {"n1": v1, "n2": v1 * load / (series_ohm + load)}
+        load = series_ohm + z0
+        far = 1 / (1 / shunt_ohm + 1 / load)
+        v2 = far / (z0 + far)
+        return {"n1": v2 * z0 / load, "n2": v2}
+    return {1: driven(True), 2: driven(False)}
+
+
+def test_s_matrix_of_a_series_resistor():
+    print("50 ohm in series between two 50 ohm ports")
+    s = fit.s_matrix(thru_runs(50.0, 1e12), ["n1", "n2"], [1, 2])
+    assert s[0, 0] == pytest.approx(1 / 3)
+    assert s[1, 0] == pytest.approx(2 / 3)
+    assert s[0, 1] == pytest.approx(2 / 3)
+    assert s[1, 1] == pytest.approx(1 / 3)
+
+
+def test_s_matrix_keeps_its_ports_apart():
+    print("a shunt at port 2 only, so S11 and S22 differ")
+    s = fit.s_matrix(thru_runs(25.0, 100.0), ["n1", "n2"], [1, 2])
+    swapped = fit.s_matrix(thru_runs(25.0, 100.0), ["n2", "n1"], [2, 1])
+    assert abs(s[0, 0] - s[1, 1]) > 0.1
+    assert swapped[0, 0] == pytest.approx(s[1, 1])
+    # a passive reciprocal network
+    assert s[0, 1] == pytest.approx(s[1, 0])
+    assert np.linalg.norm(s, 2) < 1
+
+
+def test_gain_refused_for_a_passive_block():
+    print("an S that gains power is no passive block")
+    with pytest.raises(fit.ModelError):
+        fit.check_passive("sixport", np.array([[0, 1.2], [1.2, 0]], complex))
+    fit.check_passive("sixport", np.array([[0, 0.99], [0.99, 0]], complex))
+
+
+def test_readout_resistance_and_capacitance():
+    print("2 kohm output, 600 ohm mux, 11 pF pin, 10 Mohm tester")
+    own, mux, tester, cap, freq, probe = 2000.0, 600.0, 10e6, 11e-12, 1e6, 1e-6
+    path = own + mux
+    measured = 1 / (1 / path + 1 / tester)
+    pin_ac = (1 / measured, 2 * math.pi * freq * cap)
+    pin_dc = (1.0, 0.9, 1.0 + probe * measured, 0.9 + probe * own)
+    values = fit.readout(pin_ac, pin_dc, probe, freq, tester)
+    assert values["mux_r_on_ohm"] == pytest.approx(mux, rel=1e-6)
+    assert values["det_r_out_ohm"] == pytest.approx(own)
+    assert values["pin_c_pf"] == pytest.approx(11.0)
+    with pytest.raises(fit.ModelError):
+        fit.readout(pin_ac, (1.0, 0.9, 1.0 - probe * measured, 0.9 + probe * own), probe, freq, tester)
+
+
+def write_step(path, taus, stop=60e-9, points=20000, ripple=2e-4):
+    time = np.linspace(0, stop, points)
+    columns = []
+    for tau in taus:
+        value = -0.02 * (1 - np.exp(-time / tau)) + ripple * np.sin(2 * math.pi * 24.125e9 * time)
+        columns += [time, value]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_time_constant_from_a_step(tmp_path):
+    print("four pairs at 1, 2, 4 and 2 ns, with the tone's ripple")
+    path = tmp_path / "step.dat"
+    write_step(path, [1e-9, 2e-9, 4e-9, 2e-9])
+    taus = fit.time_constants(str(path))
+    assert taus[3] == pytest.approx(1e-9, rel=0.03)
+    assert taus[5] == pytest.approx(4e-9, rel=0.03)
+    assert max(taus, key=taus.get) == 5
+
+
+def test_unsettled_step_refused(tmp_path):
+    print("a pair still moving at the end of the step")
+    path = tmp_path / "step.dat"
+    write_step(path, [2e-9, 2e-9, 30e-9, 2e-9])
+    with pytest.raises(fit.ModelError):
+        fit.time_constants(str(path))
+    with pytest.raises(fit.ModelError):
+        fit.time_constants(str(tmp_path / "missing.dat"))
+
+
+def sweep_rows(shift=lambda dbm: -0.025 * 10 ** ((dbm + 30) / 10)):
+    rows = [{"dbm": None, "outputs": {p: (0.001, 1.0) for p in fit.PAIRS}, "points": 400}]
+    for dbm in (-50, -40, -30, -20):
+        rows.append({"dbm": dbm, "outputs": {p: (0.001 + shift(dbm), 1.0 - 1e-6) for p in fit.PAIRS},
+                     "points": 4400})
+    return rows
+
+
+def test_detector_curves_keep_offsets():
+    print("a square-law sweep with a 1 mV pair offset")
+    curves = fit.detector_curves(sweep_rows())
+    assert curves[4]["off_v"] == pytest.approx(0.001)
+    assert curves[4]["v"][2] == pytest.approx(0.001 - 0.025)
+    assert curves[4]["dbm"] == [-50, -40, -30, -20]
+
+
+@pytest.mark.parametrize("shift", [lambda dbm: 0.001 if dbm == -50 else -0.01,
+                                   lambda dbm: -0.01])
+def test_detector_curve_refused(shift):
+    print("a sweep that changes sign or does not grow")
+    with pytest.raises(fit.ModelError):
+        fit.detector_curves(sweep_rows(shift))
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("parameters written and read again")
+    path = tmp_path / "params.txt"
+    fit.write_parameters(str(path), {"vdd": 1.2, "det3_tau_ns": 1.8517}, "Generated for a test")
+    assert path.read_text().startswith("# Generated for a test\n")
+    assert fit.read_parameters(str(path)) == {"vdd": 1.2, "det3_tau_ns": 1.8517}
+
+
+@pytest.mark.parametrize("text", ["vdd 1.2 volts\n", "vdd one\n", "vdd 1.2\nvdd 1.3\n", "vdd nan\n", "# only\n"])
+def test_garbled_parameter_file_refused(tmp_path, text):
+    print(f"garbled parameter file: {text!r}")
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(fit.ModelError):
+        fit.read_parameters(str(path))
+
+
+def test_missing_parameter_file_refused(tmp_path):
+    with pytest.raises(fit.ModelError):
+        fit.read_parameters(str(tmp_path / "none.txt"))
+
+
+def test_agreement_finds_the_worst_load_in_both_orders():
+    print("greatest distance between two Γ tables")
+    model = {"t1": 0.1 + 0.1j, "t2": -0.3 + 0j, "t3": 0.5j}
+    transistors = {"t1": 0.1 + 0.11j, "t2": -0.33 + 0j, "t3": 0.5j}
+    assert fit.agreement(model, transistors) == (pytest.approx(0.03), "t2")
+    assert fit.agreement(transistors, model) == (pytest.approx(0.03), "t2")
+    with pytest.raises(fit.ModelError):
+        fit.agreement({"t1": 0j}, transistors)
+
+
+def test_gamma_table_parsed():
+    text = "load,tone_dbm,re,im,mag,deg,residual\nt1,-10,0.021,-0.5,0.5,-87,0.001\n"
+    assert fit.gamma_table(text) == {"t1": complex(0.021, -0.5)}
+    with pytest.raises(fit.ModelError):
+        fit.gamma_table("load,tone_dbm,re,im\nt1,-10,x,0.1\n")
+    with pytest.raises(fit.ModelError):
+        fit.gamma_table("")
+
+
+def test_reading_difference_is_relative():
+    print("pair readings 2% apart on one pair")
+    transistors = [{"load": "off", "tone": "", "pairs": [0, 0, 0, 0]},
+                   {"load": "t1", "tone": "-10", "pairs": [-0.01, -0.02, -0.01, -0.01]}]
+    model = [{"load": "off", "tone": "", "pairs": [1e-4, 0, 0, 0]},
+             {"load": "t1", "tone": "-10", "pairs": [-0.01, -0.0204, -0.01, -0.01]}]
+    assert fit.reading_difference(model, transistors) == pytest.approx(0.02)
+
+
+def test_model_settling_of_a_first_order_step(tmp_path):
+    print("the model's step at 2 ns time constant settles to 1% in 9.21 ns")
+    time = np.arange(0, 60e-9, 10e-12)
+    value = -0.007 * (1 - np.exp(-(time - 10e-12).clip(0) / 2e-9))
+    path = tmp_path / "model_step.txt"
+    np.savetxt(path, np.column_stack([time, value, value, 2 * value, value]))
+    assert fit.model_settling(str(path)) == pytest.approx(2e-9 * math.log(100) + 10e-12, abs=20e-12)
+    path.write_text("0 1 2\n")
+    with pytest.raises(fit.ModelError):
+        fit.model_settling(str(path))
