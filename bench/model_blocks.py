@@ -166,7 +166,11 @@ def parse_ac(text):
 
 
 def detector_deck(env, points=tp.POINTS):
-    """The detector array on its bias, each input from its own 50 ohm source, mux deselected."""
+    """The detector array on its bias, each input from its own 50 ohm source.
+
+    The mux is left out. Its off gates load the outputs, so the extracted time constant is 4%
+    shorter without them (1.78 against 1.85 ns at tt), but they cost as much CPU as the detectors.
+    """
     freq = tp.tone_frequency(points)
     lines = [
         "* azo model: detector array from 50 ohm sources, tone off, power sweep and tone step",
@@ -175,7 +179,6 @@ def detector_deck(env, points=tp.POINTS):
         *tp.wrappers(),
         ".options reltol=1e-3",
         "xdet in3 in4 in5 in6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array",
-        "xmux o3 o3d o4 o4d o5 o5d o6 o6d sel3 sel4 sel5 sel6 tp_p tp_n vdd 0 test_mux",
         "xbias iref den vb idet vcas vdd 0 bias",
         "* tone into every detector from 50 ohm",
     ]
@@ -188,9 +191,6 @@ def detector_deck(env, points=tp.POINTS):
         "iref vdd_ref iref 100u",
         "rirefp vdd_ref iref 1meg",
         "vden cden 0 {vdd}", "rden cden den 50",
-        "vswt swt 0 0",
-        "rsel3 sel3 0 50", "rsel4 sel4 0 50", "rsel5 sel5 0 50", "rsel6 sel6 0 50",
-        "rtestp tp_p 0 10meg", "rtestn tp_n 0 10meg",
         ".control",
         "save " + " ".join(f"v(o{p}) v(o{p}d)" for p in tp.PAIRS),
     ]

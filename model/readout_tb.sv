@@ -44,8 +44,10 @@ module readout_tb;
     load_im = 0.0;
     rfout_re = 0.0;
     rfout_im = 0.0;
+    if ($value$plusargs("rfout_re=%f", rfout_re) != $value$plusargs("rfout_im=%f", rfout_im))
+      $fatal(1, "readout_tb: give both +rfout_re and +rfout_im, or neither");
 
-    // Read each state after it has settled
+    // Read each state after it has settled; a state named lna puts the LNA at com
     in = $fopen(states, "r");
     out = $fopen(readings, "w");
     if (in == 0 || out == 0) $fatal(1, "readout_tb: cannot open %s or %s", states, readings);
@@ -54,6 +56,7 @@ module readout_tb;
       if (count != 4) $fatal(1, "%s: unparsed line: %s", states, line);
       tone_on = tone != "off";
       if (tone != "off" && $sscanf(tone, "%f", tone_dbm) != 1) $fatal(1, "%s: unparsed tone: %s", states, tone);
+      lna_at_com = name == "lna";
       load_re = re;
       load_im = im;
       #(wait_ns * 1e3);
@@ -64,6 +67,7 @@ module readout_tb;
     $fclose(out);
 
     // Step the tone into a matched load and record the pairs every 10 ps
+    lna_at_com = 0;
     load_re = 0.0;
     load_im = 0.0;
     tone_on = 0;
