@@ -171,6 +171,7 @@ def main():
     print(f"timepoints = {transistor_points + block_points}")
     print(f"cpu_s = {transistor_cpu + block_cpu:.1f}")
     print(f"block_cpu_s = {block_cpu:.1f}")
+    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
     print(f"icarus_cpu_s = {icarus_cpu:.2f}")
 
 

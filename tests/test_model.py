@@ -1,6 +1,8 @@
 """Model extraction, parameter files and the comparison with the transistors"""
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -179,3 +181,33 @@ def test_model_settling_of_a_first_order_step(tmp_path):
     path.write_text("0 1 2\n")
     with pytest.raises(fit.ModelError):
         fit.model_settling(str(path))
+
+
+def load_records():
+    path = Path(__file__).resolve().parent.parent / "model" / "records.py"
+    spec = importlib.util.spec_from_file_location("records", path)
+    records = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(records)
+    return records
+
+
+def test_records_grid_reaches_0_9():
+    print("grid of loads for the model's records")
+    records = load_records()
+    loads = records.grid()
+    assert len(loads) == 1 + 5 * 12
+    assert max(abs(g) for g in loads.values()) == pytest.approx(0.9)
+    assert abs(loads["g3_3"] - 0.3j) < 1e-12
+
+
+def test_linearity_against_square_law(tmp_path):
+    print("a reading 1 dB short of square law at the top level")
+    records = load_records()
+    path = tmp_path / "params.txt"
+    values = {"det3_off_v": 0.002, "det3_points": 3}
+    for k, (dbm, scale) in enumerate(((-50, 1.0), (-35, 1.0), (-20, 10 ** -0.1))):
+        values[f"det3_dbm_{k}"] = dbm
+        values[f"det3_v_{k}"] = 0.002 - 0.025 * 10 ** ((dbm + 30) / 10) * scale
+    fit.write_parameters(str(path), values, "test")
+    table = records.linearity(str(path))
+    assert [round(d, 6) for _, _, d in table] == [0.0, 0.0, -1.0]
