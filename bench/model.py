@@ -2,7 +2,6 @@
 """Real-number model against the transistors on the fifteen bench loads"""
 
 import concurrent.futures
-import math
 import os
 import re
 import subprocess
@@ -57,7 +56,10 @@ def extract(env, work, pad):
 
 
 def icarus(work, params, states, wait_ns, step_ns):
-    """Compile the model with its readout bench and run it; returns the readings, the step and CPU seconds."""
+    """Compile the model with its readout bench and run it on the states; returns its CPU seconds.
+
+    The readings go to model_rows.txt and the tone step to model_step.txt in `work`.
+    """
     vvp = os.path.join(work, "model.vvp")
     sources = [os.path.join(tp.ROOT, "model", name) for name in SOURCES]
     cpu = 0.0
@@ -120,7 +122,7 @@ def main():
     states += [(name, tp.TONE_DBM, gamma) for name, gamma in list(cal_loads.items()) + list(test_loads.items())]
     cal_count = 1 + len(tp.SWEEP_DBM) + len(cal_loads)
 
-    # the transistors' fifteen loads beside the block runs, one ngspice thread each
+    # Run the transistors' fifteen loads beside the block runs, one ngspice thread each
     tp.say(f"model at {corner}: the transistors' fifteen-load run beside the block runs")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         transistor_future = pool.submit(run, work, "gamma", gamma_bench.deck(env, cal_loads, test_loads))
@@ -132,7 +134,7 @@ def main():
         tau = max(values[f"det{p}_tau_ns"] for p in tp.PAIRS)
         tp.say(f"parameters in {params}; largest detector time constant {tau:.3f} ns")
 
-        # the model on the same states
+        # Run the model on the same states
         path = os.path.join(work, "model_states.txt")
         with open(path, "w") as handle:
             for name, dbm, gamma in states:
@@ -142,14 +144,14 @@ def main():
         rows_model = model_rows(os.path.join(work, "model_rows.txt"), len(states))
         transistor_text, transistor_cpu = transistor_future.result()
 
-    # transistors' readings as the gamma bench takes them
+    # Read the transistors as the gamma bench does
     extra = [label for label, _ in gamma_bench.LIT_VCE]
     rows_transistors = tp.parse_rows(transistor_text, len(states), extra)
     transistor_points = sum(r["points"] for r in rows_transistors)
     tp.say(f"transistors: {transistor_cpu:.1f} CPU s and {transistor_points} time points; "
            f"Icarus {icarus_cpu:.2f} CPU s")
 
-    # calibrate each and compare on the nine test loads
+    # Calibrate each and compare them on the nine test loads
     gamma_model, _ = read_gamma(work, "model", rows_model, cal_count)
     gamma_transistors, _ = read_gamma(work, "transistors", rows_transistors, cal_count)
     agree, worst = fit.agreement(gamma_model, gamma_transistors)
@@ -158,7 +160,7 @@ def main():
         tp.say(f"{load}: model {gamma_model[load]:.5f}, transistors {gamma_transistors[load]:.5f}, "
                f"apart {abs(gamma_model[load] - gamma_transistors[load]):.5f}")
 
-    # the model's own settling after a tone step
+    # Time the model's own settling after a tone step
     settle = fit.model_settling(os.path.join(work, "model_step.txt"))
     tp.say(f"largest difference at load {worst}")
 

@@ -122,10 +122,10 @@ def parameters(vdd, blocks, curves, taus, readout_values):
             for j in range(count):
                 values[f"{name}_s{i + 1}{j + 1}_re"] = matrix[i, j].real
                 values[f"{name}_s{i + 1}{j + 1}_im"] = matrix[i, j].imag
-    for pair in PAIRS:
+    for index, pair in enumerate(PAIRS):
         curve = curves[pair]
-        values[f"det{pair}_s11_re"] = blocks_det_reflection(blocks, pair).real
-        values[f"det{pair}_s11_im"] = blocks_det_reflection(blocks, pair).imag
+        values[f"det{pair}_s11_re"] = blocks["det"][index, index].real
+        values[f"det{pair}_s11_im"] = blocks["det"][index, index].imag
         values[f"det{pair}_off_v"] = curve["off_v"]
         values[f"det{pair}_dummy_off_v"] = curve["dummy_off_v"]
         values[f"det{pair}_points"] = len(curve["dbm"])
@@ -136,10 +136,6 @@ def parameters(vdd, blocks, curves, taus, readout_values):
         values[f"det{pair}_tau_ns"] = taus[pair] * 1e9
     values.update(readout_values)
     return values
-
-
-def blocks_det_reflection(blocks, pair):
-    return blocks["det"][PAIRS.index(pair), PAIRS.index(pair)]
 
 
 def write_parameters(path, values, note):

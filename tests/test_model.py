@@ -211,3 +211,16 @@ def test_linearity_against_square_law(tmp_path):
     fit.write_parameters(str(path), values, "test")
     table = records.linearity(str(path))
     assert [round(d, 6) for _, _, d in table] == [0.0, 0.0, -1.0]
+
+
+def test_parameters_name_each_entry():
+    print("S entries by port numbers, detector reflections from the diagonal")
+    blocks = {"lna": np.array([[0.1 + 0.2j, 0.01j], [3 - 1j, 0.3]]), "det": np.diag([0.1, 0.2j, -0.3, 0.4])}
+    curves = fit.detector_curves(sweep_rows())
+    values = fit.parameters(1.08, blocks, curves, {p: 2e-9 for p in fit.PAIRS}, {"pin_c_pf": 11.0})
+    assert values["lna_s21_re"] == 3 and values["lna_s21_im"] == -1
+    assert values["lna_s12_im"] == 0.01
+    assert values["det4_s11_im"] == 0.2 and values["det5_s11_re"] == -0.3
+    assert values["det6_tau_ns"] == pytest.approx(2.0)
+    assert values["det3_points"] == 4 and values["det3_dbm_3"] == -20
+    assert values["vdd"] == 1.08 and values["pin_c_pf"] == 11.0
