@@ -96,6 +96,19 @@ def model_rows(path, count):
     return rows
 
 
+def azo_reflect(label, *args):
+    """Run azo-reflect with its messages prefixed by `label`.
+
+    azo-reflect prints err_max on stderr, which signoff would take as a figure of this bench.
+    """
+    result = subprocess.run([sys.executable, "-m", "azo_reflect", *args], cwd=tp.ROOT, capture_output=True, text=True)
+    for line in result.stderr.splitlines():
+        tp.say(f"azo-reflect ({label}): {line}")
+    if result.returncode != 0:
+        raise SystemExit(f"azo-reflect {args[0]} refused the {label} readings")
+    return result.stdout
+
+
 def read_gamma(work, label, rows, cal_count):
     """Calibrate on the first rows and read the test loads, as the gamma bench does."""
     cal_csv = os.path.join(work, f"{label}_cal.csv")
@@ -104,8 +117,8 @@ def read_gamma(work, label, rows, cal_count):
     tp.write_readings(cal_csv, [off] + rows[1:cal_count])
     tp.write_readings(test_csv, [off] + rows[cal_count:])
     cal_json = os.path.join(work, f"{label}_cal.json")
-    gamma_bench.azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
-    table = gamma_bench.azo_reflect("gamma", "--cal", cal_json, "--det", test_csv, "--loads", "bench/test9.csv")
+    azo_reflect(label, "cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
+    table = azo_reflect(label, "gamma", "--cal", cal_json, "--det", test_csv, "--loads", "bench/test9.csv")
     with open(os.path.join(work, f"{label}_gamma9.csv"), "w") as handle:
         handle.write(table)
     return fit.gamma_table(table), table
