@@ -63,6 +63,7 @@ def icarus(work, params, states, wait_ns, step_ns):
     vvp = os.path.join(work, "model.vvp")
     sources = [os.path.join(tp.ROOT, "model", name) for name in SOURCES]
     cpu = 0.0
+    open(os.path.join(work, "icarus.log"), "w").close()
     commands = [
         ["iverilog", "-g2012", f"-DMODEL_PARAMS=\"{params}\"", "-s", "readout_tb", "-o", vvp, *sources],
         ["vvp", "-n", vvp, f"+states={states}", f"+readings={work}/model_rows.txt", f"+step={work}/model_step.txt",

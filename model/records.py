@@ -124,7 +124,7 @@ def main():
 
     errors, refusals, lines_of, speeds = {}, {}, {}, {}
     for corner in CORNERS:
-        folder = os.path.join(args.runs, corner)
+        folder = os.path.abspath(os.path.join(args.runs, corner))
         params = os.path.join(folder, f"params_{corner}.txt")
         if not os.path.exists(params):
             raise SystemExit(f"{params}: missing; run signoff sim signoff/azo.toml model --corner {corner} first")
@@ -174,6 +174,26 @@ def main():
         "Icarus 13 accepts an override of the string parameter PARAMS only as a literal or a",
         "macro, not from another parameter.",
         "",
+        "Parameters",
+        "----------",
+        "",
+        "S-parameters are named by port numbers, sIJ being the wave out of port I for a wave into",
+        "port J, each with a real (_re) and an imaginary (_im) part. K is the pair (3 to 6).",
+        "",
+    ]
+    text += table(["Name", "Meaning"], [
+        ["sixport_sIJ", "six-port, ports tone, dut, p3, p4, p5, p6"],
+        ["switch_test_sIJ, switch_normal_sIJ", "switch with sw_test high and low, ports ant, test, com"],
+        ["lna_sIJ", "LNA at its test-mode bias, port 1 at com and port 2 at RFOUT"],
+        ["detK_s11", "input reflection of pair K at its bias"],
+        ["detK_off_v, detK_dummy_off_v", "pair reading and dummy output with the tone off (V)"],
+        ["detK_dbm_N, detK_v_N, detK_dummy_v_N", "swept level from 50 ohm (dBm), pair reading and dummy output (V)"],
+        ["detK_tau_ns", "time constant of the output filter, from the block run's 1% settling after a tone step"],
+        ["mux_r_on_ohm, det_r_out_ohm", "path from a pair's output to its pin, and the output's own part"],
+        ["pin_c_pf, tester_r_ohm", "pin capacitance with the pad and the tester's 10 pF, and the tester's load"],
+        ["vdd", "detector outputs with det_en low"],
+    ])
+    text += [
         "Γ over the Smith chart",
         "----------------------",
         "",
@@ -203,8 +223,8 @@ def main():
         "-----",
         "",
         "CPU seconds of the fifteen-load run (tone off, sweep, six calibration and nine test",
-        "loads), on the transistors in ngspice and on the model in Icarus, as one model bench run",
-        "measured them at each corner.",
+        "loads), on the transistors in ngspice and on the model in Icarus (compile and run), as one",
+        "model bench run measured them at each corner.",
         "",
     ]
     rows = [["Transistors (s)"] + [f"{speeds[c]['transistor_cpu_s']:.1f}" for c in CORNERS],
