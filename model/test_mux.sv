@@ -10,6 +10,7 @@ module test_mux import azo_model_pkg::*; #(parameter PARAMS = "model/params_tt.t
 
   real r_on, r_out, c_pin, r_tester;
   real conductance, target_p, target_n, tau;
+  real held_p, held_n, held_tau, last;
   event moved;
 
   // Read the path from a pair's output to a pin, and the pin's load
@@ -53,21 +54,37 @@ module test_mux import azo_model_pkg::*; #(parameter PARAMS = "model/params_tt.t
   end
 
   // Charge the pins through a first-order filter, and stop once within FILTER_TOL
+  // A new selection wakes the filter at once, because with every pair deselected the
+  // tester's 10 Mohm gives a step of microseconds. Each step decays over the time that
+  // has passed, towards the target and with the time constant that held over it.
   initial begin
     target_p = 0.0;
     target_n = 0.0;
     tau = 1.0;
     tp_p = 0.0;
     tp_n = 0.0;
+    held_p = 0.0;
+    held_n = 0.0;
+    held_tau = 1.0;
+    last = 0.0;
     forever begin
-      while (magnitude(tp_p - target_p) <= FILTER_TOL && magnitude(tp_n - target_n) <= FILTER_TOL) begin
+      if (magnitude(tp_p - target_p) <= FILTER_TOL && magnitude(tp_n - target_n) <= FILTER_TOL) begin
         if (tp_p != target_p) tp_p = target_p;
         if (tp_n != target_n) tp_n = target_n;
         @(moved);
+      end else begin
+        fork
+          #(tau / FILTER_STEPS);
+          @(moved);
+        join_any
+        disable fork;
+        tp_p = held_p + (tp_p - held_p) * $exp(-($realtime - last) / held_tau);
+        tp_n = held_n + (tp_n - held_n) * $exp(-($realtime - last) / held_tau);
       end
-      #(tau / FILTER_STEPS);
-      tp_p = target_p + (tp_p - target_p) * $exp(-1.0 / FILTER_STEPS);
-      tp_n = target_n + (tp_n - target_n) * $exp(-1.0 / FILTER_STEPS);
+      last = $realtime;
+      held_p = target_p;
+      held_n = target_n;
+      held_tau = tau;
     end
   end
 
