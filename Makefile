@@ -91,8 +91,25 @@ MC_ARGS ?=
 mc: $(EXTRACTED)
 	python3 mc/mc.py $(MC_ARGS)
 
+# Model records at the four corners, outside CI: the bench's block runs give the
+# parameters, and model/records.py writes doc/model.rst from them
+MODEL_CORNERS := tt slow_hot slow_cold fast_cold
+model: $(EXTRACTED)
+	rm -rf build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIM) model --corner $$corner || exit 1; \
+	  mkdir -p build/model; \
+	  cp -r build/signoff/azo.sim.model/spec/model/$$corner build/model/; \
+	done
+	python3 model/records.py build/model --out doc/model.rst
+
+# Sequencer: self-checking testbench and reset test, then the OpenROAD flow
+logic:
+	$(SIM) logic
+	$(SIM) flow
+
 # Parts that are not built yet; each is listed in signoff/pending
-model logic datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
