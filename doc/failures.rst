@@ -296,3 +296,62 @@ main's CPU figure counted other runs
    ended during it (13,381 CPU s reported for 4 corners in the CI run). Each
    run's own CPU now comes from os.wait4, and main runs the tone-on pass beside
    a chain of the other three, so it adds two runs, not four, to the cores.
+
+Model, sequencer and flow
+-------------------------
+
+Figures in this section come from design runs of one bench at one corner
+(``signoff sim``) on the schematic with the extracted cores, or from Icarus and
+OpenROAD runs of the model and the sequencer alone.
+
+Pins of the model froze after a sequence
+   The sequencer's testbench counted 38 pin failures against the model. With
+   every pair deselected the pins' time constant is the tester's 10 Mohm into
+   10.9 pF, about 109 us, and the mux's filter slept for a twenty-fifth of it
+   between steps. A new request then found the pins at pair 6's old reading
+   (pairs 3 and 4 read 0.94 and 1.2 mV off). The filter now wakes on every
+   change of selection or detector output and decays each step over the time
+   that has passed, with the target and time constant that held over it. The
+   testbench then counts no failure.
+
+Icarus would not pass the parameter file
+   Icarus 13 refuses to bind a string parameter that is overridden from another
+   parameter ("Unable to bind variable PARAMS"). The block modules take PARAMS
+   untyped, and the testbenches pass the file as a macro (-DMODEL_PARAMS,
+   -DAZO_PARAMS). Icarus also refused whole-array copies of real arrays, which
+   are now copied element by element.
+
+ngspice lost the operating-point figures
+   In the model's block deck, ``destroy all`` between operating points deleted
+   the values that later lines printed ("no such variable"). Each figure is now
+   echoed right after its own operating point. echo prints about six digits, so
+   the lit-minus-dummy differences are taken inside ngspice.
+
+Detector block run slowed by the mux
+   The model's detector sweep first carried the mux and cost 51 to 59 CPU s a
+   corner. Without it, 29 to 33 s, with the readings unchanged to 1e-5 and tau
+   4 % shorter (1.78 against 1.85 ns at tt). The mux is left out of that run,
+   and its path is taken from the operating points.
+
+Reset released on a clock edge
+   With the reset synchroniser in, main's rst_n rose at 30 ns, on a rising
+   clock edge, so the release cycle depended on the bridge's edge timing. rst_n
+   now rises at 5 ns, before the first edge, and the request reaches the
+   controls on the third edge after it is sampled (controls at 90 ns, against
+   50 ns before the synchroniser).
+
+Testbench slips in Icarus
+   ``before`` is a keyword of SystemVerilog, ``ref`` task arguments are not
+   supported by Icarus 13, and ``%t`` scaled times by the model's 1 fs
+   precision, so times printed a thousand times too large; times now print as
+   ``$realtime`` in ns. ``$isunknown`` on a variable bit-select flagged known
+   zeros, so the reset test compares each bit with ``!==`` instead. bench/logic.py
+   echoed the testbench's case count to stderr, where signoff read it as a
+   figure; only progress lines are echoed now.
+
+Flow core off the row grid
+   The first floorplan put the core's corner at y = 17.64 um, which the flow
+   moved to 18.9 um (IFP-0028), and the detailed router then met a Metal3
+   spacing violation between the clk pin and a VDD via stack that it cleared
+   only near its 25th iteration. With the core on the row grid (18.9 to
+   120.96 um) the route converged on its third iteration.

@@ -116,22 +116,22 @@ ring. A load whose reading the calibration refuses is counted under refused.
      - 0.0011
      - 0.0007
      - 0.0016
-     - 0.0021
+     - 0.0022
    * - 0.7
      - 0.0021
      - 0.0014
      - 0.0033
-     - 0.0041
+     - 0.0043
    * - 0.8
-     - 0.0028
+     - 0.0029
      - 0.0019
      - 0.0044
-     - 0.0052
+     - 0.0054
    * - 0.9
-     - 0.0037
+     - 0.0038
      - 0.0023
-     - 0.0056
-     - 0.0066
+     - 0.0057
+     - 0.0068
    * - refused
      - 0
      - 0
@@ -189,22 +189,22 @@ model bench run measured them at each corner.
      - slow_cold
      - fast_cold
    * - Transistors (s)
-     - 215.4
-     - 178.5
-     - 188.7
-     - 152.5
+     - 162.2
+     - 142.7
+     - 117.0
+     - 120.8
    * - Model (s)
-     - 0.46
-     - 0.28
-     - 0.50
      - 0.26
+     - 0.52
+     - 0.45
+     - 0.31
    * - Ratio
-     - 468
-     - 637
-     - 377
-     - 587
+     - 624
+     - 274
+     - 260
+     - 390
    * - agree_max in that run
-     - 0.0020
-     - 0.0043
-     - 0.0037
+     - 0.0021
+     - 0.0044
+     - 0.0038
      - 0.0053

@@ -6,7 +6,9 @@ wafer sort a series-shunt switch puts a lumped six-port reflectometer on the LNA
 input, and a tester with one RF tone and a DC voltmeter reads the LNA's input
 reflection coefficient through four differential HBT detectors, a transmission-gate
 mux and two analog pads. A small sequencer runs the test mode, and the Python
-command `azo-reflect` turns the readings into a reflection coefficient.
+command `azo-reflect` turns the readings into a reflection coefficient. A
+real-number SystemVerilog model of the test path serves the chip's own
+simulations.
 
 Every detector has an identical unlit dummy beside it, and the tester reads the
 difference. Supply ripple from the sensor logic, temperature and bias drift are
@@ -151,11 +153,65 @@ corner) and write `doc/mc.rst`:
 
     make mc
 
+Run the model records outside CI (the calibrated model over loads out to
+|Gamma| = 0.9, the detector's linearity and the model's speed, at every corner) and
+write `doc/model.rst`, or run the sequencer's testbench, reset test and OpenROAD
+flow:
+
+    make model
+    make logic
+
 `make typ` leaves the tester's files in `runs/tt/`. You can then calibrate and
 read them yourself:
 
     build/venv/bin/azo-reflect cal --loads bench/cal6.csv --det runs/tt/cal.csv > cal.json
     build/venv/bin/azo-reflect gamma --cal cal.json --det runs/tt/test9.csv
+
+## Test sequence
+
+The tester drives clk (50 MHz), rst_n and test_req. rst_n clears the sequencer at
+once and is released on the second rising edge after it rises. test_req passes
+two synchroniser flops, so the controls follow a rising test_req on the third
+rising edge after it, or the fourth when the edge falls in the first flop's
+capture window. Every output is a flop, reloaded on every edge from the decoded
+state, so a flop that misses an edge agrees with the state one cycle later.
+
+| Step | Length (cycles) | Outputs |
+|---|---|---|
+| Request taken | | sw_test and det_en rise together, sel selects pair 3 |
+| Settling | SETTLE = 10 | pair 3 charges the pins |
+| Each pair 3, 4, 5, 6 | STEP = 8 | sel selects the pair |
+| Its reading | DWELL = 1 | ready is high, idx names the pair |
+| End | until test_req falls | done is high, pair 6 stays selected |
+
+The tester's voltmeter may need an aperture of 1 ms, while ready is high for one
+cycle. You therefore stop clk while ready is high, take the reading, and start clk
+again. Every output holds while clk is stopped, and the sequence continues from
+the next rising edge. Stop clk in its low phase without a runt pulse, keep rst_n
+and test_req steady until clk runs again, and hold test_req low for at least one
+clk period between requests. A test_req that falls during the sequence returns
+every output to normal mode within the synchroniser's latency. The sequencer's
+clk is the tester's, so the sensor logic on the same rail keeps switching while
+clk is stopped.
+
+`make logic` runs the self-checking testbench (`tb/azo_seq_tb.sv`) around the
+sequencer and the model, the reset test, and `flow/run.sh`, which takes the
+sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 50 MHz
+with a 5 % derate and times it at the slow and fast Liberty corners.
+
+## Model
+
+`model/` holds a complex-envelope model of the test path in SystemVerilog, one
+module a block (`lna`, `spdt_switch`, `sixport`, `detector`, `test_mux`) joined
+by `azo_model`. Every RF port carries its incident and reflected waves at
+24.125 GHz as complex amplitudes. The LNA, the switch in each state and the
+six-port are S-matrices, each detector is its swept transfer curve and tone-off
+offset behind a first-order filter, and the mux charges the pins through its
+path. The model bench (`bench/model.py`) takes every parameter from block runs
+at its own corner, runs the transistors' fifteen loads in the same bench, and
+compares the two calibrated readings. `model/params_tt.txt`, which the
+sequencer's testbench reads, is written by that bench at tt. `doc/model.rst`
+describes the ports and parameters and holds the records of `make model`.
 
 ## Drawn core
 
@@ -201,6 +257,9 @@ status 2 and writes nothing.
 | `ip/` | One hand-written SPICE subcircuit a file, and `azo_top.spice` that joins them |
 | `layout/` | `core.py`, which draws the switch and detector cores, `reduce.py` for their extracted netlists, and `picture.py` for the plot |
 | `rtl/` | The sequencer `azo_seq.sv` and its d_cosim wrapper |
+| `tb/` | The sequencer's self-checking testbench and reset test |
+| `model/` | The real-number model, its parameters at tt and the generator of its records |
+| `flow/` | The OpenROAD flow script of the sequencer, its settings and constraints |
 | `azo_reflect/` | The calibration and readout command |
 | `bench/` | ngspice benches, the bench loads and the scripts of the command benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
