@@ -32,18 +32,16 @@ applied.
 
 ## Results
 
-These figures come from the run of `.ci/run` on a clean clone of commit 2941d51
+These figures come from the run of `.ci/run` on a clean clone of commit 302b217
 with an empty HOME, at the four locked corners. Every bench simulates the switch
 and detector array from their extracted layouts (capacitance only, reduced as
 described under Drawn core) and every other block from its schematic. The Source
-column says which extracted core a row's bench includes. psrr and the ripple
-share are the worst of 8 fixed-seed mismatch samples at each corner. The full
-list of what is not met or not built is in `signoff/pending`, and
-`doc/corners.rst` and `doc/core.rst` hold every figure that each bench printed in
-that run. The run took 24.5 minutes on eight cores and 175 CPU-minutes. A run of
-the same code an hour earlier (commit 5e7156d) printed the same figures and took
-31.3 minutes and 214 CPU-minutes, over the budget of 200, so the budget is not
-met with margin (`doc/design_review.rst` has the time table).
+column says which extracted core a row's bench includes, and marks the figures
+that come from the real-number model. psrr and the ripple share are the worst of
+8 fixed-seed mismatch samples at each corner. The full list of what is not met or
+not built is in `signoff/pending`, and `doc/corners.rst` and `doc/core.rst` hold
+every figure that each bench printed in that run. The run took 14.3 minutes on
+eight cores and 91 CPU-minutes (`doc/design_review.rst` has the time table).
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -55,19 +53,39 @@ met with margin (`doc/design_review.rst` has the time table).
 | LNA current a finger (mA) | | schematic | 0.609 | 0.579 | 0.589 | 0.651 |
 | LNA current's move with VDD (%/V) | | schematic | 15.7 | -3.8 | 3.9 | 38.1 |
 | Normal-mode supply current (mA) | at most 10 | extracted cores | 6.79 | | | |
-| Gamma error over the nine test loads | at most 0.05 | extracted cores | 0.0015 | 0.0045 | 0.0041 | 0.0051 |
-| Lowest lit detector collector (V) | | extracted cores | 0.452 | 0.394 | 0.439 | 0.515 |
+| Gamma error over the nine test loads | at most 0.05 | extracted cores | 0.0015 | 0.0045 | 0.0041 | 0.0052 |
+| Lowest lit detector collector (V) | | extracted cores | 0.452 | 0.394 | 0.438 | 0.515 |
 | Detector settling to 1% (ns) | at most 20 | extracted cores | 8.6 | 10.3 | 10.0 | 7.1 |
 | Pin settling to 20 uV, first selection (ns) | | extracted cores | 317 | 354 | 353 | 285 |
 | Supply rejection with mismatch (dB) | at least 36 | extracted cores | 56.9 | 55.5 | 54.2 | 58.7 |
 | Reading change for 10 mV of supply, share of the signal (%) | at most 0.25 (own row) | extracted cores | 0.17 | 0.34 | 0.30 | 0.09 |
 | Detector bias move with VDD (%/V) | | extracted cores | 0.9 | 1.1 | 0.9 | 0.7 |
-| Gamma read through the whole top, error | at most 0.05 | extracted cores | 0.0074 | 0.0072 | 0.0076 | 0.0076 |
+| Gamma read through the whole top, error | at most 0.05 | extracted cores | 0.0074 | 0.0072 | 0.0076 | 0.0075 |
 | LNA current in test mode (mA) | | extracted cores | 6.09 | 5.69 | 5.92 | 6.58 |
+| Model against the transistors, calibrated Gamma apart | at most 0.02 | model and extracted cores | 0.0021 | 0.0044 | 0.0038 | 0.0053 |
+| Detector filter time constant, from the model's block run (ns) | | extracted detectors | 1.78 | 2.15 | 2.08 | 1.45 |
+| Detector settling to 1% predicted by the model (ns) | at most 20 at slow_hot (own row) | model | 8.2 | 10.0 | 9.7 | 6.7 |
 | Switch loss, test to com, 24.125 GHz (dB) | at most 1.5 (own row) | extracted switch | 1.04 | 1.32 | 1.14 | 0.88 |
 | Switch isolation, ant to com, test state (dB) | at least 20 (own row) | extracted switch | 22.1 | 20.6 | 21.4 | 23.2 |
 | Detector output, lowest with the tone off (V) | at least 0.7 (own row) | extracted detectors | 1.00 | 0.85 | 0.90 | 1.16 |
 | VDD less the highest detector output (V) | at least 0.15 (own row) | extracted detectors | 0.20 | 0.23 | 0.18 | 0.16 |
+
+The sequencer's figures in the same run come from its RTL and its routed
+netlist, at no corner of the table above.
+
+| Figure | Limit | Source | Result |
+|---|---|---|---|
+| Failures of the self-checking testbench, 27 cases | 0 | RTL with the model at tt | 0 |
+| Unknown outputs after reset | 0 | RTL | 0 |
+| Setup and hold slack, slow Liberty, 5 % derate (ns) | at least 0 | routed netlist | 2.63 and 0.39 |
+| Setup and hold slack, fast Liberty, 5 % derate (ns) | at least 0 | routed netlist | 2.85 and 0.13 |
+| Violations in the routed sequencer | 0 | routed netlist | 0 |
+
+The sequencer routes as 105 cells on a 136 by 139 um die. The planted faults
+were caught in the same run: the bias reference at Nx = 4 by the gain row, a
+detector filter capacitor drawn ten times too large by the settling row and by
+the model's predicted settling, and ready raised one cycle early by the
+sequencer's testbench.
 
 `signoff run signoff/core.toml` passed in the same run: zero DRC errors, LVS
 matched for both cores (det_core 46,509 um2, switch_core 1,399 um2), the four
@@ -82,7 +100,9 @@ the calibration deck and the top at most 119 uV apart at the detector outputs.
 The psrr and gamma runs at slow_hot and slow_cold are on the design of commit
 cd21716, whose circuits are unchanged since, and the rest on commit 5b4175b. All
 come from the schematic with the extracted switch and detector cores. The ripple
-share misses the project's 0.25 % at slow_hot and slow_cold (0.34 and 0.30 %).
+share misses the project's 0.25 % at slow_hot and slow_cold (0.34 and 0.30 %). make mc
+has not been run since the calibration runs went to six sweep levels and 18 ns
+states (commit 29426ee), so its gamma and main records are from the longer states.
 
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
