@@ -648,7 +648,9 @@ CPU-minutes), by ``/usr/bin/time`` around the whole script. The table gives each
 bench's time points and seconds in that run. For the command benches (main,
 gamma, model, settle) the seconds are the CPU of the bench's own ngspice runs,
 each read with os.wait4. For psrr, idd and rf they are ngspice's own analysis
-time.
+time. A second run on a clean clone of commit 74b2ff3, which changes only
+documents, printed the same figures in 896 s (14.9 minutes) and 5,893 CPU
+seconds (98 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
@@ -720,7 +722,8 @@ The earlier runs of the same benches were far slower a point. gamma took 477 to
 115 to 123 s for 70,500 points here (1.7 ms), which is also what an idle machine
 gives. Those runs took 214 and 175 CPU-minutes. The same load of the host that
 slowed them by up to 2.9 times would put this run near 260 CPU-minutes, so the
-budget of 200 holds with a margin of 2.2 times on this run alone. A machine with
+budget of 200 holds with a margin of 2.2 times on this run and 2.0 times on
+the second. A machine with
 two cores would take about 46 minutes for the simulations at this speed. The
 share of each bench is set by the locked samples and corners, by the detectors'
 settling, by one period of the 10 MHz ripple, and in main by the sequence

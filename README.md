@@ -41,7 +41,9 @@ that come from the real-number model. psrr and the ripple share are the worst of
 8 fixed-seed mismatch samples at each corner. The full list of what is not met or
 not built is in `signoff/pending`, and `doc/corners.rst` and `doc/core.rst` hold
 every figure that each bench printed in that run. The run took 14.3 minutes on
-eight cores and 91 CPU-minutes (`doc/design_review.rst` has the time table).
+eight cores and 91 CPU-minutes (`doc/design_review.rst` has the time table). A
+second run on commit 74b2ff3, which changes only documents, printed the same
+figures in 14.9 minutes and 98 CPU-minutes.
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
