@@ -101,7 +101,8 @@ model: $(EXTRACTED)
 	  mkdir -p build/model; \
 	  cp -r build/signoff/azo.sim.model/spec/model/$$corner build/model/; \
 	done
-	python3 model/records.py build/model --out doc/model.rst
+	python3 model/records.py build/model --out doc/model.rst \
+	  --source "These records come from make model on commit $$(git rev-parse --short HEAD). The Gamma errors come from the model alone, with parameters from the model bench's block runs at each corner on the schematic with the extracted switch and detector cores. The detector linearity is those block runs' own sweep, and the transistors' CPU is the same bench's fifteen-load run."
 
 # Sequencer: self-checking testbench and reset test, then the OpenROAD flow
 logic:

@@ -319,7 +319,9 @@ Icarus would not pass the parameter file
    parameter ("Unable to bind variable PARAMS"). The block modules take PARAMS
    untyped, and the testbenches pass the file as a macro (-DMODEL_PARAMS,
    -DAZO_PARAMS). Icarus also refused whole-array copies of real arrays, which
-   are now copied element by element.
+   are now copied element by element. Icarus 13 also refuses unpacked arrays as task and
+   function arguments, so the S-matrix blocks (lna, spdt_switch, sixport) each
+   carry their own b = S a loop rather than one shared routine.
 
 ngspice lost the operating-point figures
    In the model's block deck, ``destroy all`` between operating points deleted

@@ -87,6 +87,11 @@ port J, each with a real (_re) and an imaginary (_im) part. K is the pair (3 to 
    * - vdd
      - detector outputs with det_en low
 
+Records
+-------
+
+These records come from make model on commit 0c3d47c. The Gamma errors come from the model alone, with parameters from the model bench's block runs at each corner on the schematic with the extracted switch and detector cores. The detector linearity is those block runs' own sweep, and the transistors' CPU is the same bench's fifteen-load run.
+
 Γ over the Smith chart
 ----------------------
 

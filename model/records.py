@@ -120,6 +120,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="folder with one model bench run folder a corner, named as the corner")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--source", required=True, help="a sentence naming the runs")
     args = parser.parse_args()
 
     errors, refusals, lines_of, speeds = {}, {}, {}, {}
@@ -194,6 +195,11 @@ def main():
         ["vdd", "detector outputs with det_en low"],
     ])
     text += [
+        "Records",
+        "-------",
+        "",
+        args.source,
+        "",
         "Γ over the Smith chart",
         "----------------------",
         "",
