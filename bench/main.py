@@ -23,6 +23,10 @@ LNA_IC = "@q.xtop.xlna.xq1.qnpn13g2[ic]"
 # The whole top runs at 8 points a period, which CI can afford, and its calibration at the same step
 POINTS = 8
 
+# The tone-on pass's pins, written in full by ngspice and kept on a 0.5 ns grid for the datasheet
+PINS_RAW = "pins_raw.dat"
+PINS_STEP = 0.5e-9
+
 
 def sequence(path=None):
     """SETTLE, STEP and DWELL as the sequencer's RTL sets them."""
@@ -74,9 +78,10 @@ def logic_load(tone_on, readout, stop):
     return f"ilogic vdd 0 pwl({text})"
 
 
-def reference_deck(env):
+def reference_deck(env, rfout_open=False):
     # Place the blocks in azo_top's order, so that a mismatch sample draws the same LNA and
     # bias as in the top. The switch's com is terminated apart, so only the LNA is at lin.
+    output = (["rlout lout 0 1g"] if rfout_open else ["v2 lout 0 dc 0 ac 0 portnum 2 z0 50"])
     return "\n".join([
         "* azo main reference: small-signal S11 of the LNA at com, test-mode bias",
         f".include {env['header']}",
@@ -96,7 +101,7 @@ def reference_deck(env):
         "vref vref 0 {vdd}", "iref vref iref 100u", "riref vref iref 1meg",
         "vden cden 0 {vdd}", "rden cden den 50",
         "v1 lin 0 dc 0 ac 1 portnum 1 z0 50",
-        "v2 lout 0 dc 0 ac 0 portnum 2 z0 50",
+        *output,
         ".control",
         f"sp lin 1 {tp.FREQ:.9g} {tp.FREQ:.9g} 0",
         "let s11_re = real(s_1_1)",
@@ -107,7 +112,7 @@ def reference_deck(env):
     ]) + "\n"
 
 
-def top_deck(env, vvp, tone_on, counts, pad):
+def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False):
     half = float(env["vdd"]) / 2
     _, readout, done = timing(counts)
     stop = done + CLOCK
@@ -133,9 +138,9 @@ def top_deck(env, vvp, tone_on, counts, pad):
         "vref vref 0 {vdd}",
         "iref vref iref 100u",
         "riref vref iref 1meg",
-        "* antenna, output and tone in 50 ohm",
+        "* antenna and tone in 50 ohm, and the output in 50 ohm or open",
         "rant rfin 0 50",
-        "rout rfout 0 50",
+        f"rout rfout 0 {'1g' if rfout_open else '50'}",
         f"vtone tsrc 0 dc 0 sin(0 {amplitude:.6g} {tp.tone_frequency(POINTS):.9g})",
         "rtone tsrc tone 50",
     ]
@@ -161,6 +166,9 @@ def top_deck(env, vvp, tone_on, counts, pad):
     lines += [".control", "save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) "
               + " ".join(f"v(xtop.o{p}) v(xtop.o{p}d)" for p in tp.PAIRS) + f" {LNA_IC}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    if tone_on:
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {PINS_RAW} v(tp_p) v(tp_n) v(ready) v(done)"]
     fields = []
     for window in range(1, 5):
         lines += [
@@ -216,6 +224,37 @@ def parse_top(text, vdd, counts):
     return {"pins": pins, "outputs": outputs, "lna_ic": values[24], "done": values[25], "points": int(values[26])}
 
 
+def keep_pins(raw_path, out_path, step=PINS_STEP):
+    """Resample the pins' waveform onto a grid of `step` by linear interpolation, then drop the raw file."""
+    with open(raw_path) as raw, open(out_path, "w") as out:
+        names = raw.readline().split()
+        if len(names) < 2 or names[0] != "time":
+            raise SystemExit(f"{raw_path}: no header of vector names")
+        out.write(",".join(["time_ns"] + [n[2:-1] if n.startswith("v(") else n for n in names[1:]]) + "\n")
+        previous, grid, rows = None, 0.0, 0
+        for line in raw:
+            try:
+                values = [float(v) for v in line.split()]
+            except ValueError:
+                raise SystemExit(f"{raw_path}: unparsed line: {line.strip()}") from None
+            if len(values) != len(names):
+                raise SystemExit(f"{raw_path}: unparsed line: {line.strip()}")
+            while values[0] >= grid:
+                if previous is None or values[0] == previous[0]:
+                    point = values
+                else:
+                    share = (grid - previous[0]) / (values[0] - previous[0])
+                    point = [a + share * (b - a) for a, b in zip(previous, values)]
+                out.write(f"{grid * 1e9:.3f}," + ",".join(f"{v:.6g}" for v in point[1:]) + "\n")
+                grid += step
+                rows += 1
+            previous = values
+    if rows < 2:
+        raise SystemExit(f"{raw_path}: fewer than two points")
+    os.remove(raw_path)
+    return rows
+
+
 def compile_sequencer(work):
     vvp = os.path.join(work, "azo_seq.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "azo_seq_cosim",
@@ -255,6 +294,13 @@ def main():
     if os.environ.get("AZO_MC_SEED"):
         env["header"] = mismatch_header(env, int(os.environ["AZO_MC_SEED"]))
         tp.say(f"main: mismatch sample of seed {os.environ['AZO_MC_SEED']} (AZO_MC_SEED)")
+    # make corners records one run with RFOUT open, as a probe card may leave it
+    rfout = os.environ.get("AZO_RFOUT", "50")
+    if rfout not in ("50", "open"):
+        raise SystemExit(f"AZO_RFOUT is 50 or open, not {rfout}")
+    rfout_open = rfout == "open"
+    if rfout_open:
+        tp.say("main: RFOUT open (AZO_RFOUT), in the top and in its reference")
     vdd = float(env["vdd"])
     cal_loads = tp.read_loads("bench/cal6.csv")
     counts = sequence()
@@ -267,16 +313,19 @@ def main():
     decks = {
         "cal": gamma_bench.deck(env, cal_loads, {}, points=POINTS),
         "reference": reference_deck(env),
-        "top_off": top_deck(env, vvp, False, counts, pad),
-        "top_on": top_deck(env, vvp, True, counts, pad),
+        "top_off": top_deck(env, vvp, False, counts, pad, rfout_open),
+        "top_on": top_deck(env, vvp, True, counts, pad, rfout_open),
     }
+    if rfout_open:
+        decks["reference_open"] = reference_deck(env, rfout_open=True)
     # The tone-on pass takes longer than the other three together, so it runs beside them,
     # and main adds two ngspice runs, not four, to the cores that the other benches share.
     def chain(names):
         return {name: run(work, name, decks[name]) for name in names}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(chain, ["top_on"]), pool.submit(chain, ["cal", "reference", "top_off"])]
+        others = ["cal", "reference", "top_off"] + (["reference_open"] if rfout_open else [])
+        futures = [pool.submit(chain, ["top_on"]), pool.submit(chain, others)]
         results = {name: result for future in futures for name, result in future.result().items()}
     total_cpu = sum(cpu for _, cpu in results.values())
 
@@ -289,11 +338,17 @@ def main():
     cal_json = os.path.join(work, "cal.json")
     gamma_bench.azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
 
-    # small-signal reference
-    match = re.search(r"^ref ([-\d.e+]+),([-\d.e+]+)", results["reference"][0], re.M)
-    if not match:
-        raise SystemExit("the reference run printed no S11")
-    reference = complex(float(match[1]), float(match[2]))
+    # small-signal reference, with RFOUT in 50 ohm and as terminated in the top
+    def reference_of(name):
+        match = re.search(r"^ref ([-\d.e+]+),([-\d.e+]+)", results[name][0], re.M)
+        if not match:
+            raise SystemExit(f"the {name} run printed no S11")
+        return complex(float(match[1]), float(match[2]))
+
+    reference_50 = reference_of("reference")
+    reference = reference_of("reference_open") if rfout_open else reference_50
+    pin_rows = keep_pins(os.path.join(work, PINS_RAW), os.path.join(work, "pins.csv"))
+    tp.say(f"pins of the tone-on pass kept in pins.csv ({pin_rows} rows)")
 
     # the tester's two passes through the whole top
     passes = {}
@@ -320,6 +375,8 @@ def main():
     print(f"gamma_deg = {math.degrees(math.atan2(measured.imag, measured.real)):.2f}")
     print(f"s11_mag = {abs(reference):.5f}")
     print(f"s11_deg = {math.degrees(math.atan2(reference.imag, reference.real)):.2f}")
+    if rfout_open:
+        print(f"err_50ohm = {abs(measured - reference_50):.6f}")
     print(f"lna_ic_test_ma = {passes['on']['lna_ic'] * 1e3:.4f}")
     print(f"offset_delta_uv = {max(offsets) * 1e6:.2f}")
     print(f"timepoints = {total_points}")

@@ -26,19 +26,18 @@ xlna com rfout vb vdd 0 lna
 * Tester's tone port, idle in 50 ohm
 rtone tone 0 50
 
-* LNA alone, for its own reflection at com
+* LNA alone at com, with RFOUT as its own port
 iref_alone 0 iref_alone dc 100u
 riref_alone iref_alone 0 1meg
 xbias_alone iref_alone 0 vb_alone idet_alone vcas_alone vdd 0 bias
 xlna_alone lna_in lna_out vb_alone vdd 0 lna
-rload_alone lna_out 0 50
-
 
 * Ports
 * The .sp port resistances are noiseless in .noise, so the noise run sees a 50 ohm source and load that add nothing.
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 v3 lna_in 0 dc 0 ac 0 portnum 3 z0 50
+v4 lna_out 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
 set units=degrees
@@ -72,6 +71,24 @@ echo "s11_max_db = $&s11_max_db"
 echo "s11_lna_com_mag = $&s11_lna_com_mag"
 echo "s11_lna_com_deg = $&s11_lna_com_deg"
 
+* Move of the LNA's input reflection at com when RFOUT is not 50 ohm
+* The worst phase of a termination of magnitude r lines S22 up with it, so the move is
+* |S12 S21| r / (1 - |S22| r).
+let lna_loop = abs(s_3_4 * s_4_3)
+let lna_s22 = abs(s_4_4)
+let lna_s12s21_max = vecmax(lna_loop)
+let shift_15db = vecmax(lna_loop * 10^(-15/20) / (1 - lna_s22 * 10^(-15/20)))
+let shift_20db = vecmax(lna_loop * 10^(-20/20) / (1 - lna_s22 * 10^(-20/20)))
+let shift_30db = vecmax(lna_loop * 10^(-30/20) / (1 - lna_s22 * 10^(-30/20)))
+let shift_open = vecmax(abs(s_3_4 * s_4_3 / (1 - s_4_4)))
+let shift_short = vecmax(abs(s_3_4 * s_4_3 / (1 + s_4_4)))
+echo "lna_s12s21_max = $&lna_s12s21_max"
+echo "rfout_shift_15db = $&shift_15db"
+echo "rfout_shift_20db = $&shift_20db"
+echo "rfout_shift_30db = $&shift_30db"
+echo "rfout_shift_open = $&shift_open"
+echo "rfout_shift_short = $&shift_short"
+
 * Find the gain peak and the least K, 1 to 60 GHz in 100 MHz steps
 sp lin 591 1e9 60e9 0
 let gain_wide_db = db(s_2_1)
@@ -102,10 +119,22 @@ echo "gain_peak_ghz = $&gain_peak_ghz"
 echo "k_min = $&k_min"
 echo "k_min_ghz = $&k_min_ghz"
 
+* Keep the wide sweep for the datasheet and the Touchstone files
+set wr_singlescale
+set wr_vecnames
+wrdata rf_wide.dat s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4 k_wide
+
 * Noise figure at 24.125 GHz against a 290 K source
 noise v(rfout) v1 lin 1 24.125e9 24.125e9
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 echo "nf_db = $&nf_db"
+
+* Noise figure across the band's neighbourhood, for the datasheet
+* A swept .noise leaves its integrated plot current, so the spectrum is one plot back.
+noise v(rfout) v1 lin 25 18e9 30e9
+setplot previous
+let nf_sweep_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+wrdata rf_nf.dat nf_sweep_db
 
 * Step the supply 50 mV up for the LNA current's sensitivity
 * The supply is stepped after the small-signal runs, so they all see the corner's own VDD.
