@@ -47,12 +47,17 @@ signoff: $(EXTRACTED)
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Every bench at the four locked corners, with the table of what each printed
+# Every bench at the four locked corners, with the table of what each printed, then
+# main at tt with RFOUT open, as a probe card may leave it
 corners: $(EXTRACTED)
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	python3 doc/results.py build/signoff/azo --out doc/corners.rst --title "Results at the corners" \
 	  --source "Every figure that each bench printed in the last make corners run (signoff run signoff/azo.toml), on the schematic with the extracted switch and detector cores." \
-	  && exit $$status
+	  && AZO_RFOUT=open $(SIM) main --corner tt --out build/signoff/main_rfout_open \
+	  && python3 doc/results.py build/signoff/main_rfout_open --out build/corners_rfout_open.rst \
+	       --title "Main at tt with RFOUT open" \
+	       --source "main at tt with RFOUT open (AZO_RFOUT=open signoff sim signoff/azo.toml main --corner tt), on the schematic with the extracted switch and detector cores. err is the reading against the LNA's S11 with RFOUT open, and err_50ohm against its S11 with RFOUT in 50 ohm." \
+	  && sed 1d build/corners_rfout_open.rst >> doc/corners.rst && exit $$status
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := crossings/azo_crossings.toml

@@ -19,8 +19,9 @@ def collect(root):
         # Planted-fault runs live under faults/ and are left out
         if parts[0] != "spec":
             continue
+        # A run is spec/BENCH/RUN; deeper folders (the flow's logs and reports) belong to their run
         tail = parts[1:]
-        if len(tail) < 2:
+        if len(tail) != 2:
             continue
         bench, run = tail[0], "/".join(tail[1:])
         figures = {}
