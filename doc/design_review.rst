@@ -531,8 +531,9 @@ Review of the corner work and the drawn core
 
 The landed corner work and drawn core (commit 37ff2e1) were read for their
 behaviour in real use, and the reviewer's cases were measured on the landed
-benches. Q3 and Q5 are repaired or counted here. Q1, Q2, Q4 and Q6 belong to
-the datasheet's work, which measures and states them, and are open.
+benches. Q3 and Q5 are repaired or counted here, and Q4 is measured by make
+crossings. Q1, Q2 and Q6 belong to the datasheet's work, which measures and
+states them, and are open.
 
 .. list-table::
    :header-rows: 1
@@ -584,9 +585,26 @@ the datasheet's work, which measures and states them, and are open.
        temperature, while a spiral's loss follows the square root of
        frequency and rises about 0.4 %/K.
      - minor
-     - Open. rf with the coils at Q = 10 and 20 in make crossings is the next
-       work.
-     - Not run here.
+     - make crossings (or make coils alone) runs rf with every coil at
+       Q = 10, 15 and 20 at slow_hot and fast_cold, each Q from its own copy
+       of ip/coil.spice under build/. The LNA is unchanged, since every row
+       was met. A coil model whose loss follows frequency and temperature is
+       still open.
+     - make coils on commit 320cbe6 (doc/crossings.rst, schematic with the
+       extracted switch and detector cores): gain, nf, s11 and k met in all
+       six cases. Least gain 9.60 dB (slow_hot, Q = 10), least K 1.07 at
+       17.4 GHz (fast_cold, Q = 20). The Q = 15 cases print the figures of
+       the CI run of commit 878c794 to the last digit. A spiral with Q = 15
+       at 24.125 GHz and 27 C, whose loss follows the square root of
+       frequency and 0.4 %/K, has Q = 12.2 in band at slow_hot, inside the
+       cases, but 17 to 18 from 17 to 19 GHz at fast_cold, where Q = 20
+       gives only 14 to 16. A design run at fast_cold with every coil at
+       Q = 24, which gives 17 to 19 there (signoff sim
+       crossings/azo_coils.toml rf -D q=24), had K = 1.04 at 16.9 GHz. The
+       model's series resistor also carries DC, so the LNA current moves
+       with Q (0.573 to 0.583 mA a finger at slow_hot and 0.627 to 0.664 at
+       fast_cold, from Q = 10 to 20), which a spiral with its lower DC
+       resistance would not follow.
    * - Q5
      - CI took 31.9 minutes and 224 CPU-minutes on a clean clone of 37ff2e1.
        The model bench adds a fifteen-load transistor run a corner, and the

@@ -106,6 +106,14 @@ share misses the project's 0.25 % at slow_hot and slow_cold (0.34 and 0.30 %). m
 has not been run since the calibration runs went to six sweep levels and 18 ns
 states (commit 29426ee), so its gamma and main records are from the longer states.
 
+The kit has no inductor model, and `ip/coil.spice` sets each coil's series loss
+for Q = 15 at 24.125 GHz. With every coil at Q = 10 and at Q = 20 instead, rf met
+the gain, nf, s11 and k rows at slow_hot and fast_cold (`make coils` on commit
+320cbe6, on the schematic with the extracted switch and detector cores, in
+`doc/crossings.rst`). The least gain was 9.60 dB at slow_hot with Q = 10, and the
+least K 1.07 at 17.4 GHz at fast_cold with Q = 20. At Q = 15 the same run printed
+the rf figures of the table above at both corners.
+
 The gamma bench calibrates on six known loads at the switch's common port and reads
 nine more, with the mux deselected and the detector outputs read directly. The main
 bench calibrates the same way, then runs the whole top with the sequencer in d_cosim
@@ -163,6 +171,12 @@ shortest bench of each block at the crossings of the specification's ranges
 
     make corners
     make crossings
+
+`make crossings` also runs rf with every coil at Q = 10, 15 and 20 at slow_hot
+and fast_cold (`crossings/azo_coils.toml`). Each Q gets its own copy of
+`ip/coil.spice` in `build/crossings/coils`, so the product's coil is unchanged.
+`make coils` runs that part alone and rewrites only its section of
+`doc/crossings.rst`.
 
 Draw the switch and detector cores, check them (DRC, LVS and one row on each
 core, `signoff/core.toml`), and rerun every bench on their extracted netlists:
@@ -285,7 +299,7 @@ status 2 and writes nothing.
 | `azo_reflect/` | The calibration and readout command |
 | `bench/` | ngspice benches, the bench loads and the scripts of the command benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `crossings/` | The configuration of the crossing corners, which CI does not run |
+| `crossings/` | The configurations of the crossing corners and of the coil cases, which CI does not run |
 | `mc/` | The mismatch records of `make mc`, which CI does not run |
 | `doc/` | Design review, design failures, the results tables and their generator |
 | `tests/` | Unit tests, their cases and the planted faults |
