@@ -81,7 +81,9 @@ def logic_load(tone_on, readout, stop):
 def reference_deck(env, rfout_open=False):
     # Place the blocks in azo_top's order, so that a mismatch sample draws the same LNA and
     # bias as in the top. The switch's com is terminated apart, so only the LNA is at lin.
-    output = (["rlout lout 0 1g"] if rfout_open else ["v2 lout 0 dc 0 ac 0 portnum 2 z0 50"])
+    # ngspice's .sp needs two ports, so an open RFOUT leaves port 2 on a node of its own
+    output = (["rlout lout 0 1g", "v2 spare 0 dc 0 ac 0 portnum 2 z0 50"] if rfout_open
+              else ["v2 lout 0 dc 0 ac 0 portnum 2 z0 50"])
     return "\n".join([
         "* azo main reference: small-signal S11 of the LNA at com, test-mode bias",
         f".include {env['header']}",

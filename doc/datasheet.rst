@@ -1,0 +1,364 @@
+azo-reflect-lna
+===============
+
+24 GHz receive LNA with a built-in six-port reflectometer, IHP SG13G2
+----------------------------------------------------------------------
+
+azo-reflect-lna is the receive front end of a 24 GHz radar presence sensor. In
+service a common-emitter npn13G2 LNA with inductive degeneration amplifies the
+antenna signal into 50 ohm. At wafer sort a series-shunt switch puts a lumped
+six-port reflectometer on the LNA input instead of the antenna, and a tester
+with one RF tone and a DC voltmeter reads the LNA's input reflection
+coefficient through four differential HBT detectors, a transmission-gate mux
+and two analog pads. A small sequencer on sg13g2_stdcell steps the test mode,
+and the Python command ``azo-reflect`` turns the voltmeter's readings into a
+reflection coefficient.
+
+Every detector has an identical unlit dummy beside it, and the tester reads the
+difference. Supply ripple from the sensor logic on the same 1.2 V rail,
+temperature and bias drift are common to both and cancel. The tester reads each
+pair once with the tone off and once with it on, so the die's own pair offsets
+drop out of the reading.
+
+The figures in this datasheet come from ngspice on the kit's transistor models
+at the four locked corners, with the switch and detector array simulated from
+their extracted layouts (capacitance only) and every other block from its
+schematic, unless a table says otherwise. Each table names the run that made
+it. No silicon has been measured.
+
+Block diagram
+-------------
+
+::
+
+   RFIN (antenna) --+ ant                                         +----------+
+                    +- spdt_switch -- com -- lna (DC block, Lb) --+ npn13G2  +-- RFOUT
+   TONE - sixport --+ test                       ^ vb             +----------+
+            | p3 p4 p5 p6                        |
+            v                               bias <-- IREF 100 uA
+        det_array <-- idet (on with det_en)
+            | o3 o3d ... o6 o6d
+            v
+        test_mux -- TP_P, TP_N -- analog pads -- tester voltmeter
+            ^ sel3..sel6        ^ sw_test, det_en
+            +------- azo_seq (clk, rst_n, test_req -> ready, idx, done)
+
+Pins
+----
+
+The analog top (``ip/azo_top.spice``) and the sequencer (``rtl/azo_seq.sv``)
+are placed side by side. The sequencer's sw_test, det_en and sel outputs drive
+the top's control pins, which the top buffers with sg13g2_buf_4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 54
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - RFIN
+     - RF input
+     - 0 V DC, 50 ohm
+     - Antenna. Connected to the LNA in normal mode.
+   * - RFOUT
+     - RF output
+     - DC blocked, 50 ohm
+     - LNA output into the receiver's 50 ohm.
+   * - TONE
+     - RF input
+     - 0 V DC, 50 ohm
+     - Tester's tone at sort, -10 dBm at 24.125 GHz. Leave it in 50 ohm or
+       open in service.
+   * - IREF
+     - Bias input
+     - about one Vbe
+     - 100 uA reference current into the pin. Sets the LNA and detector bias.
+   * - TP_P, TP_N
+     - Analog outputs
+     - 0.7 V to VDD - 0.15 V
+     - Selected detector and its dummy, through the kit's analog pads, to the
+       tester's voltmeter (10 Mohm and 10 pF in the benches).
+   * - clk
+     - Logic input
+     - VDD CMOS
+     - Tester clock, 50 MHz. May be stopped in its low phase.
+   * - rst_n
+     - Logic input
+     - VDD CMOS
+     - Asynchronous reset, active low, released on the second clk edge.
+   * - test_req
+     - Logic input
+     - VDD CMOS
+     - Starts the test sequence. Passes two synchroniser flops.
+   * - ready
+     - Logic output
+     - VDD CMOS
+     - High for one cycle when the selected pair may be read.
+   * - idx[1:0]
+     - Logic output
+     - VDD CMOS
+     - Selected pair, 0 to 3 for detectors 3 to 6.
+   * - done
+     - Logic output
+     - VDD CMOS
+     - High after the fourth pair, until test_req falls.
+   * - sw_test, det_en, sel3 to sel6
+     - Internal
+     - VDD CMOS
+     - Sequencer to analog top. sw_test puts the six-port on com, det_en
+       biases the detectors, sel3 to sel6 select a pair onto the pins.
+   * - VDD, VSS
+     - Supply
+     - 1.08 to 1.32 V
+     - Shared with the sensor's logic.
+
+Operating conditions are VDD from 1.08 to 1.32 V and a junction temperature
+from -40 to 85 C.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - sw_test
+     - det_en
+     - sel
+     - What is connected
+   * - Normal (after reset, test_req low)
+     - 0
+     - 0
+     - all off
+     - Antenna on the LNA, detectors unbiased, pins released
+   * - Test
+     - 1
+     - 1
+     - one-hot, stepped by the sequencer
+     - Six-port on the LNA, detectors biased, one pair on the pins
+
+The supply current in each mode is given below. The sequencer's own current is
+not included, because ngspice simulates it as an XSPICE co-simulation.
+
+.. include:: datasheet/supply.rst
+
+Electrical characteristics
+--------------------------
+
+The conditions are a 50 ohm source and load, VDD and temperature as the corner
+gives, and, in test mode, a -10 dBm tone at 24.125 GHz. The corners are the
+kit's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 1.20
+     - 27
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.08
+     - 85
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.08
+     - -40
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.32
+     - -40
+
+Typical is tt. The noise figure comes from ngspice's .noise against a 290 K
+source. The Γ errors are against the LNA's small-signal S11 at the switch's
+common port, with the coefficients fitted at the same corner on the same die
+(see Calibration for coefficients carried from another die).
+
+.. include:: datasheet/characteristics.rst
+
+.. image:: datasheet/sparams.png
+   :alt: S21, S11 and noise figure against frequency at the four corners
+
+.. image:: datasheet/stability.png
+   :alt: Rollett K from 1 to 60 GHz at the four corners
+
+The LNA's S-parameters at each corner are written by ``make datasheet`` as
+Touchstone files under ``build/datasheet/``: ``azo_CORNER.s2p`` from RFIN to
+RFOUT in normal mode, and ``lna_CORNER.s2p`` for the LNA alone at the switch's
+common port. They are not part of the repository.
+
+Test sequence
+-------------
+
+The tester drives clk, rst_n and test_req, and the sequencer does the rest.
+The controls follow a rising test_req on the third rising clk edge after it, or
+the fourth when the edge falls in the first flop's capture window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Length (cycles at 50 MHz)
+     - Outputs
+   * - Request taken
+     -
+     - sw_test and det_en rise together, sel selects pair 3
+   * - Settling
+     - 10
+     - pair 3 charges the pins
+   * - Each pair 3, 4, 5 and 6
+     - 8
+     - sel selects the pair
+   * - Its reading
+     - 1
+     - ready is high, idx names the pair
+   * - End
+     - until test_req falls
+     - done is high, pair 6 stays selected
+
+A voltmeter may need up to 1 ms for a reading, while ready is high for one
+cycle. Stop clk while ready is high, take the reading, and start clk again.
+Every output holds while clk is stopped, and the sequence continues from the
+next rising edge. Stop clk in its low phase without a runt pulse, keep rst_n and
+test_req steady until clk runs again, and hold test_req low for at least one
+clk period between requests. A test_req that falls during the sequence returns
+every output to normal mode within the synchroniser's latency. The sensor's
+logic on the same rail may keep switching while clk is stopped.
+
+A reading of the LNA takes two sequences, one with the tone off and one with it
+on. Each pair is read as TP_P minus TP_N.
+
+.. image:: datasheet/pins.png
+   :alt: TP_P minus TP_N, ready and done during a tone-on sequence at tt
+
+Wafer-sort conditions
+---------------------
+
+The reading is the LNA's input reflection with RFOUT as the probe card
+terminates it. The LNA's reverse transmission is high enough that RFOUT's
+termination moves the reading, so RFOUT must be terminated in 50 ohm for the
+reading to be the input reflection that the LNA has in service. The table gives
+the move of the read Γ from its value with RFOUT in 50 ohm, at the worst phase
+of each termination, over 24.0 to 24.25 GHz.
+
+.. include:: datasheet/sort.rst
+
+A passive termination on RFOUT gives three circles that agree, so the residual
+check of ``azo-reflect gamma`` does not refuse such a reading. Terminate RFOUT
+with at least 30 dB of return loss at 24.125 GHz to keep this move within
+about 0.02.
+
+RFIN is isolated from the common port by the switch's series and shunt devices
+in test mode. From the switch's S-matrix in the test state (the model bench's
+block runs), an RFIN that is open or shorted at any phase moves the reading by
+at most 0.003 at every corner, so RFIN may be left open, shorted or terminated.
+
+TONE takes -10 dBm at 24.125 GHz from a 50 ohm source. The reference detector
+p3 measures the tone, so the reading follows only ratios of the detector
+powers, but the tone source and its cable must be the same as in
+characterisation. The voltmeter must load TP_P and TP_N by no less than
+10 Mohm and 10 pF each, and the readings of one pair may be taken at supplies up
+to 10 mV apart while the sensor's logic switches.
+
+Calibration and readout
+-----------------------
+
+Calibration follows the six-port method. Each detector is linearised by a sweep
+of the tone into a matched load at the common port. The coefficients q_i and
+K_i of
+
+    |Γ - q_i|² = K_i P_i / P_3,  i = 4, 5, 6
+
+are then fitted from six known loads at the common port, and every later reading
+is solved for the Γ where the three circles meet.
+
+Characterisation fits the coefficients from the sweep and the six loads of
+``bench/cal6.csv``:
+
+    azo-reflect cal --loads bench/cal6.csv --det cal.csv --out cal.json
+
+At sort the tester runs the sequence with the tone off and with it on, writes
+the two rows of pin readings, and solves them:
+
+    azo-reflect gamma --cal cal.json --det lna.csv
+
+Reading files have the columns ``load,tone_dbm,v3,v4,v5,v6`` in volts, TP_P
+minus TP_N, with ``tone_dbm`` empty in the tone-off row. ``gamma`` refuses a
+reading whose three circles miss one another by more than 0.03 rms, and exits
+with status 2 without writing anything.
+
+A calibration per die is not possible in production, because the six loads
+cannot be placed at the common port of a production die. The coefficients come
+from a characterised die, and what they are worth on another die is the limit
+of the reading today. The table below carries the coefficients fitted at tt to
+other dies in simulation.
+
+.. include:: datasheet/transfer.rst
+
+The residual check does not catch most of these errors. An error e on one
+detector's circle moves Γ by about 2e/3 and leaves a residual of only e/3 rms,
+and an error common to the three ratios leaves none. A per-die correction from
+standards that the chip holds is not built.
+
+.. image:: datasheet/detectors.png
+   :alt: Differential detector output against input power
+
+.. image:: datasheet/smith.png
+   :alt: The nine test loads and their readings on a Smith chart
+
+Drawn core
+----------
+
+The switch and the detector array are drawn from the kit's device cells. The
+coils, the six-port and the wiring to them stay outside the core.
+
+.. include:: datasheet/area.rst
+
+.. image:: core_layout.png
+   :alt: Drawn cores, det_core and switch_core
+
+Departures from the specification's wording
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Wording
+     - Design, and the reason
+   * - A lumped six-port in cap_cmim and rsil
+     - The six-port's attenuator pads and loads are rppd. rsil moves by about
+       3000 ppm/K and moved the detector port levels by 3 dB over the
+       corners. rsil is used in the LNA's load, where its temperature
+       coefficient damps the gain where the device is fastest.
+   * - Divider, phase shifter and quadrature hybrids
+     - One branch-line hybrid divides the tone between the reference arm and
+       a line toward the common port, and the line is tapped at three points
+       60 degrees apart for detectors 4, 5 and 6. The taps' loads give the line
+       its loss, which makes |q4|, |q5| and |q6| unequal (about 1.3, 1.9 and
+       2.5), so that a swapped detector order cannot fit the readings with a
+       zero residual.
+   * - Steps the mux through each detector and its dummy, raising a ready
+       flag for each
+     - Each detector and its dummy are selected together onto TP_P and TP_N,
+       and ready rises once for each pair, because the tester reads their
+       difference.
+   * - Coefficients from characterisation in production
+     - Every bench fits the coefficients on the die that it reads. The carried
+       coefficients are characterised above, and are the limit of the reading.
+
+Rows not met
+------------
+
+.. include:: datasheet/unmet.rst
