@@ -260,16 +260,20 @@ with at least 30 dB of return loss at 24.125 GHz to keep this move within
 about 0.02.
 
 RFIN is isolated from the common port by the switch's series and shunt devices
-in test mode. From the switch's S-matrix in the test state (the model bench's
-block runs), an RFIN that is open or shorted at any phase moves the reading by
-at most 0.003 at every corner, so RFIN may be left open, shorted or terminated.
+in test mode. Through the switch's S-matrix in the test state, taken from the
+model bench's block runs, an RFIN that is open or shorted at any phase moves the
+reading by at most 0.003 at every corner, so RFIN may be left open, shorted or
+terminated.
 
-TONE takes -10 dBm at 24.125 GHz from a 50 ohm source. The reference detector
-p3 measures the tone, so the reading follows only ratios of the detector
-powers, but the tone source and its cable must be the same as in
-characterisation. The voltmeter must load TP_P and TP_N by no less than
-10 Mohm and 10 pF each, and the readings of one pair may be taken at supplies up
-to 10 mV apart while the sensor's logic switches.
+.. include:: datasheet/rfin.rst
+
+TONE takes -10 dBm at 24.125 GHz. Every wave in the six-port is proportional to
+the wave that enters TONE, so the tone source's match changes only the level at
+the detectors and not the ratios P_i/P_3 that the reading uses. Keep the level
+at the detectors within the calibration's sweep of -18 to -4 dBm at TONE. The
+voltmeter must load TP_P and TP_N by no less than 10 Mohm and 10 pF each. The
+readings of one pair may be taken at supplies up to 10 mV apart while the
+sensor's logic switches.
 
 Calibration and readout
 -----------------------
