@@ -109,9 +109,18 @@ logic:
 	$(SIM) logic
 	$(SIM) flow
 
-# Parts that are not built yet; each is listed in signoff/pending
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# Datasheet tables and plots into doc/datasheet, Touchstone files into build/datasheet, and
+# the picture of the drawn cores again into doc/core_layout.png, from the same build/gds.
+# RFOUT_OPEN names a main run made with AZO_RFOUT=open, and SOURCE a sentence naming the runs.
+RUNS ?= build/signoff/azo
+CORE_RUNS ?= build/signoff/core
+RFOUT_OPEN ?=
+SOURCE ?= These figures come from the sign-off runs in $(RUNS) and $(CORE_RUNS), read on commit $(shell git rev-parse --short HEAD).
+datasheet: setup
+	$(PYTHON) -m pip install --quiet -e ".[datasheet]"
+	$(PYTHON) doc/datasheet.py $(RUNS) --core $(CORE_RUNS) $(if $(RFOUT_OPEN),--rfout-open $(RFOUT_OPEN)) \
+	  --out doc/datasheet --touchstone build/datasheet --source "$(SOURCE)"
+	klayout -b -r layout/picture.py
 
 clean:
 	rm -rf build runs

@@ -183,6 +183,15 @@ flow:
     make model
     make logic
 
+Write the datasheet's tables and plots into `doc/datasheet/`, and Touchstone files
+of the IP and of the LNA alone at each corner into `build/datasheet/`, from a whole
+sign-off run and a core run. `make datasheet` installs matplotlib and scikit-rf
+into `build/venv` (the `datasheet` extra) and reads the cells' sizes with the
+klayout module of `$PYTHON_EXE`. RFOUT_OPEN may name a main run made with
+`AZO_RFOUT=open`, and SOURCE is the sentence that names the runs in every table:
+
+    make datasheet RUNS=build/signoff/azo CORE_RUNS=build/signoff/core SOURCE="..."
+
 `make typ` leaves the tester's files in `runs/tt/`. You can then calibrate and
 read them yourself:
 
@@ -287,5 +296,5 @@ status 2 and writes nothing.
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, which CI does not run |
 | `mc/` | The mismatch records of `make mc`, which CI does not run |
-| `doc/` | Design review, design failures, the results tables and their generator |
+| `doc/` | Design review, design failures, the results tables, the datasheet's tables and plots, and their generators |
 | `tests/` | Unit tests, their cases and the planted faults |
