@@ -20,6 +20,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 
 import results  # noqa: E402
+import rfin_term  # noqa: E402
 from bench import model_fit  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
@@ -351,6 +352,15 @@ def write_rst(path, note, lines):
         handle.write("..\n" + "".join(f"   {line}\n" for line in note) + "\n")
         handle.write("\n".join(lines) + "\n")
     say(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+def rfin(folder):
+    """Move of the reading with RFIN open or shorted, through the model's switch in the test state."""
+    header = ["Corner", "abs(S ant to com)", "RFIN open or shorted, any phase", "RFIN with 10 dB return loss"]
+    rows = [[corner, f"{coupling:.3f}", f"{full:.4f}", f"{ten:.4f}"]
+            for corner, coupling, full, ten in rfin_term.table(folder, CORNERS)]
+    return list_table("Move of the read reflection with RFIN's termination (from the switch's S-matrix "
+                      "of the model bench's block runs)", header, rows)
 
 
 def electrical(runs, core, config, core_config):
@@ -741,6 +751,7 @@ def make(args):
     tables = {
         "characteristics.rst": electrical(runs, core, config, core_config),
         "sort.rst": sort_conditions(runs, open_runs),
+        "rfin.rst": rfin(args.runs),
         "supply.rst": supply(runs, config),
         "area.rst": drawn(core, args.gds),
         "unmet.rst": not_met([runs["report"], core["report"]], pending),

@@ -280,20 +280,19 @@ Calibration and readout
 
 Calibration follows the six-port method. Each detector is linearised by a sweep
 of the tone into a matched load at the common port. The coefficients q_i and
-K_i of
+K_i of the three circles below are then fitted from six known loads at the
+common port, with w = 1/q_3 for the reference detector's own small dependence on
+the load, and every later reading is solved for the Γ where the circles meet::
 
-    |Γ - q_i|² = K_i P_i / P_3,  i = 4, 5, 6
-
-are then fitted from six known loads at the common port, and every later reading
-is solved for the Γ where the three circles meet.
+    |Γ - q_i|² = K_i (P_i / P_3) |1 - w Γ|²,  i = 4, 5, 6
 
 Characterisation fits the coefficients from the sweep and the six loads of
-``bench/cal6.csv``:
+``bench/cal6.csv``::
 
     azo-reflect cal --loads bench/cal6.csv --det cal.csv --out cal.json
 
 At sort the tester runs the sequence with the tone off and with it on, writes
-the two rows of pin readings, and solves them:
+the two rows of pin readings, and solves them::
 
     azo-reflect gamma --cal cal.json --det lna.csv
 
@@ -350,7 +349,7 @@ Departures from the specification's wording
      - One branch-line hybrid divides the tone between the reference arm and
        a line toward the common port, and the line is tapped at three points
        60 degrees apart for detectors 4, 5 and 6. The taps' loads give the line
-       its loss, which makes |q4|, |q5| and |q6| unequal (about 1.3, 1.9 and
+       its loss, which makes the magnitudes of q4, q5 and q6 unequal (about 1.3, 1.9 and
        2.5), so that a swapped detector order cannot fit the readings with a
        zero residual.
    * - Steps the mux through each detector and its dummy, raising a ready
