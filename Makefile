@@ -12,10 +12,11 @@ BUILD   := build/signoff
 GDS := build/gds/switch_core.gds build/gds/det_core.gds
 EXTRACTED := build/extracted/switch_core.reduced.spice build/extracted/det_core.reduced.spice
 
-# Install the calibration command and its test runner in a virtual environment
-# under build/, because the system Python may be externally managed.
+# Install the calibration command, its test runner and the datasheet's plotting
+# packages in a virtual environment under build/, because the system Python may be
+# externally managed.
 setup: $(PYTHON)
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[test,datasheet]"
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -149,7 +150,6 @@ CORE_RUNS ?= build/signoff/core
 RFOUT_OPEN ?=
 SOURCE ?= These figures come from the sign-off runs in $(RUNS) and $(CORE_RUNS), read on commit $(shell git rev-parse --short HEAD).
 datasheet: setup
-	$(PYTHON) -m pip install --quiet -e ".[datasheet]"
 	$(PYTHON) doc/datasheet.py $(RUNS) --core $(CORE_RUNS) $(if $(RFOUT_OPEN),--rfout-open $(RFOUT_OPEN)) \
 	  --out doc/datasheet --touchstone build/datasheet --source "$(SOURCE)"
 	klayout -b -r layout/picture.py

@@ -86,7 +86,7 @@ def test_two_port_puts_each_entry_in_place(tmp_path):
 
 
 def test_touchstone_round_trip(tmp_path):
-    skrf = pytest.importorskip("skrf")
+    import skrf
     print("a known 2-port written and read back by scikit-rf")
     path = str(tmp_path / "azo_tt.s2p")
     datasheet.write_touchstone(path, FREQ, S_AZO, "known 2-port")

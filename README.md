@@ -199,9 +199,9 @@ flow:
 
 Write the datasheet's tables and plots into `doc/datasheet/`, and Touchstone files
 of the IP and of the LNA alone at each corner into `build/datasheet/`, from a whole
-sign-off run and a core run. `make datasheet` installs matplotlib and scikit-rf
-into `build/venv` (the `datasheet` extra) and reads the cells' sizes with the
-klayout module of `$PYTHON_EXE`. RFOUT_OPEN may name a main run made with
+sign-off run and a core run. `make setup` installs matplotlib and scikit-rf
+into `build/venv` (the `datasheet` extra), and `make datasheet` reads the cells'
+sizes with the klayout module of `$PYTHON_EXE`. RFOUT_OPEN may name a main run made with
 `AZO_RFOUT=open`, and SOURCE is the sentence that names the runs in every table:
 
     make datasheet RUNS=build/signoff/azo CORE_RUNS=build/signoff/core SOURCE="..."
