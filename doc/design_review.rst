@@ -550,13 +550,21 @@ states them, and are open.
        at its worst phase moves the read Gamma by 0.054 to 0.064, an open
        RFOUT by 0.55 to 0.66, and the residual check accepts both.
      - serious
-     - Open. The model carries all four S-parameters of the LNA at com and
-       takes RFOUT's termination as an input, so the move can be computed on
-       the model. rf is to print abs(S12 S21) and the move for a 15 dB
-       termination, and the datasheet is to state the sort termination.
-     - tests/test_model_icarus.py checks the model's reverse path against a
-       numpy solve of the same network to 1e-7. Not measured on the
-       transistors yet.
+     - Measured and stated. rf keeps RFOUT of the LNA at com as its own port
+       and prints lna_s12s21_max and the worst move of the input reflection
+       for RFOUT open, shorted and at 15, 20 and 30 dB return loss. make
+       corners records main at tt with RFOUT open. The datasheet's wafer-sort
+       conditions ask for 30 dB at RFOUT and give every move, and RFIN's, by
+       corner. The repair, more reverse isolation in the LNA, is not built
+       and stands in signoff/pending as rfout_termination.
+     - rf, design runs on 446fe78 (schematic with the extracted cores),
+       tt / slow_hot / slow_cold / fast_cold: abs(S12 S21) 0.593 / 0.533 /
+       0.610 / 0.629, rfout_shift_15db 0.107 / 0.096 / 0.111 / 0.114, 30 dB
+       0.019 / 0.017 / 0.019 / 0.020. main at tt with RFOUT open (design run
+       on b925840): read Gamma 0.861 at -166.4 deg, 0.024 from the LNA's S11
+       with RFOUT open and 0.619 from its S11 in 50 ohm. RFIN open or shorted
+       at any phase moves the reading by at most 0.0028 (doc/rfin_term.py on
+       the model's switch in the test state, CI run on 878c794).
    * - Q2
      - Coefficients carried from one die to another miss 0.05 through
        mismatch alone (0.028 to 0.099 on four samples at tt), and the residual
