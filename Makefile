@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 SIM      = $(SIGNOFF) sim $(CONFIG)
 BUILD   := build/signoff
 
-.PHONY: setup typ test pytest signoff corners crossings mc core model logic datasheet clean
+.PHONY: setup typ test pytest signoff corners crossings mc transfer core model logic datasheet clean
 
 GDS := build/gds/switch_core.gds build/gds/det_core.gds
 EXTRACTED := build/extracted/switch_core.reduced.spice build/extracted/det_core.reduced.spice
@@ -90,6 +90,13 @@ core: $(EXTRACTED)
 MC_ARGS ?=
 mc: $(EXTRACTED)
 	python3 mc/mc.py $(MC_ARGS)
+
+# tt's calibration carried to mismatch samples, process, temperature and supply, with
+# the model's sweep beside it, outside CI; the tables go to doc/transfer.rst
+# (TRANSFER_ARGS=--resume reads the runs that ended earlier)
+TRANSFER_ARGS ?=
+transfer: $(EXTRACTED)
+	python3 transfer/transfer.py $(TRANSFER_ARGS)
 
 # Model records at the four corners, outside CI: the bench's block runs give the
 # parameters, and model/records.py writes doc/model.rst from them

@@ -180,6 +180,9 @@ def detector_deck(env, points=tp.POINTS):
         ".options reltol=1e-3",
         "xdet in3 in4 in5 in6 o3 o3d o4 o4d o5 o5d o6 o6d idet vcas vdd 0 det_array",
         "xbias iref den vb idet vcas vdd 0 bias",
+        "* The LNA is left out, so the base feed vb ends open. At tt and 50 C ngspice found the",
+        "* matrix singular at vb in every operating point, so 1 Gohm holds it (1 nA from vref).",
+        "rvb vb 0 1g",
         "* tone into every detector from 50 ohm",
     ]
     for pair in tp.PAIRS:
