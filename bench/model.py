@@ -27,7 +27,7 @@ def run(work, name, text):
     path = os.path.join(work, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    return tp.run_ngspice(path, os.path.join(work, f"{name}.log"))
+    return tp.run_ngspice(path, os.path.join(work, f"{name}.log"), notes_apart=True)
 
 
 def extract(env, work, pad):

@@ -256,21 +256,26 @@ def state_commands(name, dbm, gamma, points, stop_ns=18.0, window_ns=4.0, probes
     return lines
 
 
-def run_ngspice(deck_path, log_path):
-    """Run one ngspice process on one thread; returns its log text and CPU seconds."""
+def run_ngspice(deck_path, log_path, notes_apart=False):
+    """Run one ngspice process on one thread; returns its log text and CPU seconds.
+
+    With notes_apart, ngspice's stderr goes to the log's .err file. Its unbuffered notes
+    (dynamic gmin stepping) otherwise land inside a buffered echo line of stdout and split it.
+    """
     # CPU of this child alone (os.wait4), since main runs several children side by side
-    with open(log_path, "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                 cwd=os.path.dirname(deck_path))
+    with open(log_path, "w") as log, open(log_path + ".err" if notes_apart else os.devnull, "w") as notes:
+        child = subprocess.Popen(["ngspice", "-b", deck_path], stdout=log,
+                                 stderr=notes if notes_apart else subprocess.STDOUT, cwd=os.path.dirname(deck_path))
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     result = child
     text = open(log_path, errors="replace").read()
+    extra = open(log_path + ".err", errors="replace").read() if notes_apart else ""
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on {deck_path} (exit {result.returncode}); see {log_path}")
     trouble = re.compile(r"^\s*error|error:|timestep too small|singular matrix|meas\S*.*failed|no such vector", re.I)
-    bad = [line for line in text.splitlines() if trouble.search(line)]
+    bad = [line for line in (text + extra).splitlines() if trouble.search(line)]
     if bad:
         raise SystemExit(f"ngspice reported trouble in {log_path}: {bad[0].strip()}")
     return text, cpu

@@ -139,18 +139,15 @@ def gamma_residuals(path):
     return values
 
 
-def limit_study(good, bad, limits):
-    """Good readings refused and bad readings accepted at each residual limit.
+def limit_study(groups, limits):
+    """Readings of each group that each residual limit refuses.
 
-    good and bad are lists of residuals; a reading is refused when its residual exceeds the limit.
+    groups maps a name to a list of residuals; a reading is refused when its residual exceeds the limit.
     """
-    if not good or not bad:
-        raise CarryError("the study needs good and bad readings")
-    rows = []
-    for limit in limits:
-        rows.append({"limit": limit, "good_refused": sum(1 for r in good if r > limit),
-                     "bad_refused": sum(1 for r in bad if r > limit), "bad": len(bad), "good": len(good)})
-    return rows
+    if not groups or any(not values for values in groups.values()):
+        raise CarryError("every group of the study needs readings")
+    return [{"limit": limit} | {name: sum(1 for r in values if r > limit) for name, values in groups.items()}
+            for limit in limits]
 
 
 def separating_limit(good, bad):

@@ -5,11 +5,11 @@ import argparse
 import glob
 import os
 import re
-import statistics
 import subprocess
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,17 +23,16 @@ from azo_reflect.readings import ReadingError, read_loads, read_readings  # noqa
 from azo_reflect.sixport import RESIDUAL_LIMIT  # noqa: E402
 
 CONFIG = "transfer/azo_transfer.toml"
-CI_RUNS = "/work/ci3/build/signoff/azo/spec"
+CI_ROOT = "/work/ci3"
 SAMPLES = 4
 CORES = 3
 
 # Conditions of the transistors' runs, tt first
 TRANSISTOR_CORNERS = ["tt", "ff", "ss", "tt_85c", "tt_m40c", "tt_1v08", "tt_1v32"]
 LABELS = {
-    "tt": "tt, 27 C, 1.2 V", "ff": "ff, 27 C, 1.2 V", "ss": "ss, 27 C, 1.2 V",
-    "fs": "fs, 27 C, 1.2 V", "sf": "sf, 27 C, 1.2 V",
-    "res_bcs": "res bcs at tt", "res_wcs": "res wcs at tt", "cap_bcs": "cap bcs at tt",
-    "cap_wcs": "cap wcs at tt", "hbt_bcs": "hbt bcs at tt", "hbt_wcs": "hbt wcs at tt",
+    "tt": "tt", "ff": "ff", "ss": "ss", "fs": "fs", "sf": "sf",
+    "res_bcs": "res bcs", "res_wcs": "res wcs", "cap_bcs": "cap bcs", "cap_wcs": "cap wcs",
+    "hbt_bcs": "hbt bcs", "hbt_wcs": "hbt wcs",
     "tt_85c": "tt at 85 C", "tt_m40c": "tt at -40 C", "tt_1v08": "tt at 1.08 V", "tt_1v32": "tt at 1.32 V",
 }
 
@@ -79,8 +78,9 @@ def model_conditions():
 
 def jobs():
     """Every signoff sim, the longest first."""
-    listed = [{"name": "gamma_samples", "bench": "gamma", "corner": "tt", "options": ["--samples", str(SAMPLES)]}]
-    listed += [{"name": f"gamma_{c}", "bench": "gamma", "corner": c, "options": []} for c in TRANSISTOR_CORNERS]
+    # The samples' run holds tt without mismatch too, the characterised die
+    listed = [{"name": "gamma_tt", "bench": "gamma", "corner": "tt", "options": ["--samples", str(SAMPLES)]}]
+    listed += [{"name": f"gamma_{c}", "bench": "gamma", "corner": c, "options": []} for c in TRANSISTOR_CORNERS[1:]]
     names = set()
     for step in model_conditions():
         if step["job"] in names:
@@ -99,10 +99,10 @@ def simulate(work, job):
     if RESUME and os.path.isdir(out) and os.path.exists(log_path):
         found = done.findall(open(log_path).read())
         if found:
-            status, cpu, start, end, commit = found[-1]
+            status, cpu, start, end, ran_on = found[-1]
             say(f"{job['name']}: read from the earlier run (exit {status})")
             return job | {"status": int(status), "cpu": float(cpu), "start": float(start), "end": float(end),
-                          "commit": commit, "resumed": True}
+                          "commit": ran_on, "resumed": True}
     command = ["signoff", "sim", CONFIG, job["bench"], "--corner", job["corner"], "-j", "1", "--out", out,
                *job["options"]]
     say(f"start {job['name']}: {' '.join(command[1:])}")
@@ -134,7 +134,7 @@ def run_folders(work, job):
 def header_seed(folder):
     text = open(os.path.join(folder, "header.spice")).read()
     match = re.search(r"\.option seed=(\d+)", text)
-    return int(match[1]) if match else None, "mismatch" in text
+    return int(match[1]) if match else None, "_mismatch" in text
 
 
 def carried(cal_json, folder, prefix, known):
@@ -161,8 +161,8 @@ def summary(found):
     return text
 
 
-def residual_span(results):
-    values = [r["residual"] for r in results if r["residual"] is not None]
+def residual_span(loads):
+    values = [r["residual"] for r in loads if r["residual"] is not None]
     return (min(values), max(values)) if values else (None, None)
 
 
@@ -178,28 +178,28 @@ def print_case(label, found):
             say(f"    {r['load']}: error {fmt(r['err'], 4)}, residual {fmt(r['residual'], 4)}, {verdict}")
 
 
-def same_die_residuals(work, done):
-    """Residuals of good same-die readings: this run's own and the CI run's, by source."""
+def same_die_residuals(work, done, ci_root):
+    """Residuals of good same-die readings on the transistors, by source, and the model's apart."""
     good = {}
-
-    def add(source, values):
-        good.setdefault(source, []).extend(values)
-
+    ci_runs = os.path.join(ci_root, "build/signoff/azo/spec")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ci_root, capture_output=True, text=True) \
+        if os.path.isdir(ci_root) else None
+    ci = f"CI run of {head.stdout.strip()}" if head and head.returncode == 0 else "CI run"
     for job in done:
-        if job["bench"] != "gamma":
-            continue
-        for name, run in run_folders(work, job).items():
-            path = os.path.join(run["dir"], "gamma9.csv")
-            if os.path.exists(path):
-                add("make transfer, gamma bench", carry.gamma_residuals(path).values())
-    for path in sorted(glob.glob(os.path.join(CI_RUNS, "gamma", "*", "gamma9.csv"))):
-        add("CI, gamma bench", carry.gamma_residuals(path).values())
-    for path in sorted(glob.glob(os.path.join(CI_RUNS, "model", "*", "transistors_gamma9.csv"))):
-        add("CI, model bench's transistors", carry.gamma_residuals(path).values())
-    for folder in sorted(glob.glob(os.path.join(CI_RUNS, "main", "*"))):
-        main_residual = main_reading(folder)
-        if main_residual is not None:
-            add("CI, main bench (the LNA through the pads)", [main_residual])
+        if job["bench"] == "gamma":
+            for run in run_folders(work, job).values():
+                path = os.path.join(run["dir"], "gamma9.csv")
+                if os.path.exists(path):
+                    good.setdefault("make transfer, gamma bench", []).extend(carry.gamma_residuals(path).values())
+    for source, pattern in ((f"{ci}, gamma bench", "gamma/*/gamma9.csv"),
+                            (f"{ci}, model bench's transistors", "model/*/transistors_gamma9.csv")):
+        for path in sorted(glob.glob(os.path.join(ci_runs, pattern))):
+            good.setdefault(source, []).extend(carry.gamma_residuals(path).values())
+    for folder in sorted(glob.glob(os.path.join(ci_runs, "main", "*"))):
+        residual = main_residual(folder)
+        if residual is not None:
+            good.setdefault(f"{ci}, main bench (the LNA through the pads)", []).append(residual)
+
     model = []
     for job in done:
         if job["bench"] == "model_alone":
@@ -207,55 +207,70 @@ def same_die_residuals(work, done):
                 path = os.path.join(run["dir"], "model_gamma9.csv")
                 if os.path.exists(path):
                     model += carry.gamma_residuals(path).values()
-    for path in sorted(glob.glob(os.path.join(CI_RUNS, "model", "*", "model_gamma9.csv"))):
+    for path in sorted(glob.glob(os.path.join(ci_runs, "model", "*", "model_gamma9.csv"))):
         model += carry.gamma_residuals(path).values()
     return good, model
 
 
-def main_reading(folder):
+def main_residual(folder):
     """Residual of main's LNA reading with main's own calibration."""
     cal, readings = os.path.join(folder, "cal.json"), os.path.join(folder, "lna.csv")
     if not (os.path.exists(cal) and os.path.exists(readings)):
         return None
     curves, model = load_cal(cal)
-    found = carry.read_each(model, curves, read_readings(readings))
-    return max(r["residual"] for r in found)
+    return max(r["residual"] for r in carry.read_each(model, curves, read_readings(readings)))
 
 
-def axis_range(rows, nominal):
-    """Steps on each side of the nominal value that keep every load accepted and within the limit."""
-    def good(row):
-        data = row["found"]
-        return "failed" not in data and not data["as_is"]["refused"] and not data["as_is"]["order_refused"] \
-            and data["as_is"]["worst"][1] <= carry.ERR_LIMIT
+def step_good(entry):
+    found = entry["found"]
+    return "failed" not in found and not found["as_is"]["refused"] and found["as_is"]["worst"][1] <= carry.ERR_LIMIT
 
+
+def axis_text(axis, rows, nominal, unit):
+    """Range of one axis about the characterised die, in a sentence."""
     ordered = sorted(rows, key=lambda r: r["value"])
     index = next(k for k, r in enumerate(ordered) if r["value"] == nominal)
     low = high = index
-    while low > 0 and good(ordered[low - 1]):
+    while low > 0 and step_good(ordered[low - 1]):
         low -= 1
-    while high < len(ordered) - 1 and good(ordered[high + 1]):
+    while high < len(ordered) - 1 and step_good(ordered[high + 1]):
         high += 1
-    first_bad_low = ordered[low - 1] if low > 0 else None
-    first_bad_high = ordered[high + 1] if high < len(ordered) - 1 else None
-    return ordered[low], ordered[high], first_bad_low, first_bad_high
+    held = ordered[low:high + 1]
+    worst = max(held, key=lambda r: r["found"]["as_is"]["worst"][1])
+    value = f"the worst being {worst['found']['as_is']['worst'][1]:.3f} at {worst['label']}"
+    if len(held) == len(ordered):
+        return (f"Over {axis}, every step of the whole range from {ordered[0]['label']} to {ordered[-1]['label']} "
+                f"is accepted and within 0.05, {value}.")
+    ends = []
+    for inside, outside in ((ordered[low], ordered[low - 1] if low > 0 else None),
+                            (ordered[high], ordered[high + 1] if high < len(ordered) - 1 else None)):
+        if outside is not None:
+            ends.append(f"{outside['label']} fails" + crossing(inside, outside, unit))
+    return (f"Over {axis}, the steps from {ordered[low]['label']} to {ordered[high]['label']} are accepted and "
+            f"within 0.05, {value}, and " + " and ".join(ends) + ".")
 
 
-def crossing(inside, outside):
-    """Value where the carried error crosses the limit, between a good and a bad step, by straight line."""
-    if outside is None or "failed" in outside["found"]:
-        return None
+def crossing(inside, outside, unit):
+    """Where the carried error reaches 0.05 between a good and a bad step, on a straight line."""
+    if "failed" in outside["found"]:
+        return ""
     a, b = inside["found"]["as_is"]["worst"][1], outside["found"]["as_is"]["worst"][1]
-    if b <= a or b <= carry.ERR_LIMIT:
-        return None
-    return inside["value"] + (outside["value"] - inside["value"]) * (carry.ERR_LIMIT - a) / (b - a)
+    if b <= carry.ERR_LIMIT or b <= a:
+        return ""
+    value = inside["value"] + (outside["value"] - inside["value"]) * (carry.ERR_LIMIT - a) / (b - a)
+    return f" (0.05 is reached near {value:.3g} {unit} on a straight line)"
 
 
-def rst_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(w) for w in widths))
-    lines.append("")
+def share_of_step(entry):
+    """Share of the way from tt to a process corner at which the carried error reaches 0.05, on a straight line."""
+    found = entry["found"]
+    if entry["value"] == "tt" or "failed" in found or found["as_is"]["worst"][1] <= carry.ERR_LIMIT:
+        return "-"
+    return f"{100 * carry.ERR_LIMIT / found['as_is']['worst'][1]:.0f} %"
+
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
@@ -278,123 +293,152 @@ def load_cell(result):
     return f"{result['err']:.3f}" + (" refused" if result["refused"] else "")
 
 
-def write_doc(path, context):
-    c = context
+def conditions_table():
+    """The corners of the transistors' runs, as the side configuration gives them."""
+    corners = {c["name"]: c for c in tomllib.load(open(os.path.join(ROOT, CONFIG), "rb"))["corner"]}
+    rows = []
+    for name in TRANSISTOR_CORNERS:
+        c = corners[name]
+        passives = ", ".join(f"{key} {c[key]}" for key in ("res", "cap", "hbt") if key in c) or "typical"
+        rows.append([name, c["process"], passives, f"{c['temp']}", f"{c['vdd']}", f"{c['params']['vddio']}"])
+    return rst_table(["Corner", "MOS", "res, cap, hbt", "Temperature (C)", "VDD (V)", "vddio (V)"], rows)
+
+
+def write_doc(path, c):
     title = "Calibration carried from a characterised die"
     lines = [
         ".. Generated by transfer/transfer.py (make transfer). Do not edit.", "",
         title, "=" * len(title), "",
-        "In production the LNA sits at com, so the tester cannot place known loads there, and the "
-        "q_i, K_i, w and detector curves that azo-reflect applies come from a characterised die. This "
-        "page holds what that costs. The characterised die is tt at 27 C and 1.2 V without mismatch, "
-        "and its calibration (the gamma bench's cal.json at tt) is applied to the readings of every "
-        "other case in two ways:", "",
-        "- as it is, with only the die's own tone-off offsets taken out, which is what production can do today;",
+        "In production the LNA sits at com, so the tester cannot place known loads there, and the q_i, "
+        "K_i, w and detector curves that azo-reflect applies come from a characterised die. This page "
+        "gives what that costs. The characterised die is tt at 27 C and 1.2 V without mismatch, and its "
+        "calibration (the gamma bench's cal.json at tt) is applied to the readings of every other case in "
+        "two ways:", "",
+        "- as it is, with only the die's own tone-off offsets taken out, which is what production can do today.",
         "- with K_i refitted on the die from its own reading of the matched load at -10 dBm, keeping tt's "
         "q_i, w and detector curves (K_i = |q_i|² P_3/P_i).", "",
-        "The second needs a matched load at com and is not possible at wafer sort. It shows what one "
-        "matched standard held on the chip could recover. A load counts as refused when its three "
-        f"circles miss one another by more than RESIDUAL_LIMIT = {RESIDUAL_LIMIT} rms, or when a detector "
-        "reads outside its characterised curve (range). The error limit is the specification's 0.05 over "
-        "the nine test loads of ``bench/test9.csv``.", "",
+        "The second needs a matched load at com, which wafer sort does not have. It shows what one matched "
+        "standard held on the chip could recover. A load is refused when its three circles miss one "
+        f"another by more than RESIDUAL_LIMIT = {RESIDUAL_LIMIT} rms, or when a detector reads outside its "
+        "characterised curve (range). \"Order refused\" means that azo-reflect would refuse the whole "
+        "nine-load file because another order of v4 to v6 fits nearly as well. That check needs three "
+        "distinct loads, and the tester reads one load a die (the LNA), so in production only the "
+        "residual limit applies. The error limit is the specification's 0.05, over the nine test loads "
+        "of ``bench/test9.csv``.", "",
         "What was run", "-" * len("What was run"), "",
-        f"These figures come from ``make transfer`` on commit {c['commit']}, with "
-        f"``{CONFIG}``. Every signoff sim ran on one core, at most {CORES} at a time, each into its own "
-        "folder under ``build/transfer``. The transistor figures come from the gamma bench (the "
-        "fifteen loads at com) on the schematic with the extracted switch and detector cores. The "
-        f"mismatch samples are {SAMPLES} samples at tt of one signoff sim (``--samples {SAMPLES}``), "
-        f"drawn with seeds {c['seeds']} as their headers state, and each keeps its own readings. "
-        "The model figures come from the real-number model, with every parameter taken from the "
-        "block runs at that condition (``bench/model.py --alone``, on the same cores), calibrated on "
-        "the model's own readings at tt.", "",
-        "Cases on the transistors", "-" * len("Cases on the transistors"), "",
-        "The worst error over the nine test loads is given with its load. The worst accepted "
-        "error is the largest that azo-reflect would report as a reading, and the residuals are "
-        "those of the carried readings. The last column is the same die calibrated on itself.", "",
+        f"These figures come from ``make transfer`` on commit {c['commit']}, with the side configuration "
+        f"``{CONFIG}``. Each signoff sim ran on one core, at most {CORES} at a time, into its own folder "
+        "under ``build/transfer``. The transistor figures come from the gamma bench (the fifteen loads "
+        "at com) on the schematic with the extracted switch and detector cores, at these corners:", "",
+    ]
+    lines += conditions_table()
+    lines += [
+        f"The run at tt draws {SAMPLES} mismatch samples beside the nominal die (``--samples {SAMPLES}``). "
+        f"Their headers give seeds {c['seeds']}, and each sample keeps its own readings. The model's "
+        "figures come from the real-number model, whose parameters are taken from the block runs at each "
+        "condition (``bench/model.py --alone``, which leaves out the transistors' fifteen-load run), and "
+        "the model is calibrated on its own readings at tt.", "",
+        "Carried on the transistors", "-" * len("Carried on the transistors"), "",
+        "Each worst error over the nine test loads is given with its load. The worst accepted error is "
+        "the largest that the residual limit lets through, and the residuals are those of the readings "
+        "carried as they are. The last column is the same die calibrated on itself.", "",
     ]
     lines += rst_table(["Readings from", "Carried as is, worst (load)", "Accepted loads", "Worst accepted",
-                        "Residual of the carried readings", "K_i refitted, worst (load)", "Same-die error"],
-                       c["case_rows"])
-    lines += ["Every load's error when carried as it is:", ""]
+                        "Residuals", "K_i refitted, worst (load)", "Same-die error"], c["case_rows"])
+    lines += ["Each load carried as it is (s1 to s4 are the mismatch samples):", ""]
     lines += rst_table(["Load"] + c["case_labels"], c["load_rows"])
-    lines += ["With K_i refitted:", ""]
+    lines += ["Each load with K_i refitted:", ""]
     lines += rst_table(["Load"] + c["case_labels"], c["load_rows_refit"])
     lines += [
         "Model sweep", "-" * len("Model sweep"), "",
-        "Each of temperature, supply and process is moved alone from the characterised die, and the "
-        "model's calibration at tt is carried to the model's readings at each step. ff and ss take "
-        "the passives and HBTs of the locked fast and slow corners (bcs and wcs), fs and sf move the "
-        "MOS alone, and the res, cap and hbt rows move one library at a time with MOS at tt. Between "
-        "1.08 and 1.32 V the pads' vddio stays at 3.3 V except at the two ends, since vddio biases "
-        "only the pads, which the reading does not pass through in these benches.", "",
+        "Temperature, supply and process are each moved alone from the characterised die, and the "
+        "model's calibration at tt is carried to the model's readings at each step. Between 1.08 and "
+        "1.32 V the pads' vddio stays at 3.3 V except at the two ends, since the pads bias only the "
+        "readout, which these benches do not read through.", "",
     ]
     for axis, rows in c["axes"].items():
-        lines += [f"{axis.capitalize()}:", ""]
-        lines += rst_table(["Step", "Carried as is, worst (load)", "Residual, greatest", "K_i refitted, worst (load)",
-                            "Same-die error"], rows)
+        header = ["Step", "Carried as is, worst (load)", "Residual, greatest", "K_i refitted, worst (load)",
+                  "Same-die error"]
+        if axis == "process":
+            lines += ["Process, at 27 C and 1.2 V. ff and ss take the res, cap and hbt corners of the locked "
+                      "fast and slow corners (bcs and wcs), fs and sf move the MOS alone, and each res, cap "
+                      "and hbt row moves that library alone with the MOS at tt. The last column is the share "
+                      "of the way from tt to the corner at which the carried error would reach 0.05, on a "
+                      "straight line.", ""]
+            header.append("0.05 reached at")
+        else:
+            lines += [f"{axis.capitalize()}, at tt:", ""]
+        lines += rst_table(header, rows)
     lines += c["range_text"] + [""]
     lines += [
         "Model against the transistors", "-" * len("Model against the transistors"), "",
-        "At the conditions that both ran, the model's carried error is set beside the transistors'. "
-        "Each is carried from its own calibration at tt.", "",
+        "At the conditions that both ran, each is carried from its own calibration at tt.", "",
     ]
     lines += rst_table(["Condition", "Model, as is", "Transistors, as is", "Model, K_i refitted",
                         "Transistors, K_i refitted"], c["versus_rows"])
     lines += c["versus_text"] + [""]
     lines += ["Residual check", "-" * len("Residual check"), ""]
     lines += c["residual_text"] + [""]
-    lines += rst_table(["Source of the good same-die readings", "Readings", "Greatest residual"], c["good_rows"])
-    lines += rst_table(["Residual limit", "Good readings refused", "Bad carried readings refused"], c["limit_rows"])
+    lines += rst_table(["Good same-die readings", "Readings", "Greatest residual"], c["good_rows"])
+    lines += c["limit_intro"] + [""]
+    lines += rst_table(["Residual limit", "Good same-die refused", "Wrong as is refused",
+                        "Wrong with K_i refitted refused", "Within 0.05 as is refused"], c["limit_rows"])
     lines += c["recommendation"] + [""]
     lines += [
         "What production needs", "-" * len("What production needs"), "",
         "A calibration on each die is not possible at com, because the known loads cannot be placed "
-        "where the LNA is. The coefficients carried from the characterised die are therefore the "
-        "limit of the reading, and the table of cases above is that limit on the schematic with the "
-        "extracted cores.",
+        "where the LNA is. The coefficients carried from the characterised die are therefore the limit "
+        "of the reading, and the cases above give that limit on the schematic with the extracted cores.", "",
     ] + c["production_text"] + [""]
     lines += [
         "Runs", "-" * len("Runs"), "",
-        "CPU is that of each signoff sim with every child it ran, and the bench's own cpu_s and time "
-        "points are those that the bench printed. Start and end are minutes from the start of make "
-        f"transfer. The whole run took {c['wall_min']:.1f} minutes and {c['cpu_min']:.1f} CPU-minutes.", "",
+        "The CPU of each signoff sim counts every child that it ran. Bench cpu_s and time points are "
+        "the sums of what the bench printed over the sim's runs, and start and end are minutes from the "
+        f"start of make transfer. The whole run took {c['wall_min']:.1f} minutes and "
+        f"{c['cpu_min']:.1f} CPU-minutes.", "",
     ]
-    lines += rst_table(["Run", "Options", "Exit", "CPU s", "Bench cpu_s", "Time points", "Start (min)", "End (min)"],
-                       c["run_rows"])
+    lines += rst_table(["Run", "signoff sim", "Exit", "CPU s", "Bench cpu_s", "Time points", "Start (min)",
+                        "End (min)"], c["run_rows"])
     with open(path, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
 
 
-def analyse(work, done, known):
+def analyse(work, done, known, ci_root):
     """Every carried reading, the model's sweep, the comparison and the residual study."""
     by_name = {job["name"]: job for job in done}
     context = {}
 
-    # Characterised die: tt without mismatch
-    tt = run_folders(work, by_name["gamma_tt"]).get("tt")
+    # Find the characterised die: tt without mismatch
+    folders = run_folders(work, by_name["gamma_tt"])
+    tt = folders.get("tt")
     if tt is None or not os.path.exists(os.path.join(tt["dir"], "cal.json")):
         raise SystemExit("transfer: the gamma run at tt left no calibration")
+    if header_seed(tt["dir"])[1]:
+        raise SystemExit(f"transfer: {tt['dir']} draws mismatch, so it is not the characterised die")
     cal_tt = os.path.join(tt["dir"], "cal.json")
 
     # Carry tt's calibration to every transistor case
     cases = []
-    samples = run_folders(work, by_name["gamma_samples"])
+    samples = {name: run for name, run in folders.items() if name != "tt"}
+    if len(samples) != SAMPLES:
+        raise SystemExit(f"transfer: {len(samples)} sample folders at tt, expected {SAMPLES}")
     seeds = []
-    for name, run in sorted(samples.items(), key=lambda item: carry_sample(item[0])):
+    for name, run in sorted(samples.items(), key=lambda item: sample_number(item[0])):
         seed, mismatch = header_seed(run["dir"])
-        seeds.append(seed)
         if not mismatch:
             raise SystemExit(f"transfer: {run['dir']} has no mismatch libraries")
-        label = f"sample {carry_sample(name)} at tt"
-        cases.append({"label": label, "short": f"s{carry_sample(name)}", "condition": None, "run": run,
-                      "found": carried(cal_tt, run["dir"], "", known)})
+        seeds.append(str(seed))
+        cases.append({"label": f"sample {sample_number(name)} at tt", "short": f"s{sample_number(name)}",
+                      "condition": None, "run": run, "found": carried(cal_tt, run["dir"], "", known)})
     for corner in TRANSISTOR_CORNERS:
-        run = run_folders(work, by_name[f"gamma_{corner}"]).get(corner)
+        run = folders["tt"] if corner == "tt" else run_folders(work, by_name[f"gamma_{corner}"]).get(corner)
         found = carried(cal_tt, run["dir"], "", known) if run else {"failed": "no run folder"}
-        cases.append({"label": LABELS[corner], "short": corner, "condition": corner, "run": run, "found": found})
+        label = "tt, the characterised die" if corner == "tt" else \
+            (f"{corner} at 27 C and 1.2 V" if corner in ("ff", "ss") else LABELS[corner])
+        cases.append({"label": label, "short": corner, "condition": corner, "run": run, "found": found})
     for case in cases:
         print_case(case["label"], case["found"])
-    context["seeds"] = ", ".join(str(s) for s in seeds)
+    context["seeds"] = ", ".join(seeds)
 
     def same_die(run):
         value = run and run["figures"].get("err_max")
@@ -410,12 +454,11 @@ def analyse(work, done, known):
                 if "failed" in case["found"]:
                     row.append("-")
                     continue
-                result = next(r for r in case["found"][way]["results"] if r["load"] == load)
-                row.append(load_cell(result))
+                row.append(load_cell(next(r for r in case["found"][way]["results"] if r["load"] == load)))
             rows.append(row)
         context[key] = rows
 
-    # Model: tt's calibration of the model carried to every step
+    # Carry the model's calibration at tt to every step
     model_tt = run_folders(work, by_name["model_tt"]).get("tt")
     if model_tt is None or not os.path.exists(os.path.join(model_tt["dir"], "model_cal.json")):
         raise SystemExit("transfer: the model run at tt left no calibration")
@@ -434,172 +477,218 @@ def analyse(work, done, known):
         same = entry["run"] and entry["run"]["figures"].get("model_err_max")
         same = fmt(float(same), 4) if same else "-"
         if "failed" in found:
-            return [entry["label"], f"not carried ({found['failed']})", "", "", same]
-        return [entry["label"], summary(found["as_is"]), fmt(residual_span(found["as_is"]["results"])[1], 4),
-                summary(found["refit"]), same]
+            row = [entry["label"], f"not carried ({found['failed']})", "", "", same]
+        else:
+            row = [entry["label"], summary(found["as_is"]), fmt(residual_span(found["as_is"]["results"])[1], 4),
+                   summary(found["refit"]), same]
+        return row + ([share_of_step(entry)] if entry["axis"] == "process" else [])
 
-    axes = {}
-    range_text = []
+    axes, range_text = {}, []
     for axis, nominal, unit in (("temperature", 27, "C"), ("supply", 1.2, "V"), ("process", "tt", "")):
         rows = sorted((e for e in model_found if e["axis"] == axis),
                       key=lambda e: PROCESS.index(e["value"]) if axis == "process" else e["value"])
         axes[axis] = [model_row(e) for e in rows]
         if axis == "process":
-            bad = [e["label"] for e in rows if not step_good(e)]
             good = [e["label"] for e in rows if step_good(e)]
-            text = (f"Over process, the carried reading stays accepted and within 0.05 at {', '.join(good)}, "
-                    f"and is refused or wrong by more than 0.05 at {', '.join(bad) or 'none'}.")
+            bad = [e for e in rows if not step_good(e)]
+            text = (f"Over process, the carried reading is accepted and within 0.05 at {', '.join(good)}. "
+                    f"It is refused or wrong by more than 0.05 at {', '.join(e['label'] for e in bad) or 'no corner'}")
+            text += "."
+            shares = sorted((e for e in bad if share_of_step(e) != "-"), key=lambda e: e["found"]["as_is"]["worst"][1])
+            if shares:
+                text += (f" On a straight line from tt, the error reaches 0.05 between {share_of_step(shares[-1])} "
+                         f"({shares[-1]['label']}) and {share_of_step(shares[0])} ({shares[0]['label']}) of the way "
+                         "to these corners.")
         else:
-            low, high, bad_low, bad_high = axis_range(rows, nominal)
-            parts = []
-            for inside, outside in ((low, bad_low), (high, bad_high)):
-                if outside is None:
-                    parts.append(f"out to {inside['label']}, the end of the range")
-                else:
-                    edge = crossing(inside, outside)
-                    estimate = f" (about {edge:.3g} {unit} on a straight line)" if edge is not None else ""
-                    parts.append(f"to {inside['label']}, and fails at {outside['label']}{estimate}")
-            text = f"Over {axis}, the carried reading holds " + " and ".join(parts) + "."
+            text = axis_text(axis, rows, nominal, unit)
         range_text.append(text)
         say(text)
     context["axes"] = axes
     context["range_text"] = [" ".join(range_text)]
 
-    # Model against transistors where both ran
+    # Set the model beside the transistors where both ran
     versus, gaps = [], []
     for corner in TRANSISTOR_CORNERS:
         case = next(c for c in cases if c["condition"] == corner)
         entry = by_job[f"model_{corner}"]
-        cells = [LABELS[corner]]
+        cells = [case["label"]]
         for way in ("as_is", "refit"):
             for found in (entry["found"], case["found"]):
                 cells.append("-" if "failed" in found else summary(found[way]))
         versus.append(cells)
         if "failed" not in entry["found"] and "failed" not in case["found"]:
-            gaps.append((LABELS[corner], entry["found"]["as_is"]["worst"][1], case["found"]["as_is"]["worst"][1]))
-        say(f"model against transistors at {LABELS[corner]}: " + "; ".join(cells[1:]))
+            gaps.append((case["label"], entry["found"]["as_is"]["worst"][1], case["found"]["as_is"]["worst"][1]))
+        say(f"model against transistors at {case['label']}: " + "; ".join(cells[1:]))
     context["versus_rows"] = versus
     context["versus_text"] = [versus_sentence(gaps)]
 
-    # Residual study
-    good, model_good = same_die_residuals(work, done)
-    bad = []
-    for case in cases:
-        for way in ("as_is", "refit"):
-            if "failed" in case["found"]:
-                continue
-            bad += [(case["label"], way, r) for r in case["found"][way]["results"]
-                    if r["err"] is not None and r["err"] > carry.ERR_LIMIT]
-    model_bad = []
-    for entry in by_job.values():
-        if "failed" not in entry["found"]:
-            model_bad += [r for r in entry["found"]["as_is"]["results"] if r["err"] is not None and r["err"] > carry.ERR_LIMIT]
-    context.update(residual_context(good, model_good, bad, model_bad))
-    context["production_text"] = production_text(cases)
+    # Study the residual limit
+    good, model_good = same_die_residuals(work, done, ci_root)
+    context.update(residual_context(good, model_good, cases, by_job))
+    context["production_text"] = production_text(cases, model_found)
     return context
 
 
-def carry_sample(name):
+def sample_number(name):
     match = re.search(r"_sample_(\d+)$", name)
     if not match:
         raise SystemExit(f"transfer: {name} is no sample folder")
     return int(match[1])
 
 
-def step_good(entry):
-    found = entry["found"]
-    return "failed" not in found and not found["as_is"]["refused"] and not found["as_is"]["order_refused"] \
-        and found["as_is"]["worst"][1] <= carry.ERR_LIMIT
-
-
 def versus_sentence(gaps):
     if not gaps:
         return "No condition ran on both."
     far = max(gaps, key=lambda g: abs(g[1] - g[2]))
-    both_bad = [g[0] for g in gaps if g[1] > carry.ERR_LIMIT and g[2] > carry.ERR_LIMIT]
     disagree = [g[0] for g in gaps if (g[1] > carry.ERR_LIMIT) != (g[2] > carry.ERR_LIMIT)]
-    text = (f"The carried errors of the model and the transistors lie at most {abs(far[1] - far[2]):.3f} apart "
-            f"(at {far[0]}: {far[1]:.3f} against {far[2]:.3f}). ")
+    text = (f"The model's carried error lies within {abs(far[1] - far[2]):.3f} of the transistors' at every "
+            f"condition that both ran (the farthest at {far[0]}: {far[1]:.3f} against {far[2]:.3f}), ")
     if disagree:
-        text += f"They disagree on the 0.05 limit at {', '.join(disagree)}. "
-    else:
-        text += "They agree on which side of 0.05 every condition lies. "
-    if both_bad:
-        text += f"Both exceed it at {', '.join(both_bad)}."
-    return text.strip()
+        return text + f"but the two fall on different sides of 0.05 at {', '.join(disagree)}."
+    return text + "and both fall on the same side of 0.05 at each."
 
 
-def residual_context(good, model_good, bad, model_bad):
+def residual_context(good, model_good, cases, by_job):
+    """Good same-die residuals against those of carried readings, and what a tighter limit would do."""
     every_good = [r for values in good.values() for r in values]
-    bad_values = [r["residual"] for _, _, r in bad]
-    context = {"good_rows": [[source, str(len(values)), f"{max(values):.6f}"] for source, values in good.items()]}
-    context["good_rows"].append(["model's same-die readings (shown apart, not in the limit)", str(len(model_good)),
-                                 f"{max(model_good):.6f}" if model_good else "-"])
-    if not every_good or not bad_values:
-        context["limit_rows"] = []
-        context["residual_text"] = ["There were no good or no bad readings to compare."]
-        context["recommendation"] = []
-        return context
-    lowest, refused = carry.separating_limit(every_good, bad_values)
-    rows = carry.limit_study(every_good, bad_values, [lowest] + LIMITS)
-    context["limit_rows"] = [[f"{r['limit']:.6f}" if k == 0 else f"{r['limit']:g}",
-                              f"{r['good_refused']} of {r['good']}", f"{r['bad_refused']} of {r['bad']}"]
-                             for k, r in enumerate(rows)]
-    missed = [(label, way, r) for label, way, r in bad if r["residual"] <= lowest]
-    missed_cases = sorted({f"{label} ({'as is' if way == 'as_is' else 'K_i refitted'})" for label, way, _ in missed})
-    as_is = [r["residual"] for _, way, r in bad if way == "as_is"]
-    text = [
-        f"{len(every_good)} good same-die readings were found, with residuals up to {lowest:.6f}. "
-        f"{len(bad_values)} carried readings on the transistors are wrong by more than 0.05 "
-        f"({len(as_is)} as is, {len(bad_values) - len(as_is)} with K_i refitted), with residuals from "
-        f"{min(bad_values):.4f} to {max(bad_values):.4f} (median {statistics.median(bad_values):.4f}). "
-        f"The model's carried readings add {len(model_bad)} wrong ones"
-        + (f", with residuals from {min(r['residual'] for r in model_bad):.4f} to "
-           f"{max(r['residual'] for r in model_bad):.4f}" if model_bad else "")
-        + ", which are not counted below."
+    groups = {"wrong_as_is": [], "wrong_refit": [], "fine_as_is": []}
+    wrong_cases = {}
+    for case in cases:
+        if case["condition"] == "tt" or "failed" in case["found"]:
+            continue
+        for way in ("as_is", "refit"):
+            for r in case["found"][way]["results"]:
+                if r["err"] is None:
+                    continue
+                if r["err"] > carry.ERR_LIMIT:
+                    groups[f"wrong_{way}"].append(r["residual"])
+                    if way == "as_is":
+                        wrong_cases.setdefault(case["label"], []).append(r)
+                elif way == "as_is":
+                    groups["fine_as_is"].append(r["residual"])
+    model_wrong = [r["residual"] for entry in by_job.values() if "failed" not in entry["found"]
+                   for r in entry["found"]["as_is"]["results"] if r["err"] is not None and r["err"] > carry.ERR_LIMIT]
+
+    refused_all = [c["label"] for c in cases if "failed" not in c["found"]
+                   and len(c["found"]["as_is"]["refused"]) == len(c["found"]["as_is"]["results"])]
+    context = {"good_rows": [[source, str(len(values)), f"{max(values):.4f}"] for source, values in good.items()]}
+    context["good_rows"].append(["The model's own readings, shown apart", str(len(model_good)),
+                                 f"{max(model_good):.4f}" if model_good else "-"])
+    lowest, _ = carry.separating_limit(every_good, groups["wrong_as_is"] + groups["wrong_refit"])
+    rows = carry.limit_study({"good": every_good, **groups}, [lowest] + LIMITS)
+    context["limit_rows"] = [[f"{r['limit']:.4f}" if k == 0 else f"{r['limit']:g}",
+                              f"{r['good']} of {len(every_good)}", f"{r['wrong_as_is']} of {len(groups['wrong_as_is'])}",
+                              f"{r['wrong_refit']} of {len(groups['wrong_refit'])}",
+                              f"{r['fine_as_is']} of {len(groups['fine_as_is'])}"] for k, r in enumerate(rows)]
+
+    # Name the wrong readings that today's limit lets through
+    missed = []
+    for label, wrong in wrong_cases.items():
+        through = [r for r in wrong if not r["refused"]]
+        if through:
+            missed.append(f"- {label}, {len(through)} of its {len(wrong)} wrong loads, up to "
+                          f"{max(r['err'] for r in through):.3f}")
+    context["residual_text"] = [
+        f"The good same-die readings on the transistors number {len(every_good)}, with residuals up to "
+        f"{lowest:.4f}. They are this run's and those of the CI run at the four locked corners, read from "
+        "its run folders. The CI run's model bench reads its transistors with the gamma bench's deck at the "
+        "same corners, so its readings repeat the gamma bench's. Carried from tt, "
+        f"{len(groups['wrong_as_is'])} readings are wrong by more than 0.05 as they are and "
+        f"{len(groups['wrong_refit'])} with K_i refitted, and {len(groups['fine_as_is'])} are within 0.05 as "
+        f"they are. The model's carried readings add {len(model_wrong)} wrong ones"
+        + (f", with residuals from {min(model_wrong):.4f} to {max(model_wrong):.4f}" if model_wrong else "")
+        + ", which are left out of the table below.",
+        "",
     ]
-    context["residual_text"] = text
-    context["lowest_limit"] = lowest
-    if refused == len(bad_values):
-        advice = (f"A limit between {lowest:.4f} and the least bad residual {min(bad_values):.4f} refuses every bad "
-                  "carried reading and accepts every good one found here.")
-    else:
-        advice = (f"No limit below 0.03 refuses every bad carried reading while accepting every good one: the "
-                  f"lowest limit that accepts all the good readings, {lowest:.4f}, still accepts "
-                  f"{len(bad_values) - refused} of the {len(bad_values)} bad ones.")
-    context["recommendation"] = [
-        advice + " " + recommendation(lowest, bad_values, missed_cases)
+    if missed:
+        context["residual_text"] += ["At today's limit of 0.03 the check lets these wrong readings through, "
+                                     "carried as they are:", ""] + missed + [""]
+    context["residual_text"] += [
+        (f"It refuses every load of {', '.join(refused_all)}, where the circles lie far apart. " if refused_all else "")
+        + "Wrong readings pass because an error e on one circle moves Γ by about 2e/3 and leaves a residual of "
+        "only e/3, and a common error of the K_i leaves none."
     ]
+    context["limit_intro"] = [
+        "Each limit below is applied to every reading. The first is the lowest that accepts every good "
+        "same-die reading."
+    ]
+
+    wrong_as_is = groups["wrong_as_is"]
+    answer = (f"A limit between {lowest:.4f} and {min(wrong_as_is):.4f} would refuse every reading carried "
+              "as it is and wrong by more than 0.05 here, and accept every good same-die reading"
+              if wrong_as_is and min(wrong_as_is) > lowest else
+              "No limit below 0.03 refuses every reading carried as it is and wrong by more than 0.05 while "
+              "accepting every good same-die reading")
+    refit_through = sum(1 for r in groups["wrong_refit"] if r <= lowest)
+    if refit_through:
+        answer += f", while {refit_through} of the wrong readings with K_i refitted lie below any such limit"
+    fine_refused = sum(1 for r in groups["fine_as_is"] if r > lowest)
+    answer += (f". The same limit refuses {fine_refused} of the {len(groups['fine_as_is'])} carried readings "
+               "that are within 0.05.")
+    context["recommendation"] = [answer, "", recommendation(cases)]
     return context
 
 
-def recommendation(lowest, bad_values, missed_cases):
-    suggested = max(0.005, round(2 * lowest + 0.0005, 3))
-    caught = sum(1 for r in bad_values if r > suggested)
-    text = (f"A limit of {suggested:g}, twice the greatest good residual and more, would refuse {caught} of the "
-            f"{len(bad_values)} bad carried readings here. ")
-    if missed_cases:
-        text += ("The check cannot catch the rest, because a common scale error of the K_i leaves no residual and "
-                 "an error shared by the circles leaves little; those cases are " + ", ".join(missed_cases) + ". ")
-    text += ("RESIDUAL_LIMIT is left at 0.03 in azo_reflect, since a tighter limit does not make a carried "
-             "calibration safe and the good readings found here come from simulation alone, without the "
-             "tester's noise.")
-    return text
+def recommendation(cases):
+    """The case that reads well with large residuals against the one that reads wrong with small ones."""
+    fine, wrong = [], []
+    for case in cases:
+        if case["condition"] == "tt" or "failed" in case["found"]:
+            continue
+        loads = case["found"]["as_is"]["results"]
+        if all(r["err"] is not None and r["err"] <= carry.ERR_LIMIT for r in loads):
+            fine.append((case["label"], max(r["err"] for r in loads), residual_span(loads)))
+        wrong += [(case["label"], r) for r in loads if r["err"] is not None and r["err"] > carry.ERR_LIMIT]
+    text = ""
+    if fine and wrong:
+        best = max(fine, key=lambda f: f[2][0])
+        low = min(wrong, key=lambda w: w[1]["residual"])
+        if best[2][0] > low[1]["residual"]:
+            text = (f"The residual does not follow the error: {best[0]} reads within {best[1]:.3f} with residuals of "
+                    f"{best[2][0]:.4f} to {best[2][1]:.4f}, while {low[0]} reads load {low[1]['load']} "
+                    f"{low[1]['err']:.3f} off with a residual of {low[1]['residual']:.4f}. ")
+    refused_all = [c["label"] for c in cases if "failed" not in c["found"]
+                   and len(c["found"]["as_is"]["refused"]) == len(c["found"]["as_is"]["results"])]
+    return text + (
+        "A tighter limit therefore refuses dies that read within the specification along with those that do "
+        "not, since every die carries mismatch, and it cannot refuse a common error of the K_i at all. The "
+        "recommendation is to keep RESIDUAL_LIMIT at 0.03 in azo_reflect, where it still refuses readings "
+        "whose circles lie far apart"
+        + (f" ({', '.join(refused_all)} here)" if refused_all else "")
+        + ", and to bound the carried error by a per-die correction, not by the residual. The good readings "
+        "here come from simulation, without the tester's noise, which would only narrow the room for a "
+        "tighter limit.")
 
 
-def production_text(cases):
+def production_text(cases, model_found):
     mismatch = [c for c in cases if c["condition"] is None and "failed" not in c["found"]]
     process = [c for c in cases if c["condition"] in ("ff", "ss") and "failed" not in c["found"]]
+    drift = [c for c in cases if c["condition"] in ("tt_85c", "tt_m40c", "tt_1v08", "tt_1v32")
+             and "failed" not in c["found"]]
     text = []
     if mismatch:
-        worst_as_is = max(c["found"]["as_is"]["worst"][1] for c in mismatch)
-        worst_refit = max(c["found"]["refit"]["worst"][1] for c in mismatch)
-        text.append(f"Mismatch alone carries up to {worst_as_is:.3f} into the reading at tt, and a matched "
-                    f"standard on the chip that refits the K_i would bring that to {worst_refit:.3f}.")
+        as_is = max(c["found"]["as_is"]["worst"][1] for c in mismatch)
+        refit = max(c["found"]["refit"]["worst"][1] for c in mismatch)
+        text.append(f"Mismatch alone puts up to {as_is:.3f} into the reading of a die at tt, and a matched "
+                    f"standard on the chip that refits the K_i would bring that to {refit:.3f}.")
+    if drift:
+        worst = max(c["found"]["as_is"]["worst"][1] for c in drift)
+        text.append(f"Temperature or supply alone, over its whole range, moves the reading of the tt die by at most "
+                    f"{worst:.3f}, so coefficients taken at 27 C and 1.2 V serve the whole range of each.")
     if process:
-        worst_refit = max(c["found"]["refit"]["worst"][1] for c in process)
-        text.append(f"Across process the q_i move too, so refitting the K_i alone still leaves up to {worst_refit:.3f} "
-                    "at ff or ss, and process needs more standards or a characterisation for each lot.")
+        refit = max(c["found"]["refit"]["worst"][1] for c in process)
+        text.append(f"Across process the q_i move too, so refitting the K_i alone still leaves up to {refit:.3f} at "
+                    "ff or ss.")
+        libraries = []
+        for library in ("res", "cap", "hbt"):
+            steps = [e for e in model_found if str(e["value"]).startswith(library + "_") and "failed" not in e["found"]]
+            if steps:
+                libraries.append(f"{max(e['found']['as_is']['worst'][1] for e in steps):.3f} as is and "
+                                 f"{max(e['found']['refit']['worst'][1] for e in steps):.3f} refitted at the "
+                                 f"{library} corners")
+        if libraries:
+            text.append("In the model, one library at a time gives " + ", ".join(libraries) + ".")
+        text.append("Process therefore needs more standards on the chip or a characterisation for each lot.")
     text.append("A per-die correction from standards that the chip holds is later work.")
     return [" ".join(text)]
 
@@ -616,6 +705,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=os.path.join(ROOT, "build/transfer"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc/transfer.rst"))
+    parser.add_argument("--ci", default=CI_ROOT, help="clone whose build/signoff/azo holds a CI run's folders")
     parser.add_argument("--resume", action="store_true", help="read runs that ended earlier instead of rerunning them")
     args = parser.parse_args()
     global RESUME, COMMIT
@@ -633,7 +723,7 @@ def main():
     if failed:
         say(f"runs that exited non-zero: {', '.join(failed)}")
 
-    context = analyse(args.work, done, known)
+    context = analyse(args.work, done, known, args.ci)
 
     # Record the runs
     context["commit"] = ", ".join(sorted({job["commit"] for job in done}))

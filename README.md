@@ -175,6 +175,13 @@ corner) and write `doc/mc.rst`:
 
     make mc
 
+Carry the calibration of the typical die, as it is and with its K_i refitted from
+the matched load, to four mismatch samples and to process, temperature and supply
+moved one at a time, with the model's own sweep of the three beside it, outside CI,
+and write `doc/transfer.rst`:
+
+    make transfer
+
 Run the model records outside CI (the calibrated model over loads out to
 |Gamma| = 0.9, the detector's linearity and the model's speed, at every corner) and
 write `doc/model.rst`, or run the sequencer's testbench, reset test and OpenROAD
@@ -287,5 +294,6 @@ status 2 and writes nothing.
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, which CI does not run |
 | `mc/` | The mismatch records of `make mc`, which CI does not run |
+| `transfer/` | The carried calibration of `make transfer`, its configuration and its measurement code, which CI does not run |
 | `doc/` | Design review, design failures, the results tables and their generator |
 | `tests/` | Unit tests, their cases and the planted faults |
