@@ -304,15 +304,32 @@ with status 2 without writing anything.
 A calibration per die is not possible in production, because the six loads
 cannot be placed at the common port of a production die. The coefficients come
 from a characterised die, and what they are worth on another die is the limit
-of the reading today. The table below carries the coefficients fitted at tt to
-other dies in simulation.
+of the reading today. ``make transfer`` carries the coefficients fitted at tt
+to other dies in simulation (``doc/transfer.rst``, on the schematic with the
+extracted switch and detector cores). The table gives the worst error over the
+nine test loads for each case.
 
-.. include:: datasheet/transfer.rst
+.. include:: transfer.rst
+   :start-after: The last column is the same die calibrated on itself.
+   :end-before: Each load carried as it is
 
-The residual check does not catch most of these errors. An error e on one
-detector's circle moves Γ by about 2e/3 and leaves a residual of only e/3 rms,
-and an error common to the three ratios leaves none. A per-die correction from
-standards that the chip holds is not built.
+Temperature and supply alone move a tt die's reading by at most 0.028 over
+their whole ranges, so coefficients taken at 27 C and 1.2 V serve every
+temperature and supply. Mismatch alone moves it by up to 0.099, and process by
+up to 0.31, which the specification's 0.05 does not allow. The model's sweep of
+one library at a time puts the limit between 16 % (ff) and 40 % (hbt) of the
+way from tt to a corner.
+
+The residual check of ``azo-reflect gamma`` does not catch these errors. It let
+through every wrong reading of three of the four mismatch samples (up to 0.099)
+and eight of the nine loads at ff (up to 0.313), and it refused only ss. An
+error e on one detector's circle moves Γ by about 2e/3 and leaves a residual of
+only e/3 rms, and an error common to the three K_i leaves none. A tighter limit
+of 0.004 would refuse every wrong reading carried as it is, but also 28 of the
+59 carried readings that were within 0.05, so the limit stays at 0.03. A
+per-die correction from standards that the chip holds is not built. Until it
+is, the reading of a production die is good to 0.05 only where its process and
+mismatch match those of the characterised die.
 
 .. image:: datasheet/detectors.png
    :alt: Differential detector output against input power

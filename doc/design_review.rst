@@ -570,9 +570,22 @@ states them, and are open.
        mismatch alone (0.028 to 0.099 on four samples at tt), and the residual
        check accepts every one.
      - serious
-     - Open. make transfer and the datasheet's calibration section are the
-       next work.
-     - Not run here.
+     - Measured and stated. make transfer carries tt's calibration to four
+       mismatch samples at tt, to ff and ss at 27 C and 1.2 V, to tt at 85 and
+       -40 C and at 1.08 and 1.32 V, as it is and with K_i refitted from the
+       die's matched load, and sweeps temperature, supply and process alone on
+       the model. The datasheet's calibration section gives the table and says
+       that the carried coefficients are the limit of the reading. The per-die
+       correction from standards held on the chip is not built and stands in
+       signoff/pending as carried_calibration.
+     - make transfer on bab9c74 (doc/transfer.rst, gamma bench on the
+       schematic with the extracted cores): samples 0.058, 0.085, 0.099 and
+       0.028 as they are, 0.020 at worst with K_i refitted; ff 0.313, ss
+       0.297 (0.191 and 0.203 refitted); temperature and supply within 0.028.
+       The model's sweep agrees with the transistors within 0.006 at every
+       condition that both ran and finds every temperature and supply step
+       within 0.05, and the limit 16 % (ff) to 40 % (hbt) of the way from tt
+       to a process corner.
    * - Q3
      - A rising test_req inside a flop's capture window could leave phase in
        SETTLING with sw_test, det_en or sel at 0, and the split never healed.
@@ -628,9 +641,16 @@ states them, and are open.
      - The residual check refuses a reading only when one circle is off by
        about 0.09, and never a common scale error.
      - serious
-     - Open. make transfer is to print refused or accepted beside each error,
-       and the datasheet is to state what the check does not catch.
-     - Not run here.
+     - Stated, and the limit kept at 0.03. Every good same-die reading has a
+       residual of 0.0040 or less, and a limit of 0.004 would refuse every
+       reading carried as it is and wrong by more than 0.05, but also 28 of
+       the 59 carried readings within 0.05, because the residual does not
+       follow the error. The datasheet names the cases that the check lets
+       through.
+     - make transfer on bab9c74: at 0.03 the check passes every wrong reading
+       of samples 1 to 3 (up to 0.099) and 8 of 9 at ff (up to 0.313), and
+       refuses every load at ss; 175 good same-die readings from that run and
+       the CI run of 878c794.
 
 Mismatch records
 ----------------
