@@ -357,3 +357,28 @@ Flow core off the row grid
    spacing violation between the clk pin and a VDD via stack that it cleared
    only near its 25th iteration. With the core on the row grid (18.9 to
    120.96 um) the route converged on its third iteration.
+
+Datasheet and sort conditions
+-----------------------------
+
+Open RFOUT left the reference with one port
+   main's reference deck with RFOUT open had a single .sp port, and ngspice
+   stopped with "Only one RF Port is found" after the top runs had finished.
+   Port 2 now sits on a node of its own beside the 1 Gohm that holds the open
+   RFOUT, which leaves S11 unchanged.
+
+Swept .noise left the integrated plot current
+   rf's noise sweep for the datasheet found no inoise_spectrum, because a swept
+   .noise leaves its integrated plot current. The deck steps back one plot
+   before it reads the spectrum. A single-frequency .noise does not show this.
+
+Detector block run singular at 50 C
+   The model's detector deck leaves out the LNA, so the bias block's vb ended
+   open, and at tt and 50 C ngspice found the matrix singular in every
+   operating point. A 1 Gohm resistor now holds vb, and the parameters at the
+   locked corners are unchanged to the last digit.
+
+gmin stepping notes inside echoed lines
+   At ff ngspice wrote its gmin stepping notes to stderr, which landed inside
+   the model bench's echoed small-signal lines and broke their parsing. The
+   model bench now keeps ngspice's stderr apart from the lines it reads.
