@@ -181,9 +181,12 @@ kit's own.
      - -40
 
 Typical is tt. The noise figure comes from ngspice's .noise against a 290 K
-source. The Γ errors are against the LNA's small-signal S11 at the switch's
-common port, with the coefficients fitted at the same corner on the same die
-(see Calibration for coefficients carried from another die).
+source. The gamma bench's error is the worst over nine known test loads at the
+switch's common port, read at the detector outputs. The main bench reads the
+LNA itself through the sequencer, mux and pads, and its error is against the
+LNA's small-signal S11 at the common port. Both fit the coefficients at the same
+corner on the same die (see Calibration and readout for coefficients carried
+from another die).
 
 .. include:: datasheet/characteristics.rst
 

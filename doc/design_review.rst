@@ -52,10 +52,10 @@ Findings
      - The main bench prints err and lna_ic_test_ma. CI run on f5592d3: err
        0.003 at tt, 0.003 at slow_hot, 0.004 at slow_cold, 0.004 at fast_cold; LNA current in test mode 6.06 mA at tt, 5.39 mA at slow_hot, 5.22 mA at slow_cold, 6.79 mA at fast_cold.
    * - R4
-     - With equal |q| at 0, 120 and 240 degrees, swapping v4 and v5 moves every
+     - With equal \|q\| at 0, 120 and 240 degrees, swapping v4 and v5 moves every
        load to its mirror image with zero residual.
      - serious
-     - Unequal |q| (1.28, 1.89 and 2.55 at tt, from an .sp run of the
+     - Unequal \|q\| (1.28, 1.89 and 2.55 at tt, from an .sp run of the
        sixport schematic during design), and the gamma command tries
        the other five orders of v4 to v6 on a file of three or more loads.
      - ``test_symmetric_set_swap_refused`` and ``test_swapped_order_refused``
@@ -63,7 +63,7 @@ Findings
        (the gamma bench's tt readings in each of the five wrong orders) pass.
    * - R5
      - The six loads 50, 50 +- j25, 50 +- j50 and 50 + j100 ohm all lie on
-       the circle |G - 0.5| = 0.5, so the fit is singular.
+       the circle \|G - 0.5\| = 0.5, so the fit is singular.
      - serious
      - cal checks the condition of the load geometry (limit 300) and of the
        fit (limit 1e5) and stops with an error.
@@ -557,14 +557,15 @@ states them, and are open.
        conditions ask for 30 dB at RFOUT and give every move, and RFIN's, by
        corner. The repair, more reverse isolation in the LNA, is not built
        and stands in signoff/pending as rfout_termination.
-     - rf, design runs on 446fe78 (schematic with the extracted cores),
-       tt / slow_hot / slow_cold / fast_cold: abs(S12 S21) 0.593 / 0.533 /
+     - rf, design runs on 446fe78 and the CI run on a1a5619 alike (schematic
+       with the extracted cores), tt / slow_hot / slow_cold / fast_cold:
+       abs(S12 S21) 0.593 / 0.533 /
        0.610 / 0.629, rfout_shift_15db 0.107 / 0.096 / 0.111 / 0.114, 30 dB
        0.019 / 0.017 / 0.019 / 0.020. main at tt with RFOUT open (design run
        on b925840): read Gamma 0.861 at -166.4 deg, 0.024 from the LNA's S11
        with RFOUT open and 0.619 from its S11 in 50 ohm. RFIN open or shorted
        at any phase moves the reading by at most 0.0028 (doc/rfin_term.py on
-       the model's switch in the test state, CI run on 878c794).
+       the model's switch in the test state, CI run on a1a5619).
    * - Q2
      - Coefficients carried from one die to another miss 0.05 through
        mismatch alone (0.028 to 0.099 on four samples at tt), and the residual
@@ -688,15 +689,19 @@ states the deck has 21 tone states of about 3,340 points (70,637 points,
 points (191,761 of 253,586 at tt), and psrr's 32 samples were the next largest
 item.
 
-The run of ``.ci/run`` on a clean clone of commit 302b217 with an empty HOME
-took 856 s (14.3 minutes) on eight cores and 5,464 CPU seconds (91
+The closing run of ``.ci/run`` on a clean clone of commit a1a5619 with an empty
+HOME took 1,106 s (18.4 minutes) on eight cores and 7,128 CPU seconds (119
 CPU-minutes), by ``/usr/bin/time`` around the whole script. The table gives each
 bench's time points and seconds in that run. For the command benches (main,
 gamma, model, settle) the seconds are the CPU of the bench's own ngspice runs,
 each read with os.wait4. For psrr, idd and rf they are ngspice's own analysis
-time. A second run on a clean clone of commit 74b2ff3, which changes only
-documents, printed the same figures in 896 s (14.9 minutes) and 5,893 CPU
-seconds (98 CPU-minutes).
+time. The earlier runs on commits 302b217, 74b2ff3 and 878c794 had the same
+time points in every bench but idd and printed the same figures in 14.0 to 14.9
+minutes and 91 to 98 CPU-minutes. This run spent about 30 % more CPU a point
+(main 682 against 525 CPU s at tt for the same 253,586 points), so the host was
+slower, not the decks. Since then rf keeps its wide sweep and sweeps .noise
+from 18 to 30 GHz for the datasheet, main writes the tone-on pins to a file,
+and idd runs 1 us instead of 200 ns to read the test-mode current as well.
 
 .. list-table::
    :header-rows: 1
@@ -709,38 +714,38 @@ seconds (98 CPU-minutes).
    * - main
      - 4 corners, 4 ngspice runs each, two at a time
      - 252,760 to 254,234 (tone-on top 191,761 at tt)
-     - 518 to 561
-     - 2,148
+     - 682 to 751
+     - 2,878
    * - psrr
      - 32 samples
      - 28,296 to 28,660
-     - 42 to 75 (analysis time)
-     - 1,726 (analysis time)
+     - 51 to 107 (analysis time)
+     - 2,327 (analysis time)
    * - model
      - 4 corners: block runs, the transistors' fifteen loads, Icarus
      - 95,067 to 95,315 (about 24,700 of them block runs)
-     - 127 to 143 (block runs 26 to 30, Icarus 0.25 to 0.29)
-     - 533
+     - 173 to 206 (block runs 30 to 49, Icarus 0.29 to 0.52)
+     - 746
    * - gamma
      - 4 corners
      - 70,392 to 70,637
-     - 115 to 123
-     - 477
+     - 125 to 147
+     - 549
    * - settle
      - 4 corners
      - 28,754 to 28,774
-     - 47 to 55 (analysis time)
-     - 202
+     - 49 to 59 (analysis time)
+     - 215
    * - idd
-     - tt
-     - 2,008
-     - 5.9 (analysis time)
-     - 6
+     - tt, normal mode then test mode
+     - 10,031
+     - 38.7 (analysis time)
+     - 39
    * - rf
      - 4 corners, and 4 more for the planted fault
      - small-signal only
      - 1 to 2
-     - 5, and the fault's runs
+     - 4, and the fault's runs
    * - logic
      - 1: testbench and reset test in Icarus
      - 27 cases
@@ -754,7 +759,7 @@ seconds (98 CPU-minutes).
    * - faults
      - settle at 4 corners, model at slow_hot, logic, rf at 4 corners
      - as the benches
-     - 156 s of wall time for the four
+     - 166 s of wall time for the four
      - not counted apart
    * - signoff/core.toml
      - DRC, LVS, extraction, two benches at 4 corners, the layout fault
@@ -767,10 +772,10 @@ The earlier runs of the same benches were far slower a point. gamma took 477 to
 5.0 ms a point), 1,178 s for four corners in the run on 2941d51 (2.9 ms), and
 115 to 123 s for 70,500 points here (1.7 ms), which is also what an idle machine
 gives. Those runs took 214 and 175 CPU-minutes. The same load of the host that
-slowed them by up to 2.9 times would put this run near 260 CPU-minutes, so the
-budget of 200 holds with a margin of 2.2 times on this run and 2.0 times on
-the second. A machine with
-two cores would take about 46 minutes for the simulations at this speed. The
+slowed them by up to 2.9 times would put the run on 302b217 near 260
+CPU-minutes. This run, at 1.3 times the CPU a point of that one, holds the
+budget of 200 CPU-minutes with a margin of 1.7 times. A machine with
+two cores would take about 60 minutes for the simulations at this speed, within the 120 minutes at which CI stops. The
 share of each bench is set by the locked samples and corners, by the detectors'
 settling, by one period of the 10 MHz ripple, and in main by the sequence
 itself (SETTLE 10, STEP 8 and the synchroniser's two cycles at 50 MHz).

@@ -272,7 +272,9 @@ def share_of_step(entry):
 def rst_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
+        # Set run names in literals, since RST reads a word that ends in an underscore as a link
+        name = str(row[0])
+        lines.append(f"   * - ``{name}``" if "_" in name and " " not in name else f"   * - {name}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return lines + [""]
 
@@ -316,7 +318,7 @@ def write_doc(path, c):
         "two ways:", "",
         "- as it is, with only the die's own tone-off offsets taken out, which is what production can do today.",
         "- with K_i refitted on the die from its own reading of the matched load at -10 dBm, keeping tt's "
-        "q_i, w and detector curves (K_i = |q_i|² P_3/P_i).", "",
+        "q_i, w and detector curves (K_i = \\|q_i\\|² P_3/P_i).", "",
         "The second needs a matched load at com, which wafer sort does not have. It shows what one matched "
         "standard held on the chip could recover. A load is refused when its three circles miss one "
         f"another by more than RESIDUAL_LIMIT = {RESIDUAL_LIMIT} rms, or when a detector reads outside its "

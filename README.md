@@ -10,6 +10,10 @@ command `azo-reflect` turns the readings into a reflection coefficient. A
 real-number SystemVerilog model of the test path serves the chip's own
 simulations.
 
+The datasheet is `doc/datasheet.rst`: pins, modes, the test sequence, the
+conditions at wafer sort, the calibration and what it is worth on another die,
+and the electrical characteristics at every corner.
+
 Every detector has an identical unlit dummy beside it, and the tester reads the
 difference. Supply ripple from the sensor logic, temperature and bias drift are
 common to both and cancel. The tester reads every pair once with the tone off and
@@ -32,7 +36,7 @@ applied.
 
 ## Results
 
-These figures come from the run of `.ci/run` on a clean clone of commit 302b217
+These figures come from the run of `.ci/run` on a clean clone of commit a1a5619
 with an empty HOME, at the four locked corners. Every bench simulates the switch
 and detector array from their extracted layouts (capacitance only, reduced as
 described under Drawn core) and every other block from its schematic. The Source
@@ -40,10 +44,11 @@ column says which extracted core a row's bench includes, and marks the figures
 that come from the real-number model. psrr and the ripple share are the worst of
 8 fixed-seed mismatch samples at each corner. The full list of what is not met or
 not built is in `signoff/pending`, and `doc/corners.rst` and `doc/core.rst` hold
-every figure that each bench printed in that run. The run took 14.3 minutes on
-eight cores and 91 CPU-minutes (`doc/design_review.rst` has the time table). A
-second run on commit 74b2ff3, which changes only documents, printed the same
-figures in 14.9 minutes and 98 CPU-minutes.
+every figure that each bench printed in that run. The run took 18.4 minutes on
+eight cores and 119 CPU-minutes (`doc/design_review.rst` has the time table).
+Every judged figure is the same as in the runs on commits 302b217, 74b2ff3 and
+878c794, which took 14.0 to 14.9 minutes and 91 to 98 CPU-minutes; the same
+decks took about 30 % more CPU a time point on this host.
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -52,9 +57,13 @@ figures in 14.9 minutes and 98 CPU-minutes.
 | Noise figure at 24.125 GHz, 290 K source (dB) | at most 6 | extracted switch | 2.78 | 3.76 | 2.55 | 1.95 |
 | S11 at RFIN over the band (dB) | at most -8 | extracted switch | -14.3 | -15.9 | -15.3 | -14.3 |
 | Rollett K, 1 to 60 GHz (least, at GHz) | above 1 | extracted switch | 1.19 at 18.1 | 1.34 at 17.6 | 1.14 at 17.1 | 1.13 at 18.5 |
+| LNA at com, abs(S12 S21), greatest over the band | | schematic | 0.593 | 0.533 | 0.610 | 0.629 |
+| Move of the read Gamma for RFOUT at 15 dB return loss, worst phase | | schematic | 0.107 | 0.096 | 0.111 | 0.114 |
+| Same, RFOUT at 30 dB return loss | | schematic | 0.019 | 0.017 | 0.019 | 0.020 |
 | LNA current a finger (mA) | | schematic | 0.609 | 0.579 | 0.589 | 0.651 |
 | LNA current's move with VDD (%/V) | | schematic | 15.7 | -3.8 | 3.9 | 38.1 |
 | Normal-mode supply current (mA) | at most 10 | extracted cores | 6.79 | | | |
+| Test-mode supply current, pair 3 selected, tone off (mA) | | extracted cores | 7.58 | | | |
 | Gamma error over the nine test loads | at most 0.05 | extracted cores | 0.0015 | 0.0045 | 0.0041 | 0.0052 |
 | Lowest lit detector collector (V) | | extracted cores | 0.452 | 0.394 | 0.438 | 0.515 |
 | Detector settling to 1% (ns) | at most 20 | extracted cores | 8.6 | 10.3 | 10.0 | 7.1 |
@@ -105,6 +114,19 @@ come from the schematic with the extracted switch and detector cores. The ripple
 share misses the project's 0.25 % at slow_hot and slow_cold (0.34 and 0.30 %). make mc
 has not been run since the calibration runs went to six sweep levels and 18 ns
 states (commit 29426ee), so its gamma and main records are from the longer states.
+
+The reading is the LNA's input reflection with RFOUT as the probe card
+terminates it. With RFOUT open, main at tt read 0.024 from the LNA's S11 with RFOUT
+open and 0.619 from its S11 in 50 ohm (design run on commit b925840, in
+`doc/corners.rst`). The datasheet therefore asks for 30 dB of return loss at RFOUT
+at sort, and `signoff/pending` holds the repair as rfout_termination. In
+production the coefficients come from a characterised die. `make transfer`
+carried tt's calibration to four mismatch samples and to process, temperature
+and supply one at a time (commit bab9c74, `doc/transfer.rst`, on the schematic with
+the extracted cores). Temperature and supply alone moved the reading by at most
+0.028, but mismatch moved it by up to 0.099 and process by up to 0.313, and the
+residual check let through every such reading but those at ss. That is in
+`signoff/pending` as carried_calibration.
 
 The kit has no inductor model, and `ip/coil.spice` sets each coil's series loss
 for Q = 15 at 24.125 GHz. With every coil at Q = 10 and at Q = 20 instead, rf met
@@ -160,8 +182,8 @@ on the fifteen bench loads, then the sequenced readout of the LNA):
 
     make setup typ
 
-Run the tests (the unit tests of the calibration command and the settling
-measurement, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the unit tests of the calibration command, the measurements and the
+generators, then `signoff run` on every configuration in `signoff/`):
 
     make setup test
 
