@@ -259,8 +259,8 @@ of each termination, over 24.0 to 24.25 GHz.
 
 A passive termination on RFOUT gives three circles that agree, so the residual
 check of ``azo-reflect gamma`` does not refuse such a reading. Terminate RFOUT
-with at least 30 dB of return loss at 24.125 GHz to keep this move within
-about 0.02.
+with at least 30 dB of return loss over 24.0 to 24.25 GHz to keep this move
+within 0.020.
 
 RFIN is isolated from the common port by the switch's series and shunt devices
 in test mode. Through the switch's S-matrix in the test state, taken from the
@@ -272,8 +272,8 @@ terminated.
 
 TONE takes -10 dBm at 24.125 GHz. Every wave in the six-port is proportional to
 the wave that enters TONE, so the tone source's match changes only the level at
-the detectors and not the ratios P_i/P_3 that the reading uses. Keep the level
-at the detectors within the calibration's sweep of -18 to -4 dBm at TONE. The
+the detectors and not the ratios P_i/P_3 that the reading uses. Keep the tone
+within the calibration's sweep of -18 to -4 dBm at TONE. The
 voltmeter must load TP_P and TP_N by no less than 10 Mohm and 10 pF each. The
 readings of one pair may be taken at supplies up to 10 mV apart while the
 sensor's logic switches.
