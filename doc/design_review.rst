@@ -702,6 +702,10 @@ minutes and 91 to 98 CPU-minutes. This run spent about 30 % more CPU a point
 slower, not the decks. Since then rf keeps its wide sweep and sweeps .noise
 from 18 to 30 GHz for the datasheet, main writes the tone-on pins to a file,
 and idd runs 1 us instead of 200 ns to read the test-mode current as well.
+A second run on a clean clone of commit 3c0e374, which changes only documents,
+the pending list's wording and the transfer record's generator, printed the
+same figures in 1,026 s (17.1 minutes) and 6,555 CPU seconds (109
+CPU-minutes).
 
 .. list-table::
    :header-rows: 1

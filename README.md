@@ -48,7 +48,10 @@ every figure that each bench printed in that run. The run took 18.4 minutes on
 eight cores and 119 CPU-minutes (`doc/design_review.rst` has the time table).
 Every judged figure is the same as in the runs on commits 302b217, 74b2ff3 and
 878c794, which took 14.0 to 14.9 minutes and 91 to 98 CPU-minutes; the same
-decks took about 30 % more CPU a time point on this host.
+decks took about 30 % more CPU a time point on this host. A second run on a clean
+clone of commit 3c0e374, which changes only documents, the pending list's wording
+and the transfer record's generator, printed the same figures in 17.1 minutes and
+109 CPU-minutes.
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
