@@ -382,3 +382,10 @@ gmin stepping notes inside echoed lines
    At ff ngspice wrote its gmin stepping notes to stderr, which landed inside
    the model bench's echoed small-signal lines and broke their parsing. The
    model bench now keeps ngspice's stderr apart from the lines it reads.
+
+Test-mode current still settling at 400 ns
+   idd first read the test-mode current 100 to 200 ns after entering test
+   mode, and its two halves differed by 2.3 % (7.38 against 7.55 mA at tt,
+   design run). The run now lasts 1 us and reads 600 to 800 ns after entry,
+   where the halves agree (7.58 mA) and idd prints their difference as
+   idd_test_drift_pct.
