@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 SIM      = $(SIGNOFF) sim $(CONFIG)
 BUILD   := build/signoff
 
-.PHONY: setup typ test pytest signoff corners crossings coils mc transfer core model logic datasheet clean
+.PHONY: setup typ test pytest signoff corners crossings coils mc transfer core model logic datasheet characterised decompose clean
 
 GDS := build/gds/switch_core.gds build/gds/det_core.gds
 EXTRACTED := build/extracted/switch_core.reduced.spice build/extracted/det_core.reduced.spice
@@ -130,6 +130,19 @@ mc: $(EXTRACTED)
 TRANSFER_ARGS ?=
 transfer: $(EXTRACTED)
 	python3 transfer/transfer.py $(TRANSFER_ARGS)
+
+# The characterised die's calibration that the carry bench reads, from the gamma bench
+# at tt with its reference state kept; rerun after any change to the test path
+characterised: $(EXTRACTED)
+	$(SIM) gamma --corner tt --out $(BUILD)/characterise
+	$(PYTHON) bench/characterise.py $(BUILD)/characterise/spec/gamma/tt --out bench/characterised_cal.json
+
+# tt's calibration carried to mismatch samples, process corners and the ends of temperature
+# and supply, whole, in parts, and with K_i scaled from a state each die holds, outside CI;
+# the tables go to doc/decomposition.rst
+decompose: $(EXTRACTED)
+	$(PYTHON) transfer/decompose.py --simulate 8 --work build/decompose --out doc/decomposition.rst \
+	  --source "Runs: make decompose (signoff sim transfer/azo_transfer.toml gamma at each condition), schematic with the extracted switch and detector cores. The characterised die is tt without mismatch, s1 to s4 are four fixed-seed mismatch samples at tt, and the process corners are at 27 C and 1.2 V."
 
 # Model records at the four corners, outside CI: the bench's block runs give the
 # parameters, and model/records.py writes doc/model.rst from them

@@ -7,6 +7,9 @@ from dataclasses import dataclass, field
 COLUMNS = ["load", "tone_dbm", "v3", "v4", "v5", "v6"]
 PORTS = (3, 4, 5, 6)
 
+# The sequencer's idx during each reading, which a tester may record beside the voltages
+IDX_COLUMNS = ["idx3", "idx4", "idx5", "idx6"]
+
 # A pair reading beyond this is no detector output
 VOLT_LIMIT = 2.0
 
@@ -20,19 +23,33 @@ class Row:
     load: str
     tone_dbm: float | None
     volts: tuple[float, float, float, float]
+    idx: tuple[int, int, int, int] | None = None
 
 
 @dataclass
 class Readings:
     path: str
     rows: list[Row] = field(default_factory=list)
+    has_idx: bool = False
 
     def tone_off(self, load=None):
-        own = [r for r in self.rows if r.tone_dbm is None and r.load == load]
-        rows = own or [r for r in self.rows if r.tone_dbm is None]
-        if not rows:
+        """Pair offsets of a load: its own tone-off row, or the file's only tone-off row.
+
+        Offsets are shared only when the file holds a single tone-off row, since a file of
+        several dies or several records would otherwise lend one die another's offsets.
+        """
+        every = [r for r in self.rows if r.tone_dbm is None]
+        if not every:
             raise ReadingError(f"{self.path}: no tone-off row, so the pair offsets are unknown")
-        return tuple(sum(r.volts[k] for r in rows) / len(rows) for k in range(4))
+        own = [r for r in every if r.load == load]
+        if own:
+            return own[0].volts
+        if len(every) == 1:
+            return every[0].volts
+        raise ReadingError(
+            f"{self.path}: load {load} has no tone-off row of its own and the file holds "
+            f"{len(every)} tone-off rows, so its pair offsets are unknown"
+        )
 
     def tone_on(self):
         return [r for r in self.rows if r.tone_dbm is not None]
@@ -69,8 +86,19 @@ def _number(text, path, line, column):
     return value
 
 
+def _index(text, path, line, column):
+    if text not in ("0", "1", "2", "3"):
+        raise ReadingError(f"{path}:{line}: {column} is not a pair index 0 to 3: {text!r}")
+    return int(text)
+
+
 def read_readings(path):
-    """Read a detector file with columns load, tone_dbm, v3..v6 (tone-off rows leave tone_dbm empty)."""
+    """Read a detector file with columns load, tone_dbm, v3..v6 and optionally idx3..idx6.
+
+    Tone-off rows leave tone_dbm empty. With idx3..idx6, every row must show the sequencer's
+    idx 0, 1, 2 and 3 beside v3, v4, v5 and v6, so a file whose columns were filled in
+    another order is refused.
+    """
     text = read_text(path)
     if not text.strip():
         raise ReadingError(f"{path}: empty file")
@@ -79,29 +107,39 @@ def read_readings(path):
 
     table = _table(text, path)
     header = [cell.strip() for cell in table[0]]
-    if header != COLUMNS:
-        raise ReadingError(f"{path}:1: header must be {','.join(COLUMNS)}, found {','.join(header)}")
+    if header not in (COLUMNS, COLUMNS + IDX_COLUMNS):
+        raise ReadingError(f"{path}:1: header must be {','.join(COLUMNS)}, optionally followed by "
+                           f"{','.join(IDX_COLUMNS)}; found {','.join(header)}")
 
-    readings = Readings(path)
+    readings = Readings(path, has_idx=len(header) > len(COLUMNS))
     seen = set()
     for line, cells in enumerate(table[1:], start=2):
         if not cells or all(not c.strip() for c in cells):
             raise ReadingError(f"{path}:{line}: blank line")
-        if len(cells) != len(COLUMNS):
-            raise ReadingError(f"{path}:{line}: {len(cells)} fields, expected {len(COLUMNS)}")
+        if len(cells) != len(header):
+            raise ReadingError(f"{path}:{line}: {len(cells)} fields, expected {len(header)}")
         load = cells[0].strip()
         if not load:
             raise ReadingError(f"{path}:{line}: load name is empty")
         tone = cells[1].strip()
         tone_dbm = None if tone == "" else _number(tone, path, line, "tone_dbm")
-        volts = tuple(_number(c.strip(), path, line, COLUMNS[2 + k]) for k, c in enumerate(cells[2:]))
+        volts = tuple(_number(c.strip(), path, line, COLUMNS[2 + k]) for k, c in enumerate(cells[2:6]))
         if any(abs(v) > VOLT_LIMIT for v in volts):
             raise ReadingError(f"{path}:{line}: a pair reading exceeds {VOLT_LIMIT} V")
         key = (load, tone_dbm)
         if key in seen:
             raise ReadingError(f"{path}:{line}: load {load} at tone {tone or 'off'} appears twice")
         seen.add(key)
-        readings.rows.append(Row(load, tone_dbm, volts))
+        idx = None
+        if readings.has_idx:
+            idx = tuple(_index(c.strip(), path, line, IDX_COLUMNS[k]) for k, c in enumerate(cells[6:]))
+            for column, (port, index) in enumerate(zip(PORTS, idx)):
+                if index != column:
+                    raise ReadingError(
+                        f"{path}:{line}: v{port} was read while idx was {index}, so the columns are not "
+                        f"in the order of the detectors (v{port} is read at idx {column})"
+                    )
+        readings.rows.append(Row(load, tone_dbm, volts, idx))
 
     if not readings.rows:
         raise ReadingError(f"{path}: no readings")

@@ -17,6 +17,15 @@ FIT_COND_LIMIT = 1.0e5
 # Largest rms circle mismatch, in units of gamma, of a reading that is believed
 RESIDUAL_LIMIT = 0.03
 
+# Largest rms mismatch of the known standards in a calibration that is believed. Right
+# fits of the gamma bench's readings leave 0.0003 at tt; exchanging two standards' names
+# leaves 0.052, so a fit above this limit holds a wrong standard or a wrong reading.
+FIT_RMS_LIMIT = 0.01
+
+# A passive load reads |Γ| <= 1; a reading beyond 1 by more than the error that the
+# specification allows (0.05) is wrong by more than that error
+UNIT_CIRCLE_MARGIN = 0.05
+
 # Another detector order must fit this much worse than the given one
 ORDER_RATIO = 3.0
 ORDER_FLOOR = 0.005

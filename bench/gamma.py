@@ -8,12 +8,14 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import testpath as tp  # noqa: E402
 
+REFERENCE = "ref"
+
 LIT_VCE = [(f"vce{p}", f"v(xdet.xcore.{node})") for p, node in zip(tp.PAIRS, ("c3", "c4", "c5", "c6"))]
 
 
-def deck(env, cal_loads, test_loads, points=tp.POINTS):
+def deck(env, cal_loads, test_loads, points=tp.POINTS, reference=(), sweep=tp.SWEEP_DBM):
     lines = [
-        "* azo gamma: tone-off, sweep, six calibration loads and nine test loads at com",
+        "* azo gamma: tone-off, sweep, calibration and test loads at com, then the reference state",
         f".include {env['header']}",
         f".include {env['netlist']}",
         *tp.wrappers(),
@@ -29,10 +31,16 @@ def deck(env, cal_loads, test_loads, points=tp.POINTS):
     lines += [".control", "save v(o3) v(o3d) v(o4) v(o4d) v(o5) v(o5d) v(o6) v(o6d) "
               + " ".join(e for _, e in LIT_VCE)]
     lines += tp.state_commands("match", None, 0j, points, stop_ns=20, window_ns=5, probes=LIT_VCE)
-    for dbm in tp.SWEEP_DBM:
+    for dbm in sweep:
         lines += tp.state_commands("match", dbm, 0j, points, probes=LIT_VCE)
     for name, gamma in list(cal_loads.items()) + list(test_loads.items()):
         lines += tp.state_commands(name, tp.TONE_DBM, gamma, points, probes=LIT_VCE)
+    # Read the reference state that every die holds last, at the given tone levels. With sw_test
+    # low and the pairs on, the six-port sees the test arm's shunt device; com stays matched.
+    if reference:
+        lines += ["alter vc_swt = 0"]
+    for dbm in reference:
+        lines += tp.state_commands(REFERENCE, dbm, 0j, points, probes=LIT_VCE)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -55,21 +63,26 @@ def main():
     tp.say(f"gamma at {env['corner']}: writing the test-path deck")
     path = os.path.join(work, "gamma.sp")
     with open(path, "w") as handle:
-        handle.write(deck(env, cal_loads, test_loads))
+        handle.write(deck(env, cal_loads, test_loads, reference=[tp.TONE_DBM]))
     text, cpu = tp.run_ngspice(path, os.path.join(work, "gamma.log"))
     extra = [label for label, _ in LIT_VCE]
-    rows = tp.parse_rows(text, 1 + len(tp.SWEEP_DBM) + len(cal_loads) + len(test_loads), extra)
+    rows = tp.parse_rows(text, 2 + len(tp.SWEEP_DBM) + len(cal_loads) + len(test_loads), extra)
     tp.say(f"simulated {len(rows)} states in {cpu:.0f} CPU seconds")
 
     cal_rows = rows[: 1 + len(tp.SWEEP_DBM) + len(cal_loads)]
-    test_rows = [rows[0] | {"load": "off"}] + rows[1 + len(tp.SWEEP_DBM) + len(cal_loads):]
+    first_test = 1 + len(tp.SWEEP_DBM) + len(cal_loads)
+    test_rows = [rows[0] | {"load": "off"}] + rows[first_test: first_test + len(test_loads)]
+    ref_rows = [rows[0] | {"load": "off"}] + rows[first_test + len(test_loads):]
     cal_csv = os.path.join(work, "cal.csv")
     test_csv = os.path.join(work, "test9.csv")
+    ref_csv = os.path.join(work, "ref.csv")
     tp.write_readings(cal_csv, [rows[0] | {"load": "off"}] + cal_rows[1:])
     tp.write_readings(test_csv, test_rows)
+    tp.write_readings(ref_csv, ref_rows)
 
     cal_json = os.path.join(work, "cal.json")
-    azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--out", cal_json)
+    azo_reflect("cal", "--loads", "bench/cal6.csv", "--det", cal_csv, "--ref", ref_csv, "--temp", env["temp"],
+                "--vdd", env["vdd"], "--out", cal_json)
     table = azo_reflect("gamma", "--cal", cal_json, "--det", test_csv, "--loads", "bench/test9.csv")
     with open(os.path.join(work, "gamma9.csv"), "w") as handle:
         handle.write(table)

@@ -210,7 +210,7 @@ def parse_top(text, vdd, counts):
         raise SystemExit(f"unparsed top line: {line}")
     dwell = counts["DWELL"]
     _, readout, _ = timing(counts)
-    pins, outputs = [], []
+    pins, outputs, indices = [], [], []
     for window in range(4):
         up, down, pair, output, bit0, bit1 = values[6 * window: 6 * window + 6]
         index = (bit1 > vdd / 2) * 2 + (bit0 > vdd / 2)
@@ -223,7 +223,9 @@ def parse_top(text, vdd, counts):
             raise SystemExit(f"ready window {window + 1} lasted {(down - up) * 1e9:.1f} ns, not {dwell} cycles")
         pins.append(pair)
         outputs.append(output)
-    return {"pins": pins, "outputs": outputs, "lna_ic": values[24], "done": values[25], "points": int(values[26])}
+        indices.append(index)
+    return {"pins": pins, "outputs": outputs, "idx": indices, "lna_ic": values[24], "done": values[25],
+            "points": int(values[26])}
 
 
 def keep_pins(raw_path, out_path, step=PINS_STEP):
@@ -360,11 +362,13 @@ def main():
         tp.say(f"tone {label}: pairs at the pins " + " ".join(f"{v * 1e3:.4f}" for v in passes[label]["pins"])
                + " mV")
 
+    # write the die's reading as a tester records it, with the idx read at each ready
     readings = os.path.join(work, "lna.csv")
     with open(readings, "w") as handle:
-        handle.write("load,tone_dbm,v3,v4,v5,v6\n")
-        handle.write("lna,," + ",".join(f"{v:.9g}" for v in passes["off"]["pins"]) + "\n")
-        handle.write(f"lna,{tp.TONE_DBM}," + ",".join(f"{v:.9g}" for v in passes["on"]["pins"]) + "\n")
+        handle.write("load,tone_dbm,v3,v4,v5,v6,idx3,idx4,idx5,idx6\n")
+        for label, tone in (("off", ""), ("on", f"{tp.TONE_DBM}")):
+            cells = [f"{v:.9g}" for v in passes[label]["pins"]] + [str(i) for i in passes[label]["idx"]]
+            handle.write(f"lna,{tone}," + ",".join(cells) + "\n")
     table = gamma_bench.azo_reflect("gamma", "--cal", cal_json, "--det", readings)
     cells = table.splitlines()[1].split(",")
     measured = complex(float(cells[2]), float(cells[3]))

@@ -294,15 +294,32 @@ Characterisation fits the coefficients from the sweep and the six loads of
 
     azo-reflect cal --loads bench/cal6.csv --det cal.csv --out cal.json
 
-At sort the tester runs the sequence with the tone off and with it on, writes
-the two rows of pin readings, and solves them::
+Characterisation also keeps the characterised die's reference state, the
+switch with sw_test low and the detectors on, read at -10 dBm, with the
+temperature and VDD at which it was read::
 
-    azo-reflect gamma --cal cal.json --det lna.csv
+    azo-reflect cal --loads bench/cal6.csv --det cal.csv --ref ref.csv --temp 27 --vdd 1.2 --out cal.json
 
-Reading files have the columns ``load,tone_dbm,v3,v4,v5,v6`` in volts, TP_P
-minus TP_N, with ``tone_dbm`` empty in the tone-off row. ``gamma`` refuses a
-reading whose three circles miss one another by more than 0.03 rms, and exits
-with status 2 without writing anything.
+At sort the tester reads every die four times: with the tone off, the test
+sequence and the reference sequence, then with the tone at -10 dBm, the test
+sequence and the reference sequence. Read the tone-off and tone-on passes of
+one state at one supply, with the sensor's logic in the same activity. With a
+meter aperture of 1 ms each sequence takes about 4 ms, so the reference adds
+about 8 ms a die. The tester writes the two files and solves them at the sort
+condition, which must be that of the calibration within 3 C and 10 mV::
+
+    azo-reflect gamma --cal cal.json --ref ref.csv --temp 27 --vdd 1.2 --det lna.csv
+
+Reading files have the columns ``load,tone_dbm,v3,v4,v5,v6,idx3,idx4,idx5,idx6``,
+with the voltages in volts as TP_P minus TP_N, ``tone_dbm`` empty in the
+tone-off row, and beside each voltage the idx that the sequencer showed while
+ready was high for it. ``gamma`` refuses a file of fewer than three loads
+without idx, or one whose idx does not read 0 to 3 from v3 to v6. It also
+refuses a reading whose three circles miss one another by more than 0.03 rms,
+one with a magnitude above 1.05, a reference ratio that moved by more than 25 %
+from the characterised die's, and a reading that repeats the die's own
+reference state within 2 %, which is a test sequence that ran with sw_test
+low. Every refusal exits with status 2 without writing anything.
 
 A calibration per die is not possible in production, because the six loads
 cannot be placed at the common port of a production die. The coefficients come
@@ -316,12 +333,32 @@ nine test loads for each case.
    :start-after: The last column is the same die calibrated on itself.
    :end-before: Each load carried as it is
 
-Temperature and supply alone move a tt die's reading by at most 0.028 over
-their whole ranges, so coefficients taken at 27 C and 1.2 V serve every
-temperature and supply. Mismatch alone moves it by up to 0.099, and process by
-up to 0.31, which the specification's 0.05 does not allow. The model's sweep of
-one library at a time puts the limit between 16 % (ff) and 40 % (hbt) of the
-way from tt to a corner.
+Temperature and supply one at a time move a tt die's reading by at most 0.028
+over their whole ranges, but together they do not: 85 C with 1.08 V reads
+0.055 off, and -40 C with 1.32 V 0.038 off (``make decompose``). Take the
+coefficients at the sort condition. Mismatch alone moves the reading by up to
+0.099, and process by up to 0.31, which the specification's 0.05 does not
+allow. The model's sweep of one library at a time puts the limit between 16 %
+(ff) and 40 % (hbt) of the way from tt to a corner.
+
+The reference state corrects the detectors' gains on each die. The table gives
+the worst error over the nine test loads with tt's calibration carried as it
+is, with K_i refitted from a matched load at com (which sort does not have),
+and with K_i scaled from the die's own reference state (``make decompose``,
+``doc/decomposition.rst``, on the schematic with the extracted switch and
+detector cores).
+
+.. include:: decomposition.rst
+   :start-after: tt's over the die's own:
+   :end-before: The moves of the die's ratios
+
+The correction reads mismatch within 0.049 and the resistor and MOS corners
+within 0.019. It does not read the cap and HBT corners, ff or ss, whose
+six-port coefficients q_i move, and the checks refuse almost none of their
+readings, so the
+reading of a production die is good to 0.05 only where its process matches
+that of the characterised die. One mismatch sample characterising another read
+up to 0.061 off.
 
 The residual check of ``azo-reflect gamma`` does not catch these errors. It let
 through every wrong reading of three of the four mismatch samples (up to 0.099)
@@ -329,10 +366,7 @@ and eight of the nine loads at ff (up to 0.313), and it refused only ss. An
 error e on one detector's circle moves Γ by about 2e/3 and leaves a residual of
 only e/3 rms, and an error common to the three K_i leaves none. A tighter limit
 of 0.004 would refuse every wrong reading carried as it is, but also 28 of the
-59 carried readings that were within 0.05, so the limit stays at 0.03. A
-per-die correction from standards that the chip holds is not built. Until it
-is, the reading of a production die is good to 0.05 only where its process and
-mismatch match those of the characterised die.
+59 carried readings that were within 0.05, so the limit stays at 0.03.
 
 .. image:: datasheet/detectors.png
    :alt: Differential detector output against input power
@@ -370,16 +404,19 @@ Departures from the specification's wording
        a line toward the common port, and the line is tapped at three points
        60 degrees apart for detectors 4, 5 and 6. The taps' loads give the line
        its loss, which makes the magnitudes of q4, q5 and q6 unequal (about 1.3, 1.9 and
-       2.5), so that a swapped detector order cannot fit the readings with a
-       zero residual.
+       2.5). A file of three or more loads in a swapped detector order then fits
+       worse than in the right order, which the order check refuses; a sort
+       file of one load is checked by its idx columns.
    * - Steps the mux through each detector and its dummy, raising a ready
        flag for each
      - Each detector and its dummy are selected together onto TP_P and TP_N,
        and ready rises once for each pair, because the tester reads their
        difference.
    * - Coefficients from characterisation in production
-     - Every bench fits the coefficients on the die that it reads. The carried
-       coefficients are characterised above, and are the limit of the reading.
+     - Every bench fits the coefficients on the die that it reads, and the
+       carry bench reads dies with the characterised die's coefficients,
+       corrected from each die's reference state. The carried coefficients
+       are characterised above, and are the limit of the reading.
 
 Rows not met
 ------------

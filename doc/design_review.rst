@@ -653,6 +653,220 @@ states them, and are open.
        refuses every load at ss; 175 good same-die readings from that run and
        the CI run of 878c794.
 
+Review of the model, the sequencer's flow and the datasheet
+-----------------------------------------------------------
+
+The landed design of commit ba15f29 was read again for its behaviour in real
+use. T1, T2 and T5 are repaired in azo-reflect here. T3 and T4 are open or
+measured as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - T1
+     - A sort file holds one load, so the order check, which needs three,
+       was skipped. v4 and v5 swapped in main's lna.csv at tt read 0.23 off
+       with a residual of 0.003 and were accepted.
+     - serious
+     - A reading file may carry idx3 to idx6, the sequencer's idx read at
+       each column's ready, and every row must show 0, 1, 2 and 3. A file of
+       fewer than three loads without them is refused, since its order cannot
+       be checked. main writes the idx that it reads at each ready.
+     - tests/test_calibration.py: one tt load without idx refused, with idx
+       read within 0.05, with v4 and v5 filled in the wrong way and their idx
+       beside them refused. The nine-load order check is unchanged
+       (tests/test_tt_readings.py, five wrong orders refused).
+   * - T2
+     - cal never limited its fit. The names of c2 and c6 exchanged in
+       main's cal.csv at tt fitted with rms 0.052 and read the LNA 0.36 off.
+     - serious
+     - cal refuses a fit whose standards miss by more than 0.01 rms (right
+       fits leave 0.0002 to 0.0027 over the 17 dies of the decomposition
+       below), and gamma refuses a cal.json above that limit or without it.
+     - tests/test_calibration.py: the exchanged names in the tt readings
+       refused; a cal.json with rms 0.052 or none refused.
+   * - T3
+     - The model's pairs turn on within their 1.8 ns filter after det_en,
+       while on transistors the base feeds charge for 200 ns or more.
+     - serious
+     - Not built in this change. The model's det_en step and its reference
+       state are open.
+     - Open.
+   * - T4
+     - make transfer moved temperature and supply one at a time.
+     - serious
+     - Both ends run together (below): tt's coefficients carried as they are
+       read 85 C with 1.08 V 0.055 off and -40 C with 1.32 V 0.038 off, so
+       coefficients taken at 27 C and 1.2 V do not serve every sort
+       condition. With the reference correction the die must be read at the
+       condition at which the reference was characterised: azo-reflect keeps
+       the condition with the reference and refuses a die read more than 3 C
+       or 10 mV from it.
+     - make decompose (doc/decomposition.rst). tests/test_reference.py: a die
+       read at 85 C or 1.08 V against a 27 C, 1.2 V calibration refused.
+   * - T5
+     - A load without its own tone-off row took the average of every tone-off
+       row in the file, and nothing refused abs(Gamma) of 1 or more.
+     - serious
+     - A load takes its own tone-off row, or the file's only one, and is
+       refused when the file holds several. A reading with abs(Gamma) above
+       1.05, beyond the unit circle by more than the specification's 0.05, is
+       refused.
+     - tests/test_readings.py and tests/test_calibration.py: the shared and
+       refused offsets, a load read at abs(Gamma) 1.03 and one refused at 1.08.
+
+Per-die correction from the reference state
+-------------------------------------------
+
+In production the coefficients come from a characterised die, and carried as
+they are they read a mismatch sample at tt up to 0.099 off and ff or ss about
+0.3 off. The carried error was first split into its parts, by carrying one part
+of tt's calibration at a time into each die's own calibration. The second
+table tries K_i scaled from a state that the die holds, and the third gives the
+moves of that state.
+
+.. include:: decomposition.rst
+
+The parts are fitted together, so carrying K_i, q_i or w alone can err more
+than carrying all of them. The detector curves are the clean column. Mismatch
+and the resistor corners move the detectors' gains, which a scale on each K_i
+takes out. The MIM cap corners move the six-port's q_i and w, the HBT corners
+move q_i through the detectors' input match, and the MOS corners alone move
+little.
+
+The state chosen is the switch with sw_test low and the detectors on, which
+every die holds. The six-port then sees the test arm's shunt device on, about
+23 ohm (Gamma near -0.36 at tt). The sequencer gets a reference mode for it, so
+this is a change of the logic and of azo-reflect alone. A second state with the
+shunt released, an open at the six-port, was tried on the schematic switch and
+dropped, because it puts port 4 at 0.4 mV, near its null and outside its
+characterised curve. A tone sweep in the reference state that relinearises each
+detector on its own die gave the same errors as the scale of K_i (0.048 on s1,
+0.089 at hbt bcs).
+
+In production, ``azo-reflect cal --ref`` keeps the characterised die's
+reference ratios P_i/P_3 with its temperature and VDD, and ``azo-reflect gamma
+--ref`` scales each K_i by the characterised ratio over the die's own. The
+correction reads the four samples within 0.049 and the resistor corners within
+0.019. It does not correct the cap and HBT corners, ff or ss, or another
+temperature or supply, where it makes the reading worse (0.141 at 85 C with
+1.08 V), because the shunt's resistance follows temperature and VDD.
+
+The change was given with the specification alone to a fresh reviewer, who
+tried to break it on the same readings. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - R17-1
+     - The proposed screen (8 % on a reference ratio, 6 % on P3) accepted
+       cap wcs (0.181 off) and hbt bcs (0.088 off), and refused the resistor
+       corners, which the correction reads within 0.019.
+     - serious
+     - The size of the move does not predict the error, so the screen is no
+       process screen. Its limit is 25 %, against a wrong state or file alone,
+       and the cap and HBT corners, ff and ss stay unmet and are listed.
+     - tests/test_reference.py: a reference 30 % off refused. carried_calibration
+       in signoff/pending.
+   * - R17-2
+     - P3 in the reference state follows the tester's tone level: a tone
+       0.15 dB low refuses s1, and one 0.5 dB high accepts ff.
+     - serious
+     - No limit on P3. azo-reflect prints its move.
+     - tests/test_reference.py.
+   * - R17-3
+     - The characterised die is a mismatch instance too. With each sample
+       characterising the others, s1 is read 0.061 off by s2's calibration.
+     - serious
+     - Measured. doc/decomposition.rst gives every pair of the five dies.
+       The CI row uses tt without mismatch as the characterised die, as
+       production would use a die near the centre, and the pairwise worst
+       stands in signoff/pending.
+     - make decompose: pairs within 0.061, s1 the worst as die and as
+       characterised die.
+   * - R17-4
+     - The reference reading carries the voltmeter's and the offsets' errors
+       as the test reading does. 10 uV on each pair, alternating in sign,
+       takes s1 from 0.049 to 0.054.
+     - serious
+     - Stated in the datasheet: read the tone-off and tone-on passes of one
+       state back to back, at one supply. A budget of the meter's error over
+       both states is not built.
+     - Open.
+   * - R17-5
+     - The reference is about 23 ohm, not a short, and follows temperature
+       and VDD (Gamma -0.243 at 85 C with 1.08 V, -0.458 at -40 C with
+       1.32 V), so the correction made those conditions worse.
+     - serious
+     - The calibration keeps the reference's temperature and VDD, and gamma
+       refuses a die read more than 3 C or 10 mV from them. A calibration is
+       characterised at each sort condition.
+     - tests/test_reference.py: 85 C and 1.08 V refused.
+   * - R17-6
+     - A test sequence that ran in the reference state (sw_test stuck low, or
+       ref_mode taken late) reads Gamma_ref, a plausible LNA.
+     - serious
+     - gamma refuses a reading whose ratios repeat the die's own reference
+       within 2 % on every port. The sequencer shows the mode it took on
+       ref_on, and ref_mode must be steady 3 clk periods before test_req
+       rises.
+     - tests/test_reference.py: the reference read as the LNA refused. The
+       sequencer's cases belong to its own change.
+   * - R17-7
+     - After the correction ff reads 0.204 off, ss 0.179, cap bcs 0.208, cap
+       wcs 0.181 and the HBT corners 0.088 to 0.090.
+     - serious
+     - Stated as unmet. The specification's own row, with the calibration
+       fitted at the same corner on the same instance, is met at every corner
+       (gamma bench).
+     - carried_calibration in signoff/pending.
+   * - R17-8
+     - A CI row on a committed tt calibration cannot hold other corners, s1
+       passes with 0.0015 to spare, and the committed file goes stale when the
+       test path changes.
+     - serious
+     - The row (carried_gamma) is held at tt with four samples, with its
+       reason. make characterised rewrites the committed file and names its
+       run. It must be rerun after any change to the test path, and nothing
+       checks that it was. The aim of 0.02 is a stretch row.
+     - carry bench: 0.0485, 0.0124, 0.0072 and 0.0053 on samples 1 to 4
+       (design run before commit).
+   * - R17-9
+     - Single-load residuals accept swapped columns in a nine-load file.
+     - minor
+     - The pooled order check of a nine-load file refuses all five wrong
+       orders of tt's readings, and a one-load file needs idx.
+     - tests/test_tt_readings.py, tests/test_calibration.py.
+   * - R17-10
+     - test_req must stay low long enough for the synchroniser to see it
+       fall, the new flops need a reset, and the readout had no tests of a
+       bad reference file.
+     - minor
+     - The sequencer's change resets every new flop and states 3 clk periods
+       low between requests. The readout tests cover a garbled reference
+       (header, two rows, no tone-off, text, another level, another load),
+       another die's reference and a calibration without one.
+     - tests/test_reference.py.
+
+Found sound by the reviewer: the direction of the scale (inverted, s2 reads
+0.163 off), the reference readings and ratios, the fit limit of 0.01, a mux
+order swapped on the chip in both files (refused by the ratio screen), the die
+and reference files exchanged (refused), tone-off rows equal in both states,
+and linearisation through the characterised curves within 0.14 % over the
+tone's levels.
+
 Mismatch records
 ----------------
 

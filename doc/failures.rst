@@ -389,3 +389,34 @@ Test-mode current still settling at 400 ns
    design run). The run now lasts 1 us and reads 600 to 800 ns after entry,
    where the halves agree (7.58 mA) and idd prints their difference as
    idd_test_drift_pct.
+
+Per-die correction
+------------------
+
+Open reference at the null of port 4
+   A second reference state, the test arm with its shunt gate released so that
+   the six-port sees an open, was tried on the schematic switch (design runs at
+   tt). It put port 4 at 0.4 mV, near its null and below its characterised
+   curve, so its ratio was unusable. The reference is the test arm with its
+   shunt on, which puts every port at 5.6 to 8.2 mV.
+
+Reference correction worse across temperature and supply
+   K_i scaled from the reference state read tt at 85 C with 1.08 V 0.141 off,
+   against 0.055 with the coefficients carried as they are, and -40 C with
+   1.32 V 0.119 against 0.038. The shunt device's resistance follows
+   temperature and VDD, so the reference moves as well as the detectors. The
+   calibration now keeps the reference's temperature and VDD, and gamma
+   refuses a die read more than 3 C or 10 mV away from them.
+
+A screen on the reference's move was no process screen
+   A first limit of 8 % on a reference ratio and 6 % on its P3 accepted the
+   cap wcs corner 0.181 off and refused the resistor corners, which read
+   within 0.019. The cap and HBT corners move q_i but barely the reference,
+   and P3 follows the tester's tone level. The limit is now 25 % on a ratio,
+   against a wrong state or file alone, and P3 is only printed.
+
+A modified extraction refused by signoff
+   The released-shunt trial first edited the reduced extraction of
+   switch_core, and signoff sim refused it as no extraction of the cell,
+   because a behavioural source is no kit device. The trial used a copy of
+   the schematic core instead, outside the project.

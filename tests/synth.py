@@ -4,6 +4,7 @@ import cmath
 import math
 
 HEADER = "load,tone_dbm,v3,v4,v5,v6\n"
+HEADER_IDX = "load,tone_dbm,v3,v4,v5,v6,idx3,idx4,idx5,idx6\n"
 
 # q points near the plan's (unequal, 120 degrees apart) and a finite reference
 PLAN_Q = {3: cmath.rect(6.0, math.radians(75)), 4: cmath.rect(1.4, 0.0),
@@ -43,13 +44,18 @@ def reading(q, port, gamma, tone_dbm, coupling=COUPLING):
     return OFFSET[port] - SLOPE * power * (1 + EXPANSION * power)
 
 
-def row(q, name, gamma, tone_dbm, order=(3, 4, 5, 6), coupling=COUPLING):
+def idx_cells(order):
+    """The sequencer's idx that a tester records beside each column read in this order."""
+    return "," + ",".join(str(port - 3) for port in order)
+
+
+def row(q, name, gamma, tone_dbm, order=(3, 4, 5, 6), coupling=COUPLING, idx=False):
     volts = [reading(q, port, gamma, tone_dbm, coupling) for port in order]
-    return f"{name},{tone_dbm:g}," + ",".join(f"{v:.9f}" for v in volts) + "\n"
+    return f"{name},{tone_dbm:g}," + ",".join(f"{v:.9f}" for v in volts) + (idx_cells(order) if idx else "") + "\n"
 
 
-def off_row(name="off", order=(3, 4, 5, 6)):
-    return f"{name},," + ",".join(f"{OFFSET[p]:.9f}" for p in order) + "\n"
+def off_row(name="off", order=(3, 4, 5, 6), idx=False):
+    return f"{name},," + ",".join(f"{OFFSET[p]:.9f}" for p in order) + (idx_cells(order) if idx else "") + "\n"
 
 
 def cal_file(q=PLAN_Q, loads=CAL_LOADS, coupling=COUPLING):
@@ -61,12 +67,25 @@ def cal_file(q=PLAN_Q, loads=CAL_LOADS, coupling=COUPLING):
     return text
 
 
-def test_file(q=PLAN_Q, loads=TEST_LOADS, order=(3, 4, 5, 6), coupling=COUPLING):
-    text = HEADER + off_row(order=order)
+def test_file(q=PLAN_Q, loads=TEST_LOADS, order=(3, 4, 5, 6), coupling=COUPLING, idx=False):
+    text = (HEADER_IDX if idx else HEADER) + off_row(order=order, idx=idx)
     for name, gamma in loads.items():
-        text += row(q, name, gamma, -10, order, coupling)
+        text += row(q, name, gamma, -10, order, coupling, idx)
     return text
 
 
 def loads_file(loads):
     return "load,re,im\n" + "".join(f"{n},{g.real:.9f},{g.imag:.9f}\n" for n, g in loads.items())
+
+
+# The reference state: the test arm's shunt device seen by the six-port
+REFERENCE_GAMMA = cmath.rect(0.55, math.radians(170))
+
+
+def ref_file(q=PLAN_Q, coupling=COUPLING, gamma=REFERENCE_GAMMA, name="ref", tone_dbm=-10):
+    return HEADER + off_row() + row(q, name, gamma, tone_dbm, coupling=coupling)
+
+
+def scaled(coupling, gains):
+    """Port coupling of another die, each port's by its own factor."""
+    return {port: coupling[port] * gains.get(port, 1.0) for port in coupling}

@@ -1,6 +1,8 @@
 """Calibration and readout on synthetic readings with known answers"""
 
+import cmath
 import json
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +10,9 @@ import synth
 from azo_reflect import cli
 from azo_reflect.readings import ReadingError
 from azo_reflect.sixport import MEASURING, SixPort, order_check
+
+CASES = Path(__file__).parent / "cases"
+BENCH = Path(__file__).parent.parent / "bench"
 
 
 def write(path, text):
@@ -109,7 +114,7 @@ def test_single_die_with_equal_readings_accepted(tmp_path):
     cal = tmp_path / "cal.json"
     cal.write_text(json.dumps(cli.calibrate(loads, write(tmp_path / "cal.csv",
                                                          synth.cal_file(coupling=coupling)))))
-    text = synth.test_file(loads={"die": gamma}, coupling=coupling)
+    text = synth.test_file(loads={"die": gamma}, coupling=coupling, idx=True)
     cells = text.splitlines()[2].split(",")
     assert float(cells[3]) - synth.OFFSET[4] == pytest.approx(float(cells[4]) - synth.OFFSET[5], abs=1e-8)
     results = cli.measure(str(cal), write(tmp_path / "die.csv", text))
@@ -162,3 +167,88 @@ def test_cli_round_trip(tmp_path, capsys):
     assert lines[0].startswith("load,tone_dbm,re,im")
     assert len(lines) == 10
     assert max(float(l.split(",")[-1]) for l in lines[1:]) < 2e-3
+
+
+def test_exchanged_standards_refused_by_cal(tmp_path):
+    print("cal refuses the tt readings with the names of c2 and c6 exchanged")
+    lines = (CASES / "tt_cal.csv").read_text().splitlines()
+    names = {"c2": "c6", "c6": "c2"}
+    swapped = [",".join([names.get(line.split(",")[0], line.split(",")[0])] + line.split(",")[1:])
+               for line in lines]
+    det = write(tmp_path / "cal.csv", "\n".join(swapped) + "\n")
+    with pytest.raises(ReadingError, match="standards miss"):
+        cli.calibrate(str(BENCH / "cal6.csv"), det)
+
+
+def test_cal_json_with_poor_fit_refused(calibrated, tmp_path):
+    print("gamma refuses a calibration file whose standards missed the fit")
+    _, cal = calibrated
+    for rms in (0.052, None):
+        data = dict(cal)
+        if rms is None:
+            del data["fit_rms"]
+        else:
+            data["fit_rms"] = rms
+        path = tmp_path / "poor.json"
+        path.write_text(json.dumps(data))
+        with pytest.raises(ReadingError):
+            cli.measure(str(path), write(tmp_path / "t.csv", synth.test_file()))
+
+
+def test_reading_outside_unit_circle_refused(calibrated, tmp_path):
+    print("a reading beyond the unit circle by more than 0.05 is refused")
+    cal, _ = calibrated
+    for gamma, refused in ((cmath.rect(1.03, 0.4), False), (cmath.rect(1.08, 0.4), True)):
+        det = write(tmp_path / "t.csv", synth.test_file(loads={"x": gamma}, idx=True))
+        if refused:
+            with pytest.raises(ReadingError, match="unit circle"):
+                cli.measure(cal, det)
+        else:
+            assert abs(cli.measure(cal, det)[0]["gamma"] - gamma) < 2e-3
+
+
+def one_load_file(text, load, order=(3, 4, 5, 6), idx=None):
+    """The tone-off row and one load's row of a nine-load file, columns in the given order."""
+    lines = text.splitlines()
+    rows = [lines[1]] + [line for line in lines[1:] if line.split(",")[0] == load]
+    header = lines[0] + (",idx3,idx4,idx5,idx6" if idx else "")
+    out = [header]
+    for line in rows:
+        cells = line.split(",")
+        volts = dict(zip((3, 4, 5, 6), cells[2:6]))
+        out.append(",".join(cells[:2] + [volts[p] for p in order]
+                            + ([str(p - 3) for p in idx] if idx else [])))
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module")
+def tt_cal(tmp_path_factory):
+    path = tmp_path_factory.mktemp("tt") / "cal.json"
+    assert cli.main(["cal", "--loads", str(BENCH / "cal6.csv"), "--det", str(CASES / "tt_cal.csv"),
+                     "--out", str(path)]) == 0
+    return str(path)
+
+
+def test_one_load_without_idx_refused(tt_cal, tmp_path):
+    print("a one-load file at tt without idx has no order check, so it is refused")
+    text = (CASES / "tt_test9.csv").read_text()
+    det = write(tmp_path / "die.csv", one_load_file(text, "t5"))
+    with pytest.raises(ReadingError, match="order can be checked"):
+        cli.measure(tt_cal, det)
+
+
+def test_one_load_with_idx_read(tt_cal, tmp_path):
+    print("a one-load file at tt with the idx of each column is read")
+    text = (CASES / "tt_test9.csv").read_text()
+    det = write(tmp_path / "die.csv", one_load_file(text, "t5", idx=(3, 4, 5, 6)))
+    loads = str(BENCH / "test9.csv")
+    results = cli.measure(tt_cal, det, loads)
+    assert results[0]["err"] < 0.05
+
+
+def test_one_load_with_swapped_columns_refused(tt_cal, tmp_path):
+    print("v4 and v5 filled in the wrong way, with the idx read beside them, are refused")
+    text = (CASES / "tt_test9.csv").read_text()
+    det = write(tmp_path / "die.csv", one_load_file(text, "t5", order=(3, 5, 4, 6), idx=(3, 5, 4, 6)))
+    with pytest.raises(ReadingError, match="idx"):
+        cli.measure(tt_cal, det)

@@ -41,6 +41,20 @@ def test_no_tone_off_row(tmp_path):
         read_readings(write(tmp_path / "cal.csv", text)).tone_off()
 
 
+def test_offsets_shared_only_from_a_single_tone_off_row(tmp_path):
+    print("a load without its own tone-off row is refused when the file holds several")
+    loads = {"die1": synth.TEST_LOADS["t2"], "die2": synth.TEST_LOADS["t5"]}
+    text = synth.test_file(loads=loads)
+    lines = text.splitlines()
+    shared = read_readings(write(tmp_path / "one.csv", text))
+    assert shared.tone_off("die2") == shared.tone_off("off")
+    several = lines[:2] + [synth.off_row("die1").strip()] + lines[2:]
+    readings = read_readings(write(tmp_path / "two.csv", "\n".join(several) + "\n"))
+    assert readings.tone_off("die1") == readings.tone_off("off")
+    with pytest.raises(ReadingError, match="die2 has no tone-off row"):
+        readings.tone_off("die2")
+
+
 def test_missing_calibration_load(tmp_path):
     print("a calibration load without readings")
     text = "".join(l + "\n" for l in synth.cal_file().splitlines() if not l.startswith("c4,"))

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from azo_reflect.cli import load_cal  # noqa: E402
 from azo_reflect.readings import PORTS, ReadingError, read_readings, read_text  # noqa: E402
-from azo_reflect.sixport import MEASURING, RESIDUAL_LIMIT, SixPort, order_check  # noqa: E402
+from azo_reflect.sixport import MEASURING, RESIDUAL_LIMIT, UNIT_CIRCLE_MARGIN, SixPort, order_check  # noqa: E402
 
 # The matched load of the calibration sweep, at the level of the loads
 MATCH_LOAD = "match"
@@ -49,7 +49,8 @@ def read_each(model, curves, readings, known=None, limit=RESIDUAL_LIMIT):
     """Γ, error, residual and refusal of every tone-on reading, one load at a time.
 
     azo-reflect stops at the first refused load. Here every load is read, and a load is
-    marked refused by its residual or, when a detector lies outside its curve, by range.
+    marked refused by its residual, by a Γ beyond the unit circle or, when a detector lies outside
+    its curve, by range.
     """
     rows = readings.tone_on()
     if not rows:
@@ -65,7 +66,8 @@ def read_each(model, curves, readings, known=None, limit=RESIDUAL_LIMIT):
             results.append(result | {"refused": "range"})
             continue
         gamma, rms = model.solve({i: power[i] / power[3] for i in MEASURING})
-        result.update(gamma=gamma, residual=rms, refused="residual" if rms > limit else None)
+        refusal = "residual" if rms > limit else "unit circle" if abs(gamma) > 1 + UNIT_CIRCLE_MARGIN else None
+        result.update(gamma=gamma, residual=rms, refused=refusal)
         if known is not None:
             result["err"] = abs(gamma - known[row.load])
         results.append(result)

@@ -1,0 +1,94 @@
+"""Per-die correction from the reference state"""
+
+from dataclasses import dataclass
+
+from .readings import PORTS, ReadingError, read_readings
+from .sixport import MEASURING, SixPort
+
+# Largest move of a die's reference ratio from the characterised die's that is believed.
+# It screens gross faults only (a wrong state or file): the resistor corners move a ratio by
+# 16 % and still read within 0.02, while the cap and HBT corners move it by 7 % or less and
+# read 0.09 to 0.21 off, so no limit on the move screens process.
+RATIO_SPREAD = 0.25
+
+# A die whose reading repeats its own reference state within this share on every port was
+# read with sw_test low, so its test sequence ran in the reference state
+REPEAT_SHARE = 0.02
+
+# Sort conditions that the characterised reference serves. The reference's shunt device
+# follows temperature and VDD, and 85 C with 1.08 V moves its ratios by up to 16 %.
+TEMP_TOLERANCE = 3.0
+VDD_TOLERANCE = 0.01
+
+
+@dataclass
+class Reference:
+    """Equivalent powers of the reference state, read through the characterised curves."""
+
+    load: str
+    tone_dbm: float
+    ratios: dict[int, float]
+    p3_mw: float
+    temp: float | None = None
+    vdd: float | None = None
+
+    def to_json(self):
+        return {"load": self.load, "tone_dbm": self.tone_dbm,
+                "ratios": {str(i): self.ratios[i] for i in MEASURING}, "p3_mw": self.p3_mw,
+                "temp": self.temp, "vdd": self.vdd}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(str(data["load"]), float(data["tone_dbm"]),
+                   {i: float(data["ratios"][str(i)]) for i in MEASURING}, float(data["p3_mw"]),
+                   float(data["temp"]), float(data["vdd"]))
+
+
+def read_reference(path, curves, temp, vdd):
+    """The reference state of one die at a sort condition: its tone-off row and one tone-on row."""
+    readings = read_readings(path)
+    rows = readings.tone_on()
+    if len(rows) != 1:
+        raise ReadingError(f"{path}: a reference file holds one tone-on row, found {len(rows)}")
+    row = rows[0]
+    offsets = readings.tone_off(row.load)
+    try:
+        power = {port: curves[port].power(row.volts[n] - offsets[n]) for n, port in enumerate(PORTS)}
+    except ReadingError as error:
+        raise ReadingError(f"{path}: reference state: {error}") from None
+    return Reference(row.load, row.tone_dbm, {i: power[i] / power[3] for i in MEASURING}, power[3], temp, vdd)
+
+
+def correct(model, characterised, die):
+    """The six-port with each K_i scaled by the characterised reference ratio over the die's own.
+
+    A detector or coupling that reads g_i times higher on this die moves its reference ratio and
+    its ratios at every load by the same g_i/g_3, so K_i/g_i * g_3 reads the die's loads as the
+    characterised die reads its own. q_i and w are not corrected.
+    """
+    if abs(die.temp - characterised.temp) > TEMP_TOLERANCE or abs(die.vdd - characterised.vdd) > VDD_TOLERANCE:
+        raise ReadingError(
+            f"the die is read at {die.temp:g} C and {die.vdd:g} V, the reference was characterised at "
+            f"{characterised.temp:g} C and {characterised.vdd:g} V; use a calibration characterised at "
+            f"the sort condition (within {TEMP_TOLERANCE:g} C and {VDD_TOLERANCE:g} V)"
+        )
+    if die.load != characterised.load:
+        raise ReadingError(f"the die's reference is load {die.load}, the calibration's is {characterised.load}")
+    if die.tone_dbm != characterised.tone_dbm:
+        raise ReadingError(f"the die's reference was read at {die.tone_dbm:g} dBm, "
+                           f"the calibration's at {characterised.tone_dbm:g} dBm")
+    moves = {i: die.ratios[i] / characterised.ratios[i] for i in MEASURING}
+    level = die.p3_mw / characterised.p3_mw
+    outside = [f"P{i}/P3 x{m:.3f}" for i, m in moves.items() if abs(m - 1) > RATIO_SPREAD]
+    if outside:
+        raise ReadingError(
+            "the die's reference lies outside the characterised spread (" + ", ".join(outside)
+            + f"; limit {RATIO_SPREAD:.2f} on a ratio), so a wrong state or a wrong reference file was read"
+        )
+    k = {i: model.k[i] / moves[i] for i in MEASURING}
+    return SixPort(dict(model.q), k, model.w), moves, level
+
+
+def repeats_reference(ratios, die):
+    """True when a reading's ratios P_i/P_3 are those of the die's own reference state."""
+    return all(abs(ratios[i] / die.ratios[i] - 1) < REPEAT_SHARE for i in MEASURING)

@@ -128,7 +128,17 @@ carried tt's calibration to four mismatch samples and to process, temperature
 and supply one at a time (commit bab9c74, `doc/transfer.rst`, on the schematic with
 the extracted cores). Temperature and supply alone moved the reading by at most
 0.028, but mismatch moved it by up to 0.099 and process by up to 0.313, and the
-residual check let through every such reading but those at ss. That is in
+residual check let through every such reading but those at ss.
+
+Every die now also reads a reference state that it holds, the switch with sw_test
+low and the detectors on, and `azo-reflect gamma --ref` scales each K_i of the
+characterised die by that die's reference ratios. `make decompose` split the
+carried error into its parts and tried the correction
+(`doc/decomposition.rst`, design runs on the schematic with the extracted cores).
+It reads the four mismatch samples within 0.049 (0.005 to 0.049) and the resistor
+and MOS corners within 0.019, but the cap and HBT corners, ff and ss move the
+six-port's q_i and stay 0.09 to 0.21 off. The carry bench holds the corrected
+reading at tt and on four samples in CI (row carried_gamma), and the rest is in
 `signoff/pending` as carried_calibration.
 
 The kit has no inductor model, and `ip/coil.spice` sets each coil's series loss
@@ -220,6 +230,20 @@ moved one at a time, with the model's own sweep of the three beside it, outside 
 and write `doc/transfer.rst`:
 
     make transfer
+
+Split the carried error into the detector curves, K_i, q_i and w, try K_i scaled
+from the matched load and from the reference state, and carry each mismatch sample's
+calibration to the others, on four samples, ten process corners and the two ends of
+temperature with supply (about 100 CPU-minutes, outside CI), and write
+`doc/decomposition.rst`:
+
+    make decompose
+
+Write `bench/characterised_cal.json`, the characterised die's calibration with its
+reference state that the carry bench reads, from the gamma bench at tt. Run it
+after any change to the test path, since nothing else notices a stale file:
+
+    make characterised
 
 Run the model records outside CI (the calibrated model over loads out to
 |Gamma| = 0.9, the detector's linearity and the model's speed, at every corner) and
@@ -314,7 +338,10 @@ written by `klayout -b -r layout/picture.py`.
 
 Reading files have the columns `load,tone_dbm,v3,v4,v5,v6`, one row for each load
 and tone level, in volts as the voltmeter reads TP_P minus TP_N. A tone-off row
-leaves `tone_dbm` empty. `cal` needs a tone-off row, a sweep of the tone from -18
+leaves `tone_dbm` empty. A load takes its own tone-off row, or the file's only one.
+The columns `idx3,idx4,idx5,idx6` may follow, the sequencer's idx read at each
+column's ready, and must then read 0, 1, 2 and 3 on every row. A file of fewer than
+three loads needs them, because its detector order cannot be checked otherwise. `cal` needs a tone-off row, a sweep of the tone from -18
 to -4 dBm into the matched load (`load` = `match`), and one row at -10 dBm for each
 load of `bench/cal6.csv`. Load files have the columns `load,re,im`, the reflection
 coefficient at the switch's common port in 50 ohm.
@@ -322,10 +349,24 @@ coefficient at the switch's common port in 50 ohm.
 `cal` linearises each detector from the sweep and fits q and K of
 |G - q_i|^2 = K_i P_i/P_3 for i = 4, 5, 6, with a finite q_3. It refuses loads that
 lie on or near one circle or line. `gamma` refuses a reading whose three circles
-miss one another by more than 0.03 rms, and, when a file holds three or more
-distinct loads, a detector order that another order of v4 to v6 fits nearly as
-well. A file that is not UTF-8 text is refused too. Every refusal exits with
-status 2 and writes nothing.
+miss one another by more than 0.03 rms, a Γ beyond 1.05 in magnitude, and, when
+a file holds three or more distinct loads, a detector order that another order of
+v4 to v6 fits nearly as well. `cal` refuses a fit whose standards miss it by more
+than 0.01 rms, and `gamma` a calibration file that holds such a fit. A file that is
+not UTF-8 text is refused too. Every refusal exits with status 2 and writes
+nothing.
+
+In production the die's reference state corrects the characterised die's K_i. The
+reference file holds a tone-off row and one row of the state (load `ref`) at
+-10 dBm, and both commands take the sort condition with it:
+
+    azo-reflect cal --loads bench/cal6.csv --det cal.csv --ref ref.csv --temp 27 --vdd 1.2 > cal.json
+    azo-reflect gamma --cal cal.json --ref die_ref.csv --temp 27 --vdd 1.2 --det die.csv
+
+`gamma --ref` refuses a die read more than 3 C or 10 mV from the calibration's
+condition, a reference ratio that moved by more than 25 % (a wrong state or file),
+and a reading whose ratios repeat the die's own reference within 2 %, which is a
+test sequence that ran with sw_test low.
 
 ## Layout of the project
 
