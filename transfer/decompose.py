@@ -99,6 +99,8 @@ def simulate(work, cores):
     import subprocess
     from concurrent.futures import ThreadPoolExecutor
 
+    os.makedirs(os.path.join(work, "runs"), exist_ok=True)
+
     def one(job):
         label, corner, options = job
         out = os.path.join(work, "runs", label.replace(" ", "_").replace(".", "p"))
