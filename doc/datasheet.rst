@@ -41,7 +41,7 @@ Block diagram
             v
         test_mux -- TP_P, TP_N -- analog pads -- tester voltmeter
             ^ sel3..sel6        ^ sw_test, det_en
-            +------- azo_seq (clk, rst_n, test_req -> ready, idx, done)
+            +------- azo_seq (clk, rst_n, test_req, ref_mode -> ready, idx, done, ref_on)
 
 Pins
 ----
@@ -92,6 +92,11 @@ the top's control pins, which the top buffers with sg13g2_buf_4.
      - Logic input
      - VDD CMOS
      - Starts the test sequence. Passes two synchroniser flops.
+   * - ref_mode
+     - Logic input
+     - VDD CMOS
+     - Selects the reference mode when high. Passes two synchroniser flops
+       of its own and is taken with the request.
    * - ready
      - Logic output
      - VDD CMOS
@@ -104,6 +109,11 @@ the top's control pins, which the top buffers with sg13g2_buf_4.
      - Logic output
      - VDD CMOS
      - High after the fourth pair, until test_req falls.
+   * - ref_on
+     - Logic output
+     - VDD CMOS
+     - High while a reference sequence runs, from the rise of det_en to its
+       fall.
    * - sw_test, det_en, sel3 to sel6
      - Internal
      - VDD CMOS
@@ -138,9 +148,20 @@ Modes
      - 1
      - one-hot, stepped by the sequencer
      - Six-port on the LNA, detectors biased, one pair on the pins
+   * - Reference
+     - 0
+     - 1
+     - one-hot, stepped by the sequencer
+     - Antenna on the LNA, six-port on the switch's test arm with the arm
+       off and its shunt device on, detectors biased, one pair on the pins
+
+The reference mode reads a state that every production die holds, for a
+correction of the characterised die's coefficients on each die (see
+Calibration and readout).
 
 The supply current in each mode is given below. The sequencer's own current is
-not included, because ngspice simulates it as an XSPICE co-simulation.
+not included, because ngspice simulates it as an XSPICE co-simulation. The
+reference mode has not been simulated on the transistors and has no row.
 
 .. include:: datasheet/supply.rst
 
@@ -204,9 +225,9 @@ common port. They are not part of the repository.
 Test sequence
 -------------
 
-The tester drives clk, rst_n and test_req, and the sequencer does the rest.
-The controls follow a rising test_req on the third rising clk edge after it, or
-the fourth when the edge falls in the first flop's capture window.
+The tester drives clk, rst_n, test_req and ref_mode, and the sequencer does
+the rest. The controls follow a rising test_req on the third rising clk edge
+after it, or the fourth when the edge falls in the first flop's capture window.
 
 .. list-table::
    :header-rows: 1
@@ -233,11 +254,25 @@ the fourth when the edge falls in the first flop's capture window.
 A voltmeter may need up to 1 ms for a reading, while ready is high for one
 cycle. Stop clk while ready is high, take the reading, and start clk again.
 Every output holds while clk is stopped, and the sequence continues from the
-next rising edge. Stop clk in its low phase without a runt pulse, keep rst_n and
-test_req steady until clk runs again, and hold test_req low for at least one
-clk period between requests. A test_req that falls during the sequence returns
-every output to normal mode within the synchroniser's latency. The sensor's
-logic on the same rail may keep switching while clk is stopped.
+next rising edge. Stop clk in its low phase without a runt pulse, and keep
+rst_n, test_req and ref_mode steady until clk runs again. A test_req that falls
+during the sequence returns every output to normal mode within the
+synchroniser's latency. The sensor's logic on the same rail may keep switching
+while clk is stopped.
+
+When ref_mode is high as the request is taken, the sequencer runs the reference
+sequence. Its steps, lengths, sel, ready, idx and done are those of the table
+above, but sw_test stays low while det_en is high, and ref_on is high from the
+edge on which det_en rises to the edge on which it falls. You can therefore
+check ref_on at each ready to see which state you read. ref_mode is held from
+the request until test_req falls, so a change during a sequence acts at the
+next request.
+
+Two timing rules apply between sequences:
+
+- ref_mode must be steady for at least 3 clk periods before test_req rises.
+- test_req must stay low for at least 3 running clk periods between two
+  requests. The synchroniser must see it fall, or done never clears.
 
 A reading of the LNA takes two sequences, one with the tone off and one with it
 on. Each pair is read as TP_P minus TP_N.
@@ -329,10 +364,11 @@ and eight of the nine loads at ff (up to 0.313), and it refused only ss. An
 error e on one detector's circle moves Γ by about 2e/3 and leaves a residual of
 only e/3 rms, and an error common to the three K_i leaves none. A tighter limit
 of 0.004 would refuse every wrong reading carried as it is, but also 28 of the
-59 carried readings that were within 0.05, so the limit stays at 0.03. A
-per-die correction from standards that the chip holds is not built. Until it
-is, the reading of a production die is good to 0.05 only where its process and
-mismatch match those of the characterised die.
+59 carried readings that were within 0.05, so the limit stays at 0.03. The
+sequencer's reference mode reads one state that every die holds, but a per-die
+correction from such readings is not built, in ``azo-reflect`` or in any bench.
+Until it is, the reading of a production die is good to 0.05 only where its
+process and mismatch match those of the characterised die.
 
 .. image:: datasheet/detectors.png
    :alt: Differential detector output against input power

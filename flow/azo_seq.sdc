@@ -21,12 +21,12 @@ set_output_delay -max 8.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
 # Budget the asynchronous inputs from the input pads
-set async_inputs [get_ports {rst_n test_req}]
+set async_inputs [get_ports {rst_n test_req ref_mode}]
 set_input_delay -max 2.0 -clock clk $async_inputs
 set_input_delay -min 0.5 -clock clk $async_inputs
 
-# The tester drives test_req and releases rst_n with no relation to clk, and
-# each enters a two-flop synchroniser. Bound the path to the first stage
+# The tester drives test_req and ref_mode and releases rst_n with no relation
+# to clk, and each enters a two-flop synchroniser. Bound the path to the first stage
 # instead of timing it against clk, and drop its hold and removal checks.
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -17,6 +17,11 @@ export DIE_AREA      = 0 0 136 139
 export CORE_AREA     = 17.76 18.9 118.08 120.96
 export PLACE_DENSITY = 0.6
 
+# Keep the pins off the left and right edges
+# The power ring's via stacks reach Metal3 0.5 um inside those edges at every rail, and
+# a pin beside one left the detailed router a spacing fault that took it minutes to clear.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # Put the tracks on the cell grid
 export MAKE_TRACKS   = $(AZO_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(AZO_ROOT)/flow/fastroute.tcl

@@ -8,12 +8,14 @@ module azo_seq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_req,
+    input  logic       ref_mode,
     output logic       sw_test,
     output logic       det_en,
     output logic [3:0] sel,
     output logic       ready,
     output logic [1:0] idx,
-    output logic       done
+    output logic       done,
+    output logic       ref_on
 );
 
     // Size the counter
@@ -35,9 +37,11 @@ module azo_seq #(
 
     logic             reset_meta, reset_n;
     logic             request_meta, request;
+    logic             mode_meta, mode;
     phase_t           phase, phase_next;
     logic [WIDTH-1:0] count, count_next;
     logic [1:0]       pair, pair_next;
+    logic             reference, reference_next;
 
     // Release reset on a clock edge
     // rst_n clears both flops at once, so reset is asserted without a clock.
@@ -51,28 +55,36 @@ module azo_seq #(
         end
     end
 
-    // Synchronise the request
+    // Synchronise the request and the mode
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             request_meta <= 1'b0;
             request      <= 1'b0;
+            mode_meta    <= 1'b0;
+            mode         <= 1'b0;
         end else begin
             request_meta <= test_req;
             request      <= request_meta;
+            mode_meta    <= ref_mode;
+            mode         <= mode_meta;
         end
     end
 
     // Compute the next state
     always_comb begin
-        phase_next = phase;
-        count_next = count;
-        pair_next  = pair;
+        phase_next     = phase;
+        count_next     = count;
+        pair_next      = pair;
+        reference_next = reference;
 
+        // The mode is taken only as a request leaves IDLE and held until test_req falls,
+        // so a change of ref_mode during a sequence waits for the next request.
         case (phase)
             IDLE: begin
-                phase_next = SETTLING;
-                count_next = SETTLE_LAST;
-                pair_next  = 2'd0;
+                phase_next     = SETTLING;
+                count_next     = SETTLE_LAST;
+                pair_next      = 2'd0;
+                reference_next = mode;
             end
 
             SETTLING: begin
@@ -111,22 +123,25 @@ module azo_seq #(
         endcase
 
         if (!request) begin
-            phase_next = IDLE;
-            count_next = '0;
-            pair_next  = 2'd0;
+            phase_next     = IDLE;
+            count_next     = '0;
+            pair_next      = 2'd0;
+            reference_next = 1'b0;
         end
     end
 
     // Register the state
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase <= IDLE;
-            count <= '0;
-            pair  <= 2'd0;
+            phase     <= IDLE;
+            count     <= '0;
+            pair      <= 2'd0;
+            reference <= 1'b0;
         end else begin
-            phase <= phase_next;
-            count <= count_next;
-            pair  <= pair_next;
+            phase     <= phase_next;
+            count     <= count_next;
+            pair      <= pair_next;
+            reference <= reference_next;
         end
     end
 
@@ -142,13 +157,15 @@ module azo_seq #(
             ready   <= 1'b0;
             idx     <= 2'd0;
             done    <= 1'b0;
+            ref_on  <= 1'b0;
         end else begin
-            sw_test <= phase_next != IDLE;
+            sw_test <= phase_next != IDLE && !reference_next;
             det_en  <= phase_next != IDLE;
             sel     <= (phase_next != IDLE) ? 4'b0001 << pair_next : 4'b0000;
             ready   <= phase_next == DWELLING;
             idx     <= pair_next;
             done    <= phase_next == FINISHED;
+            ref_on  <= phase_next != IDLE && reference_next;
         end
     end
 

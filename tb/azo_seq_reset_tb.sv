@@ -4,32 +4,35 @@
 module azo_seq_reset_tb;
 
     localparam time PERIOD = 20ns;
-    localparam int  BITS   = 10;
+    localparam int  BITS   = 11;
 
-    // The tester drives nothing until it asserts rst_n, and test_req stays unknown
-    // until after the release, to show that reset alone makes every output known.
+    // The tester drives nothing until it asserts rst_n, and test_req and ref_mode stay
+    // unknown until after the release, to show that reset alone makes every output known.
     logic       clk = 1'bx;
     logic       rst_n = 1'bx;
     logic       test_req = 1'bx;
-    wire        sw_test, det_en, ready, done;
+    logic       ref_mode = 1'bx;
+    wire        sw_test, det_en, ready, done, ref_on;
     wire  [3:0] sel;
     wire  [1:0] idx;
-    wire  [BITS-1:0] outputs = {sw_test, det_en, sel, ready, idx, done};
+    wire  [BITS-1:0] outputs = {sw_test, det_en, sel, ready, idx, done, ref_on};
 
     azo_seq dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .test_req (test_req),
+        .ref_mode (ref_mode),
         .sw_test  (sw_test),
         .det_en   (det_en),
         .sel      (sel),
         .ready    (ready),
         .idx      (idx),
-        .done     (done)
+        .done     (done),
+        .ref_on   (ref_on)
     );
 
     string names[BITS] = '{"sw_test", "det_en", "sel[3]", "sel[2]", "sel[1]", "sel[0]", "ready", "idx[1]",
-                           "idx[0]", "done"};
+                           "idx[0]", "done", "ref_on"};
     bit    unknown[BITS];
     bit    armed, clock_on;
     int    checks;
@@ -78,22 +81,27 @@ module azo_seq_reset_tb;
         step = "release";
         rst_n = 1'b1;
         #(3ns) test_req = 1'b0;
+        ref_mode = 1'b0;
         wait_edges(4);
 
-        // Run a whole sequence
-        step = "sequence";
-        test_req = 1'b1;
-        count = 0;
-        while (done !== 1'b1 && count < 200) begin
-            wait_edges(1);
-            count++;
+        // Run a whole sequence in each mode
+        for (int reference = 0; reference < 2; reference++) begin
+            step = reference ? "reference sequence" : "test sequence";
+            ref_mode = reference[0];
+            wait_edges(3);
+            test_req = 1'b1;
+            count = 0;
+            while (done !== 1'b1 && count < 200) begin
+                wait_edges(1);
+                count++;
+            end
+            $display("%s: done after %0d edges with ref_on %b", step, count, ref_on);
+            wait_edges(2);
+            test_req = 1'b0;
+            wait_edges(4);
         end
-        $display("sequence: done after %0d edges", count);
-        wait_edges(2);
-        test_req = 1'b0;
-        wait_edges(4);
 
-        // Assert reset mid-sequence with the clock stopped
+        // Assert reset mid-sequence with the clock stopped, in the reference mode
         step = "reset with clk stopped";
         test_req = 1'b1;
         wait_edges(20);

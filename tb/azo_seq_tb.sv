@@ -33,10 +33,11 @@ module azo_seq_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       test_req = 1'b0;
-    wire        sw_test, det_en, ready, done;
+    logic       ref_mode = 1'b0;
+    wire        sw_test, det_en, ready, done, ref_on;
     wire  [3:0] sel;
     wire  [1:0] idx;
-    wire  [9:0] outputs = {sw_test, det_en, sel, ready, idx, done};
+    wire  [10:0] outputs = {ref_on, sw_test, det_en, sel, ready, idx, done};
 
     logic       tone_on = 1'b1;
     logic       lna_at_com = 1'b1;
@@ -48,12 +49,14 @@ module azo_seq_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .test_req (test_req),
+        .ref_mode (ref_mode),
         .sw_test  (sw_test),
         .det_en   (det_en),
         .sel      (sel),
         .ready    (ready),
         .idx      (idx),
-        .done     (done)
+        .done     (done),
+        .ref_on   (ref_on)
     );
 
     azo_model #(.PARAMS(`AZO_PARAMS)) model (
@@ -114,10 +117,14 @@ module azo_seq_tb;
         end
     endtask
 
-    function automatic logic [9:0] outputs_in(phase_t phase, int pair);
+    function automatic logic [10:0] outputs_in(phase_t phase, int pair, bit reference);
         logic active = phase != IDLE;
-        return {active, active, active ? 4'(1 << pair) : 4'b0000, phase == DWELLING, 2'(pair),
-                phase == FINISHED};
+        return {active && reference, active && !reference, active, active ? 4'(1 << pair) : 4'b0000,
+                phase == DWELLING, 2'(pair), phase == FINISHED};
+    endfunction
+
+    function automatic string mode_name(bit reference);
+        return reference ? "reference" : "test";
     endfunction
 
     function automatic int pair_of(logic [3:0] select);
@@ -148,37 +155,43 @@ module azo_seq_tb;
         if (!ready) held = 1'b0;
     end
 
-    // Expected phase
-    // The bench follows test_req and rst_n through the latencies that the tester is
-    // told of, and compares every output after every rising edge.
-    logic [1:0] reset_pipe, request_pipe;
-    int         since = -1;
-    phase_t     phase;
-    int         pair;
-    bit         injected;
-    int         ready_edges, windows, window_pair;
-    logic [9:0] last_outputs;
+    // Expected phase and mode
+    // The bench follows test_req, ref_mode and rst_n through the latencies that the
+    // tester is told of, takes the mode as the request is taken, and compares every
+    // output after every rising edge.
+    logic [1:0]  reset_pipe, request_pipe, mode_pipe;
+    int          since = -1;
+    bit          reference;
+    phase_t      phase;
+    int          pair;
+    bit          injected;
+    int          ready_edges, windows, window_pair;
+    logic [10:0] last_outputs;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_pipe = 2'b00;
             request_pipe = 2'b00;
+            mode_pipe = 2'b00;
             since = -1;
+            reference = 1'b0;
         end else begin
             since = request_pipe[1] ? since + 1 : -1;
+            if (since == 0) reference = mode_pipe[1];
             request_pipe = reset_pipe[1] ? {request_pipe[0], test_req} : 2'b00;
+            mode_pipe = reset_pipe[1] ? {mode_pipe[0], ref_mode} : 2'b00;
             reset_pipe = {reset_pipe[0], 1'b1};
             #1 check_edge();
         end
     end
 
     task automatic check_edge();
-        logic [9:0] expected;
+        logic [10:0] expected;
         phase_at(since, phase, pair);
-        expected = outputs_in(phase, pair);
+        expected = outputs_in(phase, pair, reference);
         check(outputs === expected,
-              $sformatf("edge %0d, %s pair %0d: outputs %b, expected %b (sw_test det_en sel ready idx done)",
-                        since, phase_name(phase), pair + 3, outputs, expected));
+              $sformatf("edge %0d, %s pair %0d in the %s mode: outputs %b, expected %b (ref_on sw_test det_en sel ready idx done)",
+                        since, phase_name(phase), pair + 3, mode_name(reference), outputs, expected));
 
         // Count the ready window's edges
         if (ready === 1'b1) begin
@@ -200,16 +213,22 @@ module azo_seq_tb;
     endtask
 
     // Start a sequence's count of windows
-    always @(posedge sw_test) if (!injected) windows = 0;
+    always @(posedge det_en) if (!injected) windows = 0;
+
+    // Count the rises of sw_test
+    int sw_test_rises;
+
+    always @(posedge sw_test) sw_test_rises++;
 
     // Check the controls whenever an output moves
     always @(outputs) begin
         #1;
         if (holding) fail($sformatf("outputs moved to %b while clk was stopped", outputs));
         if (!injected) begin
-            check(sw_test === det_en, $sformatf("sw_test %b and det_en %b apart", sw_test, det_en));
-            check(sel === 4'b0000 ? sw_test === 1'b0 : pair_of(sel) >= 0 && sw_test === 1'b1,
-                  $sformatf("sel %b with sw_test %b", sel, sw_test));
+            check(det_en === (sw_test | ref_on) && !(sw_test === 1'b1 && ref_on === 1'b1),
+                  $sformatf("sw_test %b, ref_on %b and det_en %b disagree", sw_test, ref_on, det_en));
+            check(sel === 4'b0000 ? det_en === 1'b0 : pair_of(sel) >= 0 && det_en === 1'b1,
+                  $sformatf("sel %b with det_en %b", sel, det_en));
             if (ready === 1'b1)
                 check(pair_of(sel) >= 0 && idx === 2'(pair_of(sel)),
                       $sformatf("ready with idx %0d and sel %b", idx, sel));
@@ -245,14 +264,16 @@ module azo_seq_tb;
     endfunction
 
     always @(posedge ready) begin : pin_window
-        real  first, worst, settled, value;
-        time  start, worst_at;
-        int   k;
-        real  samples[$];
-        time  times[$];
+        real   first, worst, settled, value;
+        time   start, worst_at;
+        int    k;
+        string mode;
+        real   samples[$];
+        time   times[$];
 
         #1;
         k = pair_of(sel);
+        mode = mode_name(ref_on === 1'b1);
         start = $time;
         samples = {};
         times = {};
@@ -274,11 +295,11 @@ module azo_seq_tb;
                 end
             end
             first = samples[0] - settled;
-            $display("  pair %0d: reading %.4f mV, pins %.4f mV at ready's rise, worst %.2f uV off at %0d ns",
-                     k + 3, settled * 1e3, samples[0] * 1e3, worst * 1e6, (worst_at - start) / 1000);
+            $display("  pair %0d, %s mode: reading %.4f mV, pins %.4f mV at ready's rise, worst %.2f uV off at %0d ns",
+                     k + 3, mode, settled * 1e3, samples[0] * 1e3, worst * 1e6, (worst_at - start) / 1000);
             check(worst <= RESOLUTION,
-                  $sformatf("pins of pair %0d off the settled reading by %.2f uV at %0d ns into ready (%.2f uV at its rise), more than %.0f uV",
-                            k + 3, worst * 1e6, (worst_at - start) / 1000, first * 1e6, RESOLUTION * 1e6));
+                  $sformatf("pins of pair %0d in the %s mode off the settled reading by %.2f uV at %0d ns into ready (%.2f uV at its rise), more than %.0f uV",
+                            k + 3, mode, worst * 1e6, (worst_at - start) / 1000, first * 1e6, RESOLUTION * 1e6));
         end
     end
 
@@ -309,11 +330,11 @@ module azo_seq_tb;
     endtask
 
     // Wait for an output to reach a level, at most limit edges; report the edges it took, or -1
-    typedef enum {SW_TEST, READY, DONE} output_t;
+    typedef enum {DET_EN, READY, DONE} output_t;
 
     function automatic logic output_level(output_t name);
         case (name)
-            SW_TEST: return sw_test;
+            DET_EN:  return det_en;
             READY:   return ready;
             default: return done;
         endcase
@@ -349,14 +370,43 @@ module azo_seq_tb;
                                         what, outputs, LATENCY));
     endtask
 
+    task automatic check_taken(string what);
+        check(sw_test === !ref_mode && det_en === 1'b1 && ref_on === ref_mode && sel === 4'b0001,
+              $sformatf("%s: sw_test %b, det_en %b, ref_on %b and sel %b when the request was taken in the %s mode",
+                        what, sw_test, det_en, ref_on, sel, mode_name(ref_mode)));
+    endtask
+
+    // Raise test_req and check that the mode on ref_mode is taken
     task automatic take_request(time offset, string what);
         int taken;
         drive_request(1'b1, offset);
-        wait_until(SW_TEST, 1'b1, LATENCY + 2, taken);
+        wait_until(DET_EN, 1'b1, LATENCY + 2, taken);
         check(taken == LATENCY, $sformatf("%s: controls took %0d edges after test_req rose, not %0d",
                                           what, taken, LATENCY));
-        check(sw_test === 1'b1 && det_en === 1'b1 && sel === 4'b0001,
-              $sformatf("%s: sw_test %b, det_en %b and sel %b when the request was taken", what, sw_test, det_en, sel));
+        check_taken(what);
+    endtask
+
+    // Drop test_req, set ref_mode with it, and raise test_req again exactly 3 periods later
+    task automatic next_request(time offset, logic mode, string what);
+        int taken;
+        drive_request(1'b0, offset);
+        ref_mode = mode;
+        repeat (3) @(posedge clk);
+        #3 check(outputs === '0, $sformatf("%s: outputs %b %0d edges after test_req fell, not all low",
+                                           what, outputs, LATENCY));
+        #(offset - 3) test_req = 1'b1;
+        wait_until(DET_EN, 1'b1, LATENCY + 2, taken);
+        check(taken == LATENCY, $sformatf("%s: controls took %0d edges after test_req rose, not %0d",
+                                          what, taken, LATENCY));
+        check_taken(what);
+    endtask
+
+    // Set ref_mode, wait exactly 3 periods and take a request
+    task automatic mode_then_request(time offset, logic mode, string what);
+        @(posedge clk);
+        #(offset) ref_mode = mode;
+        repeat (2) @(posedge clk);
+        take_request(offset, what);
     endtask
 
     task automatic wait_for_pair(logic [3:0] select, string what);
@@ -371,8 +421,10 @@ module azo_seq_tb;
     endtask
 
     // Cases
-    time offsets[OFFSETS];
-    int  failures_before, seed, taken;
+    time   offsets[OFFSETS];
+    int    failures_before, seed, taken, rises;
+    bit    rising;
+    string direction;
 
     initial begin
         #(TIME_LIMIT);
@@ -402,7 +454,7 @@ module azo_seq_tb;
         run_to_done("held readout");
         hold_on_ready = 1'b0;
         wait_edges(3);
-        check(outputs === {2'b11, 4'b1000, 1'b0, 2'd3, 1'b1},
+        check(outputs === {1'b0, 2'b11, 4'b1000, 1'b0, 2'd3, 1'b1},
               $sformatf("outputs %b after done, not holding pair 6", outputs));
         release_request(13ns, "held readout");
         end_case(failures_before);
@@ -448,7 +500,7 @@ module azo_seq_tb;
         wait_edges(3);
         check(outputs === '0, $sformatf("reset: outputs %b with rst_n low, not all low", outputs));
         #(4ns) rst_n = 1'b1;
-        wait_until(SW_TEST, 1'b1, RESET_LATENCY + LATENCY + 2, taken);
+        wait_until(DET_EN, 1'b1, RESET_LATENCY + LATENCY + 2, taken);
         check(taken == RESET_LATENCY + LATENCY,
               $sformatf("reset: the held request was taken %0d edges after rst_n rose, not %0d",
                         taken, RESET_LATENCY + LATENCY));
@@ -462,9 +514,9 @@ module azo_seq_tb;
         run_to_done("first request");
         drive_request(1'b0, 6ns);
         drive_request(1'b1, 6ns);
-        wait_until(SW_TEST, 1'b0, LATENCY + 1, taken);
+        wait_until(DET_EN, 1'b0, LATENCY + 1, taken);
         check(taken >= 0, "back to back: the outputs never returned to normal mode between the requests");
-        wait_until(SW_TEST, 1'b1, 2, taken);
+        wait_until(DET_EN, 1'b1, 2, taken);
         check(taken == 1, $sformatf("back to back: the second request was taken %0d edges after normal mode, not 1",
                                     taken));
         run_to_done("second request");
@@ -500,6 +552,171 @@ module azo_seq_tb;
             take_request(offsets[n], "offset");
             wait_edges(dut.SETTLE + dut.STEP + dut.DWELL + 1);
             release_request(offsets[(n + 7) % OFFSETS], "offset");
+            end_case(failures_before);
+        end
+
+        // Reference mode
+        // sw_test stays low through every reference sequence while det_en is high, and
+        // the bench's expected outputs follow ref_mode through its synchroniser.
+        begin_case("reference readout with the clock held 1 ms in every ready window");
+        failures_before = failures;
+        ref_mode = 1'b1;
+        wait_edges(4);
+        rises = sw_test_rises;
+        hold_on_ready = 1'b1;
+        take_request(7ns, "held reference readout");
+        run_to_done("held reference readout");
+        hold_on_ready = 1'b0;
+        wait_edges(3);
+        check(outputs === {1'b1, 2'b01, 4'b1000, 1'b0, 2'd3, 1'b1},
+              $sformatf("held reference readout: outputs %b after done, not holding pair 6 in the reference mode", outputs));
+        check(sw_test_rises == rises,
+              $sformatf("held reference readout: sw_test rose %0d times", sw_test_rises - rises));
+        release_request(13ns, "held reference readout");
+        end_case(failures_before);
+
+        begin_case("abort in the reference mode while pair 5 settles");
+        failures_before = failures;
+        take_request(11ns, "reference abort");
+        wait_for_pair(4'b0100, "reference abort");
+        wait_edges(2);
+        release_request(9ns, "reference abort");
+        wait_edges(dut.STEP + 2);
+        check(outputs === '0, $sformatf("reference abort: outputs %b after the abort, not all low", outputs));
+        end_case(failures_before);
+
+        begin_case("abort in the reference mode in the ready window of pair 4");
+        failures_before = failures;
+        take_request(5ns, "reference abort in ready");
+        wait_until(READY, 1'b1, sequence_edges(), taken);
+        wait_until(READY, 1'b0, sequence_edges(), taken);
+        wait_until(READY, 1'b1, sequence_edges(), taken);
+        check(idx === 2'd1 && ref_on === 1'b1 && sw_test === 1'b0,
+              $sformatf("reference abort in ready: second window named detector %0d with ref_on %b and sw_test %b",
+                        idx + 3, ref_on, sw_test));
+        #(5ns) test_req = 1'b0;
+        wait_edges(LATENCY);
+        check(outputs === '0, $sformatf("reference abort in ready: outputs %b %0d edges after test_req fell, not all low",
+                                        outputs, LATENCY));
+        end_case(failures_before);
+
+        begin_case("split state in the reference mode");
+        failures_before = failures;
+        take_request(8ns, "reference split state");
+        wait_edges(2);
+        #(5ns);
+        injected = 1'b1;
+        force dut.det_en = 1'b0;
+        force dut.ref_on = 1'b0;
+        force dut.sel = 4'b0000;
+        #1;
+        release dut.det_en;
+        release dut.ref_on;
+        release dut.sel;
+        #1 check(outputs[10:4] === '0, "reference split state: the controls could not be cleared");
+        wait_edges(1);
+        check(sw_test === 1'b0 && det_en === 1'b1 && ref_on === 1'b1 && sel === 4'b0001,
+              $sformatf("reference split state: sw_test %b, det_en %b, ref_on %b and sel %b one edge later, not healed",
+                        sw_test, det_en, ref_on, sel));
+        #1 injected = 1'b0;
+        run_to_done("reference split state");
+        release_request(14ns, "reference split state");
+        end_case(failures_before);
+
+        // Mode changes between requests, at the tester's limits
+        begin_case("reference then test, test_req low 3 periods with ref_mode falling");
+        failures_before = failures;
+        take_request(4ns, "reference before test");
+        run_to_done("reference before test");
+        next_request(10ns, 1'b0, "test after reference");
+        run_to_done("test after reference");
+        end_case(failures_before);
+
+        begin_case("test then reference, test_req low 3 periods with ref_mode rising");
+        failures_before = failures;
+        next_request(16ns, 1'b1, "reference after test");
+        run_to_done("reference after test");
+        release_request(6ns, "reference after test");
+        end_case(failures_before);
+
+        // Mode changes during a sequence
+        begin_case("ref_mode rising during a test sequence waits for the next request");
+        failures_before = failures;
+        ref_mode = 1'b0;
+        wait_edges(4);
+        take_request(6ns, "test with ref_mode rising");
+        wait_for_pair(4'b0010, "test with ref_mode rising");
+        #(7ns) ref_mode = 1'b1;
+        run_to_done("test with ref_mode rising");
+        check(sw_test === 1'b1 && ref_on === 1'b0,
+              $sformatf("test with ref_mode rising: sw_test %b and ref_on %b at done", sw_test, ref_on));
+        release_request(12ns, "test with ref_mode rising");
+        take_request(3ns, "next request in the reference mode");
+        wait_edges(dut.SETTLE + dut.STEP + dut.DWELL + 1);
+        release_request(15ns, "next request in the reference mode");
+        end_case(failures_before);
+
+        begin_case("ref_mode falling during a reference sequence waits for the next request");
+        failures_before = failures;
+        take_request(14ns, "reference with ref_mode falling");
+        wait_for_pair(4'b0100, "reference with ref_mode falling");
+        #(2ns) ref_mode = 1'b0;
+        run_to_done("reference with ref_mode falling");
+        check(sw_test === 1'b0 && ref_on === 1'b1,
+              $sformatf("reference with ref_mode falling: sw_test %b and ref_on %b at done", sw_test, ref_on));
+        release_request(8ns, "reference with ref_mode falling");
+        take_request(17ns, "next request in the test mode");
+        wait_edges(dut.SETTLE + dut.STEP + dut.DWELL + 1);
+        release_request(5ns, "next request in the test mode");
+        end_case(failures_before);
+
+        // ref_mode changed exactly 3 periods before test_req rises, there and back
+        foreach (offsets[n]) begin
+            if (n % 4 != 0) continue;
+            rising = n % 8 == 0;
+            ref_mode = !rising;
+            wait_edges(4);
+            direction = rising ? "rising" : "falling";
+            begin_case($sformatf("ref_mode %s and back, 3 periods before test_req, edges %0d ps after clk",
+                                 direction, offsets[n]));
+            failures_before = failures;
+            mode_then_request(offsets[n], rising, "mode 3 periods ahead");
+            wait_edges(dut.SETTLE + 2);
+            release_request(offsets[(n + 3) % OFFSETS], "mode 3 periods ahead");
+            mode_then_request(offsets[n], !rising, "mode 3 periods ahead, back");
+            wait_edges(dut.SETTLE + 2);
+            release_request(offsets[(n + 5) % OFFSETS], "mode 3 periods ahead, back");
+            end_case(failures_before);
+        end
+
+        // A change one period after test_req rose is still in its own synchroniser when the
+        // request is taken, so the earlier mode runs.
+        begin_case("ref_mode rising one period after test_req, behind its two flops");
+        failures_before = failures;
+        ref_mode = 1'b0;
+        wait_edges(4);
+        drive_request(1'b1, 5ns);
+        @(posedge clk);
+        #(5ns) ref_mode = 1'b1;
+        wait_until(DET_EN, 1'b1, LATENCY + 1, taken);
+        check(taken == LATENCY - 1 && sw_test === 1'b1 && ref_on === 1'b0,
+              $sformatf("late mode: det_en after %0d edges with sw_test %b and ref_on %b, not the test mode",
+                        taken, sw_test, ref_on));
+        wait_edges(dut.SETTLE + 2);
+        release_request(11ns, "late mode");
+        take_request(2ns, "request after the late mode");
+        wait_edges(dut.SETTLE + 2);
+        release_request(18ns, "request after the late mode");
+        end_case(failures_before);
+
+        ref_mode = 1'b1;
+        wait_edges(4);
+        foreach (offsets[n]) begin
+            begin_case($sformatf("test_req edges %0d ps after clk in the reference mode", offsets[n]));
+            failures_before = failures;
+            take_request(offsets[n], "reference offset");
+            wait_edges(dut.SETTLE + dut.STEP + dut.DWELL + 1);
+            release_request(offsets[(n + 7) % OFFSETS], "reference offset");
             end_case(failures_before);
         end
 

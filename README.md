@@ -31,7 +31,7 @@ applied.
           v
       test_mux -- TP_P, TP_N -- analog pads -- tester voltmeter
           ^ sel3..sel6        ^ sw_test, det_en
-          +------- azo_seq (clk, rst_n, test_req -> ready, idx, done)
+          +------- azo_seq (clk, rst_n, test_req, ref_mode -> ready, idx, done, ref_on)
 ```
 
 ## Results
@@ -246,12 +246,13 @@ read them yourself:
 
 ## Test sequence
 
-The tester drives clk (50 MHz), rst_n and test_req. rst_n clears the sequencer at
-once and is released on the second rising edge after it rises. test_req passes
-two synchroniser flops, so the controls follow a rising test_req on the third
-rising edge after it, or the fourth when the edge falls in the first flop's
-capture window. Every output is a flop, reloaded on every edge from the decoded
-state, so a flop that misses an edge agrees with the state one cycle later.
+The tester drives clk (50 MHz), rst_n, test_req and ref_mode. rst_n clears the
+sequencer at once and is released on the second rising edge after it rises.
+test_req passes two synchroniser flops, so the controls follow a rising test_req
+on the third rising edge after it, or the fourth when the edge falls in the first
+flop's capture window. Every output is a flop, reloaded on every edge from the
+decoded state, so a flop that misses an edge agrees with the state one cycle
+later.
 
 | Step | Length (cycles) | Outputs |
 |---|---|---|
@@ -264,12 +265,18 @@ state, so a flop that misses an edge agrees with the state one cycle later.
 The tester's voltmeter may need an aperture of 1 ms, while ready is high for one
 cycle. You therefore stop clk while ready is high, take the reading, and start clk
 again. Every output holds while clk is stopped, and the sequence continues from
-the next rising edge. Stop clk in its low phase without a runt pulse, keep rst_n
-and test_req steady until clk runs again, and hold test_req low for at least one
-clk period between requests. A test_req that falls during the sequence returns
-every output to normal mode within the synchroniser's latency. The sequencer's
-clk is the tester's, so the sensor logic on the same rail keeps switching while
-clk is stopped.
+the next rising edge. Stop clk in its low phase without a runt pulse, and keep
+rst_n, test_req and ref_mode steady until clk runs again. A test_req that falls
+during the sequence returns every output to normal mode within the
+synchroniser's latency. The sequencer's clk is the tester's, so the sensor logic
+on the same rail keeps switching while clk is stopped.
+
+ref_mode passes two synchroniser flops of its own and is taken with the request.
+With it high, the same sequence runs in the reference mode, with sw_test low and
+det_en high, and ref_on is high from the edge on which det_en rises to the edge
+on which it falls. ref_mode must be steady for at least 3 clk periods before
+test_req rises, and test_req must stay low for at least 3 running clk periods
+between two requests, or done never clears.
 
 `make logic` runs the self-checking testbench (`tb/azo_seq_tb.sv`) around the
 sequencer and the model, the reset test, and `flow/run.sh`, which takes the
