@@ -49,7 +49,8 @@ signoff: $(EXTRACTED)
 	done
 
 # Every bench at the four locked corners, with the table of what each printed, then
-# main at tt with RFOUT open, as a probe card may leave it
+# main at tt with RFOUT open, as a probe card may leave it, and main at tt reading the
+# reference state with the characterised calibration, as production does
 corners: $(EXTRACTED)
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	python3 doc/results.py build/signoff/azo --out doc/corners.rst --title "Results at the corners" \
@@ -58,7 +59,12 @@ corners: $(EXTRACTED)
 	  && python3 doc/results.py build/signoff/main_rfout_open --out build/corners_rfout_open.rst \
 	       --title "Main at tt with RFOUT open" \
 	       --source "main at tt with RFOUT open (AZO_RFOUT=open signoff sim signoff/azo.toml main --corner tt), on the schematic with the extracted switch and detector cores. err is the reading against the LNA's S11 with RFOUT open, and err_50ohm against its S11 with RFOUT in 50 ohm." \
-	  && sed 1d build/corners_rfout_open.rst >> doc/corners.rst && exit $$status
+	  && sed 1d build/corners_rfout_open.rst >> doc/corners.rst \
+	  && AZO_REFERENCE=1 $(SIM) main --corner tt --out build/signoff/main_reference \
+	  && python3 doc/results.py build/signoff/main_reference --out build/corners_reference.rst \
+	       --title "Main at tt with the reference sequence" \
+	       --source "main at tt reading the reference state too (AZO_REFERENCE=1 signoff sim signoff/azo.toml main --corner tt), on the schematic with the extracted switch and detector cores. err_carried is the LNA read with bench/characterised_cal.json, corrected from the reference state read through the pads, against the LNA's S11." \
+	  && sed 1d build/corners_reference.rst >> doc/corners.rst && exit $$status
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := crossings/azo_crossings.toml
@@ -137,12 +143,13 @@ characterised: $(EXTRACTED)
 	$(SIM) gamma --corner tt --out $(BUILD)/characterise
 	$(PYTHON) bench/characterise.py $(BUILD)/characterise/spec/gamma/tt --out bench/characterised_cal.json
 
-# tt's calibration carried to mismatch samples, process corners and the ends of temperature
-# and supply, whole, in parts, and with K_i scaled from a state each die holds, outside CI;
-# the tables go to doc/decomposition.rst
+# tt's calibration carried to mismatch samples, process corners, temperature and supply,
+# whole, in parts, and with K_i scaled from a state each die holds, outside CI; the tables
+# go to doc/decomposition.rst (DECOMPOSE_ARGS=--resume reads the runs that ended earlier)
+DECOMPOSE_ARGS ?=
 decompose: $(EXTRACTED)
-	$(PYTHON) transfer/decompose.py --simulate 8 --work build/decompose --out doc/decomposition.rst \
-	  --source "Runs: make decompose (signoff sim transfer/azo_transfer.toml gamma at each condition), schematic with the extracted switch and detector cores. The characterised die is tt without mismatch, s1 to s4 are four fixed-seed mismatch samples at tt, and the process corners are at 27 C and 1.2 V."
+	$(PYTHON) transfer/decompose.py --simulate 8 $(DECOMPOSE_ARGS) --work build/decompose --out doc/decomposition.rst \
+	  --source "Runs: make decompose (signoff sim transfer/azo_transfer.toml gamma at each condition), on the schematic with the extracted switch and detector cores. The characterised die is tt without mismatch, s1 to s8 are eight fixed-seed mismatch samples at tt, and the process corners are at 27 C and 1.2 V."
 
 # Model records at the four corners, outside CI: the bench's block runs give the
 # parameters, and model/records.py writes doc/model.rst from them

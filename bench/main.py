@@ -114,14 +114,15 @@ def reference_deck(env, rfout_open=False):
     ]) + "\n"
 
 
-def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False):
+def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False, reference=False):
     half = float(env["vdd"]) / 2
     _, readout, done = timing(counts)
     stop = done + CLOCK
     amplitude = tp.tone_amplitude(tp.TONE_DBM) if tone_on else 0.0
     step = tp.time_step(POINTS) if tone_on else 50e-12
     lines = [
-        f"* azo main: whole top with its sequencer, tone {'on' if tone_on else 'off'}",
+        f"* azo main: whole top with its sequencer, {'reference' if reference else 'test'} mode, "
+        f"tone {'on' if tone_on else 'off'}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {pad[0]}",
@@ -152,8 +153,8 @@ def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False):
         f"vclk clk 0 pulse(0 {{vdd}} 10n 100p 100p {CLOCK / 2 - 100e-12:.6g} {CLOCK:.6g})",
         f"vrst rst_n 0 pwl(0 0 {RESET:.6g} 0 {RESET + 100e-12:.6g} {{vdd}})",
         f"vreq test_req 0 pwl(0 0 {REQUEST:.6g} 0 {REQUEST + 100e-12:.6g} {{vdd}})",
-        "* ref_mode held low for the test mode",
-        "vmode ref_mode 0 dc 0",
+        f"* ref_mode held {'high for the reference' if reference else 'low for the test'} mode",
+        f"vmode ref_mode 0 dc {'{vdd}' if reference else '0'}",
         "* sequencer in Icarus",
         ".model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
         "aclk [clk rst_n test_req ref_mode] [clk_d rst_n_d test_req_d ref_mode_d] to_digital",
@@ -170,7 +171,7 @@ def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False):
     lines += [".control", "save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) "
               + " ".join(f"v(xtop.o{p}) v(xtop.o{p}d)" for p in tp.PAIRS) + f" {LNA_IC}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
-    if tone_on:
+    if tone_on and not reference:
         lines += ["set wr_singlescale", "set wr_vecnames",
                   f"wrdata {PINS_RAW} v(tp_p) v(tp_n) v(ready) v(done)"]
     fields = []
@@ -186,9 +187,10 @@ def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False):
             f"let det{window} = detp{window} - detn{window}",
             f"meas tran idxa{window} find v(idx0) when v(ready)={half:g} rise={window}",
             f"meas tran idxb{window} find v(idx1) when v(ready)={half:g} rise={window}",
+            f"meas tran refon{window} find v(ref_on) when v(ready)={half:g} rise={window}",
         ]
         fields += [f"$&up{window}", f"$&down{window}", f"$&pair{window}", f"$&det{window}",
-                   f"$&idxa{window}", f"$&idxb{window}"]
+                   f"$&idxa{window}", f"$&idxb{window}", f"$&refon{window}"]
     lines += [
         f"meas tran lna_ic avg {LNA_IC} from=$&up4 to=$&down4",
         f"meas tran done_at when v(done)={half:g} rise=1",
@@ -200,7 +202,7 @@ def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False):
     return "\n".join(lines) + "\n"
 
 
-def parse_top(text, vdd, counts):
+def parse_top(text, vdd, counts, reference=False):
     line = next((l for l in text.splitlines() if l.startswith("top ")), None)
     if line is None:
         raise SystemExit("the top run printed no readings")
@@ -208,16 +210,18 @@ def parse_top(text, vdd, counts):
         values = [float(v) for v in line[4:].split(",")]
     except ValueError:
         raise SystemExit(f"a measure of the top run found no event: {line}") from None
-    if len(values) != 6 * 4 + 3:
+    if len(values) != 7 * 4 + 3:
         raise SystemExit(f"unparsed top line: {line}")
     dwell = counts["DWELL"]
     _, readout, _ = timing(counts)
     pins, outputs, indices = [], [], []
     for window in range(4):
-        up, down, pair, output, bit0, bit1 = values[6 * window: 6 * window + 6]
+        up, down, pair, output, bit0, bit1, ref_on = values[7 * window: 7 * window + 7]
         index = (bit1 > vdd / 2) * 2 + (bit0 > vdd / 2)
         if index != window:
             raise SystemExit(f"ready window {window + 1} named detector {index + 3}, not {window + 3}")
+        if (ref_on > vdd / 2) != reference:
+            raise SystemExit(f"ready window {window + 1} showed ref_on {'low' if reference else 'high'}")
         expected = readout + (counts["STEP"] + window * (counts["STEP"] + dwell)) * CLOCK
         if abs(up - expected) > CLOCK * 0.05:
             raise SystemExit(f"ready window {window + 1} rose at {up * 1e9:.1f} ns, not at {expected * 1e9:.1f} ns")
@@ -226,8 +230,8 @@ def parse_top(text, vdd, counts):
         pins.append(pair)
         outputs.append(output)
         indices.append(index)
-    return {"pins": pins, "outputs": outputs, "idx": indices, "lna_ic": values[24], "done": values[25],
-            "points": int(values[26])}
+    return {"pins": pins, "outputs": outputs, "idx": indices, "lna_ic": values[28], "done": values[29],
+            "points": int(values[30])}
 
 
 def keep_pins(raw_path, out_path, step=PINS_STEP):
@@ -307,6 +311,13 @@ def main():
     rfout_open = rfout == "open"
     if rfout_open:
         tp.say("main: RFOUT open (AZO_RFOUT), in the top and in its reference")
+    # make corners records one run that reads the reference state too, as production does
+    read_reference = os.environ.get("AZO_REFERENCE", "0")
+    if read_reference not in ("0", "1"):
+        raise SystemExit(f"AZO_REFERENCE is 0 or 1, not {read_reference}")
+    read_reference = read_reference == "1"
+    if read_reference:
+        tp.say("main: the reference sequence too (AZO_REFERENCE), read with the characterised calibration")
     vdd = float(env["vdd"])
     cal_loads = tp.read_loads("bench/cal6.csv")
     counts = sequence()
@@ -324,14 +335,19 @@ def main():
     }
     if rfout_open:
         decks["reference_open"] = reference_deck(env, rfout_open=True)
+    if read_reference:
+        decks["top_ref_off"] = top_deck(env, vvp, False, counts, pad, rfout_open, reference=True)
+        decks["top_ref_on"] = top_deck(env, vvp, True, counts, pad, rfout_open, reference=True)
     # The tone-on pass takes longer than the other three together, so it runs beside them,
     # and main adds two ngspice runs, not four, to the cores that the other benches share.
     def chain(names):
         return {name: run(work, name, decks[name]) for name in names}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        others = ["cal", "reference", "top_off"] + (["reference_open"] if rfout_open else [])
-        futures = [pool.submit(chain, ["top_on"]), pool.submit(chain, others)]
+    chains = [["top_on"], ["cal", "reference", "top_off"] + (["reference_open"] if rfout_open else [])]
+    if read_reference:
+        chains += [["top_ref_on"], ["top_ref_off"]]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        futures = [pool.submit(chain, names) for names in chains]
         results = {name: result for future in futures for name, result in future.result().items()}
     total_cpu = sum(cpu for _, cpu in results.values())
 
@@ -375,6 +391,24 @@ def main():
     cells = table.splitlines()[1].split(",")
     measured = complex(float(cells[2]), float(cells[3]))
 
+    # read the die as production does: the characterised die's calibration, corrected
+    # from this die's reference state read through the pads
+    carried = None
+    if read_reference:
+        ref_passes = {label: parse_top(results[f"top_ref_{label}"][0], vdd, counts, reference=True)
+                      for label in ("off", "on")}
+        total_points += sum(p["points"] for p in ref_passes.values())
+        ref_csv = os.path.join(work, "ref.csv")
+        with open(ref_csv, "w") as handle:
+            handle.write("load,tone_dbm,v3,v4,v5,v6,idx3,idx4,idx5,idx6\n")
+            for label, tone in (("off", ""), ("on", f"{tp.TONE_DBM}")):
+                cells = [f"{v:.9g}" for v in ref_passes[label]["pins"]] + [str(i) for i in ref_passes[label]["idx"]]
+                handle.write(f"{gamma_bench.REFERENCE},{tone}," + ",".join(cells) + "\n")
+        table = gamma_bench.azo_reflect("gamma", "--cal", "bench/characterised_cal.json", "--ref", ref_csv,
+                                        "--temp", env["temp"], "--vdd", env["vdd"], "--det", readings)
+        cells = table.splitlines()[1].split(",")
+        carried = complex(float(cells[2]), float(cells[3]))
+
     # tone-off pair offsets at the detector outputs, calibration deck against the top
     offsets = [abs(a - b) for a, b in zip(rows[0]["pairs"], passes["off"]["outputs"])]
 
@@ -385,6 +419,8 @@ def main():
     print(f"s11_deg = {math.degrees(math.atan2(reference.imag, reference.real)):.2f}")
     if rfout_open:
         print(f"err_50ohm = {abs(measured - reference_50):.6f}")
+    if carried is not None:
+        print(f"err_carried = {abs(carried - reference):.6f}")
     print(f"lna_ic_test_ma = {passes['on']['lna_ic'] * 1e3:.4f}")
     print(f"offset_delta_uv = {max(offsets) * 1e6:.2f}")
     print(f"timepoints = {total_points}")

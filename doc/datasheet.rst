@@ -388,7 +388,7 @@ detector cores).
    :start-after: tt's over the die's own:
    :end-before: The moves of the die's ratios
 
-The correction reads mismatch within 0.049 and the resistor and MOS corners
+The correction reads eight mismatch samples within 0.049 and the resistor and MOS corners
 within 0.019. It does not read the cap and HBT corners, ff or ss, whose
 six-port coefficients q_i move, and the checks refuse almost none of their
 readings, so the

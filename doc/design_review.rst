@@ -753,8 +753,8 @@ detector on its own die gave the same errors as the scale of K_i (0.048 on s1,
 In production, ``azo-reflect cal --ref`` keeps the characterised die's
 reference ratios P_i/P_3 with its temperature and VDD, and ``azo-reflect gamma
 --ref`` scales each K_i by the characterised ratio over the die's own. The
-correction reads the four samples within 0.049 and the resistor corners within
-0.019. It does not correct the cap and HBT corners, ff or ss, or another
+correction reads eight mismatch samples within 0.049 (s1, and 0.024 at worst on
+the other seven) and the resistor corners within 0.019. It does not correct the cap and HBT corners, ff or ss, or another
 temperature or supply, where it makes the reading worse (0.141 at 85 C with
 1.08 V), because the shunt's resistance follows temperature and VDD.
 
@@ -794,8 +794,8 @@ tried to break it on the same readings. Its findings and what was done:
        The CI row uses tt without mismatch as the characterised die, as
        production would use a die near the centre, and the pairwise worst
        stands in signoff/pending.
-     - make decompose: pairs within 0.061, s1 the worst as die and as
-       characterised die.
+     - make decompose, eight samples and tt: pairs within 0.061, s1 the worst
+       as die and as characterised die.
    * - R17-4
      - The reference reading carries the voltmeter's and the offsets' errors
        as the test reading does. 10 uV on each pair, alternating in sign,
@@ -842,7 +842,8 @@ tried to break it on the same readings. Its findings and what was done:
        run. It must be rerun after any change to the test path, and nothing
        checks that it was. The aim of 0.02 is a stretch row.
      - carry bench: 0.0485, 0.0124, 0.0072 and 0.0053 on samples 1 to 4
-       (design run before commit).
+       (design run before commit). make decompose reads samples 5 to 8 within
+       0.024 with the same correction.
    * - R17-9
      - Single-load residuals accept swapped columns in a nine-load file.
      - minor

@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import carry  # noqa: E402
 from azo_reflect.cli import calibrate, load_cal  # noqa: E402
 from azo_reflect.readings import ReadingError, read_loads, read_readings  # noqa: E402
+from azo_reflect.reference import correct, read_reference  # noqa: E402
 from azo_reflect.sixport import MEASURING, SixPort  # noqa: E402
 
 CAL_LOADS = os.path.join(ROOT, "bench/cal6.csv")
@@ -83,17 +85,23 @@ def rst_table(header, rows):
 
 
 CONFIG = "transfer/azo_transfer.toml"
-SAMPLES = 4
+SAMPLES = 8
 
 # Conditions of the gamma bench: label, corner, and the options of signoff sim
 JOBS = [("tt", "tt", ["--samples", str(SAMPLES)])] + \
     [(corner.replace("_", " "), corner, []) for corner in
      ["ff", "ss", "fs", "sf", "res_bcs", "res_wcs", "cap_bcs", "cap_wcs", "hbt_bcs", "hbt_wcs"]] + \
-    [("tt at 85 C and 1.08 V", "tt", ["--at", "temp=85", "--at", "vdd=1.08"]),
+    [("tt at 85 C", "tt_85c", []), ("tt at -40 C", "tt_m40c", []),
+     ("tt at 1.08 V", "tt_1v08", []), ("tt at 1.32 V", "tt_1v32", []),
+     ("tt at 85 C and 1.08 V", "tt", ["--at", "temp=85", "--at", "vdd=1.08"]),
      ("tt at -40 C and 1.32 V", "tt", ["--at", "temp=-40", "--at", "vdd=1.32"])]
 
+# A reading wrong by more than this should be refused, and one within GOOD accepted
+WRONG = 0.05
+GOOD = 0.03
 
-def simulate(work, cores):
+
+def simulate(work, cores, resume=False):
     """Every gamma run, one ngspice thread each; returns the characterised folder and LABEL=FOLDER of the rest."""
     import glob
     import subprocess
@@ -103,8 +111,13 @@ def simulate(work, cores):
 
     def one(job):
         label, corner, options = job
-        out = os.path.join(work, "runs", label.replace(" ", "_").replace(".", "p"))
+        name = label.replace(" ", "_").replace(".", "p") + ("_" + options[1] + "_samples" if "--samples" in options else "")
+        out = os.path.join(work, "runs", name)
         jobs = "4" if "--samples" in options else "1"
+        finished = glob.glob(os.path.join(out, "spec", "gamma", "*", "ref.csv"))
+        if resume and os.path.exists(out + ".log") and finished:
+            say(f"{label}: read from the earlier run")
+            return label, sorted(os.path.dirname(path) for path in finished)
         say(f"start {label}")
         with open(out + ".log", "w") as log:
             status = subprocess.run(["signoff", "sim", CONFIG, "gamma", "--corner", corner, "-j", jobs,
@@ -128,7 +141,31 @@ def simulate(work, cores):
                 dies.append(f"{label}={folder}")
     if char is None:
         raise SystemExit("decompose: no run of the characterised die")
-    return char, sorted(dies, key=lambda d: (not d.startswith("s"), d))
+    return char, sorted(dies, key=lambda d: (not is_sample(d.split("=", 1)[0]), d))
+
+
+def is_sample(label):
+    return re.fullmatch(r"s\d+", label) is not None
+
+
+def condition(folder):
+    """Temperature and VDD of a run, from the header that signoff wrote."""
+    text = open(os.path.join(folder, "header.spice")).read()
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    vdd = re.search(r"^\.param vdd=(\S+)", text, re.M)
+    if not (temp and vdd):
+        raise SystemExit(f"decompose: {folder}/header.spice names no temperature or VDD")
+    return float(temp[1]), float(vdd[1])
+
+
+def readout_refusal(characterised, die_folder, die_ref, curves, load):
+    """The reason that azo-reflect gamma --ref refuses the whole die, or None."""
+    try:
+        die = read_reference(os.path.join(die_folder, "ref.csv"), curves, *condition(die_folder))
+        correct(characterised[1], characterised[2], die)
+    except ReadingError as error:
+        return str(error)
+    return None
 
 
 def main():
@@ -136,6 +173,7 @@ def main():
     parser.add_argument("--work", required=True, help="folder for the runs and calibrations that this writes")
     parser.add_argument("--simulate", type=int, metavar="CORES",
                         help="run every condition of the gamma bench first, on this many cores")
+    parser.add_argument("--resume", action="store_true", help="with --simulate, read the runs that ended earlier")
     parser.add_argument("--references", default="ref",
                         help="reference states to try, load names with commas between them (default ref)")
     parser.add_argument("--out", help="RST file for the tables")
@@ -146,7 +184,7 @@ def main():
     os.makedirs(args.work, exist_ok=True)
     references = args.references.split(",")
     if args.simulate:
-        args.char, args.dies = simulate(args.work, args.simulate)
+        args.char, args.dies = simulate(args.work, args.simulate, args.resume)
     if not args.char or not args.dies:
         raise SystemExit("decompose: name the characterised run and the other dies, or give --simulate")
 
@@ -154,6 +192,24 @@ def main():
     char = own_calibration(args.char, args.work)
     char_cal = read_readings(os.path.join(args.char, "cal.csv"))
     char_ref = read_readings(os.path.join(args.char, "ref.csv"))
+
+    char_full = load_cal(os.path.join(args.work, os.path.basename(args.char.rstrip("/")) + "_cal.json"))
+    char_reference = read_reference(os.path.join(args.char, "ref.csv"), char[0], *condition(args.char))
+    counts = {way: {"wrong_accepted": 0, "good_refused": 0, "readings": 0, "missed": []}
+              for way in ("as is", "reference")}
+
+    def count(way, label, results, refused_whole=None):
+        for result in results:
+            refused = refused_whole is not None or bool(result["refused"])
+            err = result["err"]
+            tally = counts[way]
+            tally["readings"] += 1
+            if err is not None and err > WRONG and not refused:
+                tally["wrong_accepted"] += 1
+                if label not in tally["missed"]:
+                    tally["missed"].append(label)
+            if err is not None and err < GOOD and refused:
+                tally["good_refused"] += 1
 
     parts_rows, means_rows, marks_rows = [], [], []
     for entry in args.dies:
@@ -168,6 +224,10 @@ def main():
                               + [cell(worst_error(hybrid(own, char, [p]), test, known)) for p in PARTS]
                               + [cell(worst_error(hybrid(own, char, [x for x in PARTS if x != p]), test, known))
                                  for p in PARTS])
+            count("as is", label, carry.read_each(char[1], char[0], test, known))
+            corrected, _, _ = scaled_k(char, char_ref, ref, references[0])
+            refusal = readout_refusal((char[0], char[1], char_reference), folder, ref, char[0], references[0])
+            count("reference", label, carry.read_each(corrected[1], corrected[0], test, known), refusal)
             matched, _, _ = scaled_k(char, char_cal, cal, "match")
             row = [label, cell(worst_error(char, test, known)), cell(worst_error(matched, test, known))]
             marks = [label]
@@ -193,8 +253,16 @@ def main():
     lines += ["The moves of the die's ratios P4/P3, P5/P3 and P6/P3, and of its P3, in each "
               "reference state against tt's:", ""]
     lines += rst_table(["Die"] + [f"State {load}" for load in references], marks_rows)
+    lines += [f"Readings wrong by more than {WRONG} that are accepted, and readings within {GOOD} that are "
+              "refused, over every die above. With the reference, azo-reflect gamma --ref refuses a whole "
+              "die read at another temperature or supply than the characterised die's, or whose reference "
+              "moved by more than its screen:", ""]
+    lines += rst_table(["Way", "Readings", "Wrong accepted", "Good refused", "Dies with a wrong reading accepted"],
+                       [[way, str(t["readings"]), str(t["wrong_accepted"]), str(t["good_refused"]),
+                         ", ".join(t["missed"]) or "none"] for way, t in counts.items()])
+
     # every mismatch sample as the characterised die of every other
-    samples = [("tt", args.char)] + [tuple(d.split("=", 1)) for d in args.dies if d.split("=", 1)[0][:1] == "s"]
+    samples = [("tt", args.char)] + [tuple(d.split("=", 1)) for d in args.dies if is_sample(d.split("=", 1)[0])]
     if len(samples) > 2:
         cals = {label: own_calibration(folder, args.work) for label, folder in samples}
         readings = {label: {name: read_readings(os.path.join(folder, f"{name}.csv"))

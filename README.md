@@ -135,9 +135,11 @@ low and the detectors on, and `azo-reflect gamma --ref` scales each K_i of the
 characterised die by that die's reference ratios. `make decompose` split the
 carried error into its parts and tried the correction
 (`doc/decomposition.rst`, design runs on the schematic with the extracted cores).
-It reads the four mismatch samples within 0.049 (0.005 to 0.049) and the resistor
+It reads eight mismatch samples within 0.049 (0.005 to 0.049) and the resistor
 and MOS corners within 0.019, but the cap and HBT corners, ff and ss move the
-six-port's q_i and stay 0.09 to 0.21 off. The carry bench holds the corrected
+six-port's q_i and stay 0.09 to 0.21 off, and no check refuses those readings.
+A die read at another temperature or supply than the characterised die's is
+refused. The carry bench holds the corrected
 reading at tt and on four samples in CI (row carried_gamma), and the rest is in
 `signoff/pending` as carried_calibration.
 
@@ -233,8 +235,8 @@ and write `doc/transfer.rst`:
 
 Split the carried error into the detector curves, K_i, q_i and w, try K_i scaled
 from the matched load and from the reference state, and carry each mismatch sample's
-calibration to the others, on four samples, ten process corners and the two ends of
-temperature with supply (about 100 CPU-minutes, outside CI), and write
+calibration to the others, on eight samples, ten process corners, temperature and
+supply alone and their two ends together (about 150 CPU-minutes, outside CI), and write
 `doc/decomposition.rst`:
 
     make decompose
