@@ -33,6 +33,11 @@ WINDOW_NS = 4.0
 PIN_PROBE_A = 1e-6
 PIN_FREQ = 1e6
 
+# det_en step: sw_test in each state, the edge, and the record after it
+ENABLE_STATES = (("test", 1), ("reference", 0))
+ENABLE_AT_NS = 1.0
+ENABLE_NS = 250.0
+
 
 def port_nodes():
     """Port nodes of every block in the small-signal deck, by block."""
@@ -240,3 +245,53 @@ def parse_detector(text):
     if len(rows) != 1 + len(SWEEP_DBM) or rows[0]["dbm"] is not None:
         raise ValueError(f"expected a tone-off row and {len(SWEEP_DBM)} sweep rows, found {len(rows)} rows")
     return rows
+
+
+def enable_deck(env, points=tp.POINTS, record_ns=ENABLE_NS):
+    """det_en stepped from 0 to VDD on the test path, with the tone into the matched load at com.
+
+    The mux is left out, as in the detector deck. At tt it moved no pair's 1% settling by more
+    than 0.1 ns and cost 27% more CPU (a 500 ns record of both states on the transistors).
+    """
+    lines = [
+        "* azo model: det_en step on the test path, tone into the matched load at com",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        *tp.wrappers(),
+        ".options reltol=1e-3",
+    ]
+    lines += [line for line in tp.test_path() if not line.startswith("xmux ")]
+    lines += [
+        "* The LNA is left out, so vb is held as in the detector deck.",
+        "rvb vb 0 1g",
+        "* supply",
+        "vdd vdd 0 {vdd}",
+    ]
+    edge = f"pwl(0 0 {ENABLE_AT_NS:g}n 0 {ENABLE_AT_NS + 0.1:g}n {{vdd}})"
+    sources = tp.bench_sources(points, controls={"swt": 1})
+    lines += [f"vc_den c_den 0 {edge}" if line.startswith("vc_den ") else line for line in sources]
+
+    # Step det_en in each state of sw_test
+    amplitude = tp.tone_amplitude(tp.TONE_DBM)
+    step = tp.time_step(points)
+    lines += [".control", "save " + " ".join(f"v(o{p}) v(o{p}d)" for p in tp.PAIRS),
+              f"alter @vtone[sin] = [ 0 {amplitude:.6g} {tp.tone_frequency(points):.9g} 0 0 ]"]
+    for name, sw_test in ENABLE_STATES:
+        lines += [
+            f"alter vc_swt dc = {env['vdd'] if sw_test else 0}",
+            f"tran {step:.6g} {ENABLE_AT_NS + record_ns:g}n 0 {step:.6g}",
+            f"wrdata enable_{name}.dat " + " ".join(f"v(o{p})-v(o{p}d)" for p in tp.PAIRS),
+            "let points = length(time)",
+            f"echo \"enable {name},$&points\"",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_enable(text):
+    """Time points of the det_en step in each state, by state."""
+    found = dict(re.findall(r"^enable (\w+),(\d+)$", text, re.M))
+    if sorted(found) != sorted(name for name, _ in ENABLE_STATES):
+        raise ValueError(f"expected a det_en step in the states {[n for n, _ in ENABLE_STATES]}, found {sorted(found)}")
+    return {name: int(points) for name, points in found.items()}

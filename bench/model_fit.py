@@ -17,6 +17,17 @@ PERIOD = 1 / 24.125e9
 # A passive block's S entries may exceed 1 by this much before the extraction is refused
 PASSIVE_MARGIN = 1.02
 
+# Turn-on after det_en: the settled value is a pair's mean over the record's last 5 ns,
+# and a record whose mean still moves by 0.02 % of it from the 5 ns before is refused.
+# The table's straight lines stay within 0.1 % of it, or within 0.2 ns of the curve in
+# time, which keeps the steep edge to a few points.
+TURN_ON_FINAL = 5e-9
+TURN_ON_DRIFT = 2e-4
+TURN_ON_SAMPLE = 0.1e-9
+TURN_ON_SHARE_TOL = 1e-3
+TURN_ON_TIME_TOL = 0.2e-9
+TURN_ON_MAX_POINTS = 64
+
 
 class ModelError(ValueError):
     """Block results or files from which no model parameter can be taken."""
@@ -111,7 +122,123 @@ def model_settling(path):
         raise ModelError(f"{path}: {error}") from None
 
 
-def parameters(vdd, blocks, curves, taus, readout_values):
+def turn_on(path, start):
+    """Pair differences after det_en rose at `start`, with the tone's ripple averaged out.
+
+    Returns the time from the edge and one array a pair.
+    """
+    try:
+        time, values = read_wrdata(path, len(PAIRS))
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    after = time >= start
+    if np.count_nonzero(after) < 10:
+        raise ModelError(f"{path}: no record after det_en rose")
+    return time[after] - start, [period_average(time, value, PERIOD)[after] for value in values]
+
+
+def model_turn_on(path):
+    """The model's record after det_en rose: time from the edge and one array a pair."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: cannot read the model's det_en step: {error}") from None
+    if data.shape[1] != 1 + len(PAIRS) or data.shape[0] < 10 or np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: expected {1 + len(PAIRS)} columns and rising times, found {data.shape}")
+    return data[:, 0], [data[:, k] for k in range(1, 1 + len(PAIRS))]
+
+
+def turn_on_settling(time, values):
+    """Time from det_en's rise after which each pair stays within 1% of its settled value, by pair."""
+    settling = {}
+    last = time >= time[-1] - TURN_ON_FINAL
+    before = (time >= time[-1] - 2 * TURN_ON_FINAL) & ~last
+    for pair, value in zip(PAIRS, values):
+        settled, earlier = float(np.mean(value[last])), float(np.mean(value[before]))
+        if abs(settled - earlier) > TURN_ON_DRIFT * abs(settled):
+            raise ModelError(f"det_en step, pair {pair}: not settled by the end of the record, its mean moved "
+                             f"by {abs(settled - earlier) / abs(settled) * 100:.3f} % in its last {TURN_ON_FINAL * 1e9:g} ns")
+        try:
+            settle, _ = settle_time(time, value, float(time[1]), final_window=TURN_ON_FINAL)
+        except MeasureError as error:
+            raise ModelError(f"det_en step, pair {pair}: {error}") from None
+        settling[pair] = settle + float(time[1] - time[0])
+    return settling
+
+
+def turn_on_table(records):
+    """A short table of each pair's turn-on, shared by the states of `records`.
+
+    records holds (time, values) of each state, as turn_on returns them. A pair's shape is its
+    difference over its settled value, averaged over the states. Returns the times of the table
+    from det_en's rise and each pair's shares, the last being 1.
+    """
+    stop = min(float(time[-1]) for time, _ in records)
+    fine = np.arange(0.0, stop, TURN_ON_SAMPLE)
+    shapes = np.zeros((len(PAIRS), len(fine)))
+    for time, values in records:
+        for k, value in enumerate(values):
+            settled = float(np.mean(value[time >= time[-1] - TURN_ON_FINAL]))
+            if settled == 0 or not math.isfinite(settled):
+                raise ModelError(f"det_en step: pair {PAIRS[k]} settles at {settled}")
+            shapes[k] += np.interp(fine, time, value / settled) / len(records)
+
+    # Band that each straight line must keep to, widened by the time tolerance
+    reach = int(round(TURN_ON_TIME_TOL / TURN_ON_SAMPLE))
+    padded = np.pad(shapes, ((0, 0), (reach, reach)), mode="edge")
+    windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1, axis=1)
+    upper = windows.max(axis=2) + TURN_ON_SHARE_TOL
+    lower = windows.min(axis=2) - TURN_ON_SHARE_TOL
+
+    def fits(first, last):
+        span = fine[first:last + 1]
+        line = shapes[:, first:first + 1] + (shapes[:, last:last + 1] - shapes[:, first:first + 1]) \
+            * (span - span[0]) / (span[-1] - span[0])
+        return bool(np.all((line <= upper[:, first:last + 1]) & (line >= lower[:, first:last + 1])))
+
+    # Lengthen each line as far as it fits, doubling and then halving
+    grid = [0]
+    end = len(fine) - 1
+    while grid[-1] < end:
+        first = grid[-1]
+        length = 1
+        while first + 2 * length <= end and fits(first, first + 2 * length):
+            length *= 2
+        good, bad = first + length, min(end, first + 2 * length)
+        if bad == good or fits(first, bad):
+            good = bad
+        else:
+            while bad - good > 1:
+                middle = (good + bad) // 2
+                good, bad = (middle, bad) if fits(first, middle) else (good, middle)
+        grid.append(good)
+    if len(grid) > TURN_ON_MAX_POINTS:
+        raise ModelError(f"det_en step: the turn-on needs {len(grid)} points, more than {TURN_ON_MAX_POINTS}")
+    shares = {pair: [float(shapes[k, n]) for n in grid] for k, pair in enumerate(PAIRS)}
+    for pair in PAIRS:
+        shares[pair][-1] = 1.0
+    return [float(fine[n]) for n in grid], shares
+
+
+def read_turn_on(values):
+    """The turn-on table of a parameter set: times from det_en's rise (s) and shares by pair."""
+    try:
+        count = int(values["det_on_points"])
+        times = [values[f"det_on_ns_{n}"] * 1e-9 for n in range(count)]
+        shares = {pair: [values[f"det{pair}_on_{n}"] for n in range(count)] for pair in PAIRS}
+    except KeyError as error:
+        raise ModelError(f"the turn-on table has no {error.args[0]}") from None
+    if not 2 <= count <= TURN_ON_MAX_POINTS or count != values["det_on_points"]:
+        raise ModelError(f"det_on_points is {values['det_on_points']:g}, not a whole number of 2 to {TURN_ON_MAX_POINTS}")
+    if times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ModelError("the turn-on times must start at 0 and rise")
+    for pair in PAIRS:
+        if shares[pair][-1] != 1:
+            raise ModelError(f"pair {pair}'s turn-on ends at {shares[pair][-1]:g}, not 1")
+    return times, shares
+
+
+def parameters(vdd, blocks, curves, taus, readout_values, turn_on_values):
     """Every model parameter by name, in file order; the detectors' S goes in as det{pair}_s11."""
     values = {"vdd": vdd}
     for name, matrix in blocks.items():
@@ -134,6 +261,13 @@ def parameters(vdd, blocks, curves, taus, readout_values):
             values[f"det{pair}_v_{k}"] = v
             values[f"det{pair}_dummy_v_{k}"] = dummy
         values[f"det{pair}_tau_ns"] = taus[pair] * 1e9
+    times, shares = turn_on_values
+    values["det_on_points"] = len(times)
+    for n, time in enumerate(times):
+        values[f"det_on_ns_{n}"] = time * 1e9
+    for pair in PAIRS:
+        for n, share in enumerate(shares[pair]):
+            values[f"det{pair}_on_{n}"] = share
     values.update(readout_values)
     return values
 

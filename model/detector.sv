@@ -13,12 +13,17 @@ module detector import azo_model_pkg::*; #(
 );
 
   localparam int MAX_POINTS = 32;
+  localparam int MAX_ON_POINTS = 64;
 
   real s11_re, s11_im;
   real vdd, offset, dummy_off, tau;
-  int points;
+  int points, on_points;
   real dbm [MAX_POINTS], reading [MAX_POINTS], dummy [MAX_POINTS];
-  real target_o, target_od;
+  real on_time [MAX_ON_POINTS], on_share [MAX_ON_POINTS];
+  real target_o, target_od, filtered_o, filtered_od;
+  real share;
+  realtime rose;
+  logic enabled;
   event moved;
 
   // Read the input reflection, the transfer curve and the output filter
@@ -38,6 +43,15 @@ module detector import azo_model_pkg::*; #(
       if (k > 0 && dbm[k] <= dbm[k - 1]) $fatal(1, "%s: det%0d levels do not rise", PARAMS, PAIR);
       if (reading[k] * reading[0] <= 0.0) $fatal(1, "%s: det%0d readings change sign", PARAMS, PAIR);
     end
+    on_points = int'(param(PARAMS, "det_on_points"));
+    if (on_points < 2 || on_points > MAX_ON_POINTS) $fatal(1, "%s: det_on_points is %0d", PARAMS, on_points);
+    for (int k = 0; k < on_points; k++) begin
+      on_time[k] = param(PARAMS, $sformatf("det_on_ns_%0d", k)) * 1e3;
+      on_share[k] = param(PARAMS, $sformatf("det%0d_on_%0d", PAIR, k));
+      if (k == 0 ? on_time[k] != 0.0 : on_time[k] <= on_time[k - 1])
+        $fatal(1, "%s: det_on_ns does not start at 0 and rise", PARAMS);
+    end
+    if (on_share[on_points - 1] != 1.0) $fatal(1, "%s: det%0d turn-on does not end at 1", PARAMS, PAIR);
   end
 
   // Reflect the incident wave
@@ -88,35 +102,71 @@ module detector import azo_model_pkg::*; #(
     return low_v + (high_v - low_v) * (power_mw - low) / (high - low);
   endfunction
 
-  // Set the outputs' targets; with det_en low the collectors carry no current
+  // Share of the turn-on reached a time after det_en rose, straight between the table's points
+  function automatic real turned_on(input realtime time_on);
+    int k;
+    if (time_on >= on_time[on_points - 1]) return 1.0;
+    k = 0;
+    while (time_on > on_time[k + 1]) k++;
+    return on_share[k] + (on_share[k + 1] - on_share[k]) * (time_on - on_time[k]) / (on_time[k + 1] - on_time[k]);
+  endfunction
+
+  // Time into the turn-on at which the table first reaches a share, so a rise resumes from it
+  function automatic realtime resumed(input real from);
+    for (int k = 0; k < on_points - 1; k++)
+      if (on_share[k + 1] >= from)
+        return on_time[k] + (on_time[k + 1] - on_time[k]) * (from - on_share[k]) / (on_share[k + 1] - on_share[k]);
+    return on_time[on_points - 1];
+  endfunction
+
+  // Output at the present share of its swing from VDD
+  function automatic real swing(input real level);
+    return share == 1.0 ? level : vdd + share * (level - vdd);
+  endfunction
+
+  // Set the enabled outputs' targets, and start the turn-on when det_en rises
   always @(det_en, in_a_re, in_a_im) begin
     #(WAVE_DELAY);
-    if (det_en === 1'b1) begin
-      target_od = dummy_level(in_a_re * in_a_re + in_a_im * in_a_im);
-      target_o = target_od + offset + shift(in_a_re * in_a_re + in_a_im * in_a_im);
-    end else begin
-      target_o = vdd;
-      target_od = vdd;
+    target_od = dummy_level(in_a_re * in_a_re + in_a_im * in_a_im);
+    target_o = target_od + offset + shift(in_a_re * in_a_re + in_a_im * in_a_im);
+    if ((det_en === 1'b1) !== enabled) begin
+      enabled = det_en === 1'b1;
+      if (enabled) rose = $realtime - (share > 0.0 ? resumed(share) : 0.0);
     end
     -> moved;
   end
 
-  // Follow the targets through a first-order filter, and stop once within FILTER_TOL
+  // Follow the targets through a first-order filter, and scale the swing from VDD by the
+  // turn-on share. With det_en low the share decays through the same filter, since the
+  // collectors then carry no current. Stop once within FILTER_TOL.
   initial begin
     #0;
+    enabled = 1'b0;
+    share = 0.0;
+    rose = 0.0;
     target_o = vdd;
     target_od = vdd;
+    filtered_o = vdd;
+    filtered_od = vdd;
     o = vdd;
     od = vdd;
     forever begin
-      while (magnitude(o - target_o) <= FILTER_TOL && magnitude(od - target_od) <= FILTER_TOL) begin
-        if (o != target_o) o = target_o;
-        if (od != target_od) od = target_od;
+      while (magnitude(filtered_o - target_o) <= FILTER_TOL && magnitude(filtered_od - target_od) <= FILTER_TOL
+             && (enabled ? $realtime - rose >= on_time[on_points - 1]
+                 : share * (magnitude(filtered_o - vdd) + magnitude(filtered_od - vdd)) <= FILTER_TOL)) begin
+        filtered_o = target_o;
+        filtered_od = target_od;
+        share = enabled ? 1.0 : 0.0;
+        if (o != swing(target_o)) o = swing(target_o);
+        if (od != swing(target_od)) od = swing(target_od);
         @(moved);
       end
       #(tau / FILTER_STEPS);
-      o = target_o + (o - target_o) * $exp(-1.0 / FILTER_STEPS);
-      od = target_od + (od - target_od) * $exp(-1.0 / FILTER_STEPS);
+      filtered_o = target_o + (filtered_o - target_o) * $exp(-1.0 / FILTER_STEPS);
+      filtered_od = target_od + (filtered_od - target_od) * $exp(-1.0 / FILTER_STEPS);
+      share = enabled ? turned_on($realtime - rose) : share * $exp(-1.0 / FILTER_STEPS);
+      o = swing(filtered_o);
+      od = swing(filtered_od);
     end
   end
 

@@ -4,11 +4,12 @@
 
 module readout_tb;
 
-  string states, readings, step;
-  real wait_ns, step_ns, step_dbm;
+  string states, readings, step, enable, state;
+  real wait_ns, step_ns, step_dbm, enable_ns;
   integer in, out, fd, count;
   string line, name, tone;
   real re, im, dbm;
+  realtime rose;
 
   logic sw_test, det_en, tone_on, lna_at_com;
   logic [3:0] sel;
@@ -30,15 +31,16 @@ module readout_tb;
   initial begin
     if (!$value$plusargs("states=%s", states) || !$value$plusargs("readings=%s", readings)
         || !$value$plusargs("step=%s", step) || !$value$plusargs("wait_ns=%f", wait_ns)
-        || !$value$plusargs("step_ns=%f", step_ns) || !$value$plusargs("step_dbm=%f", step_dbm))
-      $fatal(1, "readout_tb needs +states, +readings, +step, +wait_ns, +step_ns and +step_dbm");
+        || !$value$plusargs("step_ns=%f", step_ns) || !$value$plusargs("step_dbm=%f", step_dbm)
+        || !$value$plusargs("enable=%s", enable) || !$value$plusargs("enable_ns=%f", enable_ns))
+      $fatal(1, "readout_tb needs +states, +readings, +step, +wait_ns, +step_ns, +step_dbm, +enable and +enable_ns");
 
-    // Test state, detectors on, mux deselected, bench load at com
+    // Detectors off, mux deselected, the tone on into a matched load at com
     sw_test = 1;
-    det_en = 1;
+    det_en = 0;
     sel = 4'b0000;
-    tone_on = 0;
-    tone_dbm = -10.0;
+    tone_on = 1;
+    tone_dbm = step_dbm;
     lna_at_com = 0;
     load_re = 0.0;
     load_im = 0.0;
@@ -46,6 +48,27 @@ module readout_tb;
     rfout_im = 0.0;
     if ($value$plusargs("rfout_re=%f", rfout_re) != $value$plusargs("rfout_im=%f", rfout_im))
       $fatal(1, "readout_tb: give both +rfout_re and +rfout_im, or neither");
+
+    // Raise det_en in the test and the reference state, and record the pairs every 100 ps
+    for (int k = 0; k < 2; k++) begin
+      state = k == 0 ? "test" : "reference";
+      sw_test = k == 0;
+      det_en = 0;
+      #(wait_ns * 1e3);
+      fd = $fopen($sformatf("%s_%s.txt", enable, state), "w");
+      if (fd == 0) $fatal(1, "readout_tb: cannot write %s_%s.txt", enable, state);
+      det_en = 1;
+      rose = $realtime;
+      repeat (int'(enable_ns * 10.0) + 1) begin
+        $fwrite(fd, "%.6e %.12g %.12g %.12g %.12g\n", ($realtime - rose) * 1e-12, o3 - o3d, o4 - o4d, o5 - o5d, o6 - o6d);
+        #100;
+      end
+      $fclose(fd);
+    end
+
+    // Test state, detectors on, tone off
+    sw_test = 1;
+    tone_on = 0;
 
     // Read each state after it has settled; a state named lna puts the LNA at com
     in = $fopen(states, "r");

@@ -217,10 +217,110 @@ def test_parameters_name_each_entry():
     print("S entries by port numbers, detector reflections from the diagonal")
     blocks = {"lna": np.array([[0.1 + 0.2j, 0.01j], [3 - 1j, 0.3]]), "det": np.diag([0.1, 0.2j, -0.3, 0.4])}
     curves = fit.detector_curves(sweep_rows())
-    values = fit.parameters(1.08, blocks, curves, {p: 2e-9 for p in fit.PAIRS}, {"pin_c_pf": 11.0})
+    turn_on_values = ([0.0, 60e-9, 150e-9], {p: [0.0, 0.5 + 0.1 * p, 1.0] for p in fit.PAIRS})
+    values = fit.parameters(1.08, blocks, curves, {p: 2e-9 for p in fit.PAIRS}, {"pin_c_pf": 11.0}, turn_on_values)
     assert values["lna_s21_re"] == 3 and values["lna_s21_im"] == -1
     assert values["lna_s12_im"] == 0.01
     assert values["det4_s11_im"] == 0.2 and values["det5_s11_re"] == -0.3
     assert values["det6_tau_ns"] == pytest.approx(2.0)
     assert values["det3_points"] == 4 and values["det3_dbm_3"] == -20
     assert values["vdd"] == 1.08 and values["pin_c_pf"] == 11.0
+    assert values["det_on_points"] == 3 and values["det_on_ns_1"] == pytest.approx(60.0)
+    assert values["det4_on_1"] == pytest.approx(0.9) and values["det6_on_2"] == 1.0
+
+
+def turn_on_shape(time, delay=60e-9, edge=1e-9, tail=15e-9):
+    """Normalised pair difference after det_en: nothing, a steep edge to 1.3, and a slow tail to 1."""
+    after = np.clip(time - delay, 0, None)
+    rise = 1 - np.exp(-after / edge)
+    return rise * (1 - 0.3 * np.exp(-after / (3 * edge)) + 0.6 * (np.exp(-after / (3 * edge)) - np.exp(-after / tail)))
+
+
+def write_enable(path, settled, stop=250e-9, start=1e-9, **shape):
+    time = np.arange(0, stop + start, 1 / 24.125e9 / 8)
+    columns = []
+    for value in settled:
+        wave = value * turn_on_shape(time - start, **shape) * (time >= start)
+        columns += [time, wave + 2e-4 * value * np.sin(2 * math.pi * 24.125e9 * time)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_turn_on_settling_after_det_en(tmp_path):
+    print("a delayed step with an overshoot and a 15 ns tail, with the tone's ripple")
+    path = tmp_path / "enable_test.dat"
+    write_enable(path, [-0.007, -0.0055, -0.0064, -0.0071], tail=15e-9)
+    time, values = fit.turn_on(str(path), 1e-9)
+    assert time[0] == pytest.approx(0, abs=1e-15)
+    settling = fit.turn_on_settling(time, values)
+    fine = np.arange(0, 250e-9, 1e-12)
+    outside = np.nonzero(np.abs(turn_on_shape(fine) - 1) > 0.01)[0][-1]
+    print({p: round(t * 1e9, 2) for p, t in settling.items()}, fine[outside] * 1e9)
+    for pair in fit.PAIRS:
+        assert settling[pair] == pytest.approx(fine[outside], abs=0.1e-9)
+
+
+def test_unsettled_turn_on_refused(tmp_path):
+    print("a tail too slow for the record")
+    path = tmp_path / "enable_test.dat"
+    write_enable(path, [-0.007] * 4, tail=60e-9)
+    with pytest.raises(fit.ModelError, match="not settled"):
+        fit.turn_on_settling(*fit.turn_on(str(path), 1e-9))
+    with pytest.raises(fit.ModelError):
+        fit.turn_on(str(tmp_path / "missing.dat"), 1e-9)
+
+
+def test_turn_on_table_is_short_and_close(tmp_path):
+    print("a table shared by two states, each pair within 0.1 % or 0.2 ns of its mean shape")
+    records = []
+    for name, delay in (("test", 60e-9), ("reference", 60.4e-9)):
+        path = tmp_path / f"enable_{name}.dat"
+        write_enable(path, [-0.007, -0.0055, -0.0064, -0.0071], delay=delay)
+        records.append(fit.turn_on(str(path), 1e-9))
+    times, shares = fit.turn_on_table(records)
+    print(len(times), [round(t * 1e9, 1) for t in times])
+    assert times[0] == 0 and times[-1] == pytest.approx(250e-9, abs=0.2e-9)
+    assert len(times) <= 32
+    fine = np.arange(0, times[-1], 0.01e-9)
+    mean = (turn_on_shape(fine, delay=60e-9) + turn_on_shape(fine, delay=60.4e-9)) / 2
+    # the band 0.25 ns either side, which leaves room for the half period of the ripple's average
+    windows = np.lib.stride_tricks.sliding_window_view(np.pad(mean, 25, mode="edge"), 51)
+    for pair in fit.PAIRS:
+        assert shares[pair][-1] == 1.0
+        line = np.interp(fine, times, shares[pair])
+        assert np.all(line <= windows.max(axis=1) + 2e-3) and np.all(line >= windows.min(axis=1) - 2e-3)
+
+
+def turn_on_parameters():
+    values = {"det_on_points": 3, "det_on_ns_0": 0.0, "det_on_ns_1": 66.5, "det_on_ns_2": 250.0}
+    for pair in fit.PAIRS:
+        values |= {f"det{pair}_on_0": 0.0, f"det{pair}_on_1": 0.12, f"det{pair}_on_2": 1.0}
+    return values
+
+
+def test_turn_on_parameters_round_trip(tmp_path):
+    print("the turn-on table written and read again")
+    path = tmp_path / "params.txt"
+    fit.write_parameters(str(path), turn_on_parameters(), "Generated for a test")
+    times, shares = fit.read_turn_on(fit.read_parameters(str(path)))
+    assert times == pytest.approx([0.0, 66.5e-9, 250e-9])
+    assert shares[5] == [0.0, 0.12, 1.0]
+
+
+@pytest.mark.parametrize("change", [{"det_on_points": 2.5}, {"det_on_points": 1}, {"det_on_ns_2": 66.5},
+                                    {"det_on_ns_0": 1.0}, {"det4_on_2": 0.99}, {"det_on_points": 4}])
+def test_garbled_turn_on_refused(change):
+    print(f"garbled turn-on table: {change}")
+    with pytest.raises(fit.ModelError):
+        fit.read_turn_on(turn_on_parameters() | change)
+
+
+def test_model_turn_on_record(tmp_path):
+    print("the model's det_en record: time from the edge and four pairs")
+    path = tmp_path / "model_enable_test.txt"
+    time = np.arange(0, 250.05e-9, 0.1e-9)
+    np.savetxt(path, np.column_stack([time] + [-0.007 * turn_on_shape(time)] * 4))
+    settling = fit.turn_on_settling(*fit.model_turn_on(str(path)))
+    assert max(settling.values()) == pytest.approx(min(settling.values()))
+    path.write_text("0 1 2 3\n")
+    with pytest.raises(fit.ModelError):
+        fit.model_turn_on(str(path))

@@ -15,6 +15,12 @@ SOURCES = ["azo_model_pkg.sv", "sixport.sv", "spdt_switch.sv", "lna.sv", "detect
 LEVELS = [-50.0, -40.0, -30.0, -20.0]
 RFOUT = complex(0.3, -0.2)
 
+# Turn-on after det_en: a delay, an overshoot and a slow tail, with pair 5 the slowest
+ON_NS = [0.0, 20.0, 22.0, 25.0, 40.0, 60.0]
+ON_SHARES = {3: [0.0, 0.0, 1.3, 0.9, 0.995, 1.0], 4: [0.0, 0.0, 1.2, 0.9, 0.99, 1.0],
+             5: [0.0, 0.01, 1.1, 0.8, 0.97, 1.0], 6: [0.0, 0.0, 1.0, 0.95, 0.999, 1.0]}
+ENABLE_NS = 80
+
 
 def passive(rng, size, scale=0.9):
     matrix = rng.normal(size=(size, size)) + 1j * rng.normal(size=(size, size))
@@ -45,6 +51,11 @@ def network():
             values[f"det{pair}_v_{n}"] = 0.001 * k - (1 + 0.1 * k) * 0.025 * 10 ** ((dbm + 30) / 10) * (1 - 0.01 * n * n)
             values[f"det{pair}_dummy_v_{n}"] = 1.0 - 1e-5 * n
         values[f"det{pair}_tau_ns"] = 1.0 + 0.5 * k
+        for n, share in enumerate(ON_SHARES[pair]):
+            values[f"det{pair}_on_{n}"] = share
+    values["det_on_points"] = len(ON_NS)
+    for n, time in enumerate(ON_NS):
+        values[f"det_on_ns_{n}"] = time
     values |= {"mux_r_on_ohm": 600.0, "det_r_out_ohm": 2000.0, "pin_c_pf": 11.0, "tester_r_ohm": 1e7}
     return blocks, values
 
@@ -94,7 +105,8 @@ def run_model(tmp_path, values, states):
                     *[os.path.join(ROOT, "model", s) for s in SOURCES]], check=True)
     result = subprocess.run(["vvp", "-n", str(vvp), f"+states={tmp_path}/states.txt",
                              f"+readings={tmp_path}/rows.txt", f"+step={tmp_path}/step.txt", "+wait_ns=80",
-                             "+step_ns=40", "+step_dbm=-10", f"+rfout_re={RFOUT.real}", f"+rfout_im={RFOUT.imag}"],
+                             "+step_ns=40", "+step_dbm=-10", f"+rfout_re={RFOUT.real}", f"+rfout_im={RFOUT.imag}",
+                             f"+enable={tmp_path}/enable", f"+enable_ns={ENABLE_NS}"],
                             capture_output=True, text=True, check=True)
     assert "error" not in result.stdout.lower()
     rows = {}
@@ -131,3 +143,40 @@ def test_model_settles_at_its_slowest_time_constant(tmp_path):
     _, values = network()
     run_model(tmp_path, values, [("match", "-10", 0j)])
     assert fit.model_settling(str(tmp_path / "step.txt")) == pytest.approx(2.5e-9 * math.log(100), abs=0.15e-9)
+
+
+def test_model_follows_its_turn_on_table(tmp_path):
+    print("det_en step: each pair follows its table in both states, and pair 5 settles last")
+    _, values = network()
+    rows = run_model(tmp_path, values, [("match", "-10", 0j)])
+    for state in ("test", "reference"):
+        time, pairs = fit.model_turn_on(str(tmp_path / f"enable_{state}.txt"))
+        assert time[-1] == pytest.approx(ENABLE_NS * 1e-9)
+        for pair, value in zip(fit.PAIRS, pairs):
+            settled = value[-1]
+            if state == "test":
+                assert settled == pytest.approx(rows["match"][fit.PAIRS.index(pair)], rel=1e-9)
+            expected = settled * np.interp(time, np.array(ON_NS) * 1e-9, ON_SHARES[pair])
+            # the pair moves in steps of a 25th of its filter's time constant, so it may lag by one
+            lag = (1.0 + 0.5 * fit.PAIRS.index(pair)) * 1e-9 / 25
+            earlier = settled * np.interp(time - lag, np.array(ON_NS) * 1e-9, ON_SHARES[pair])
+            assert np.all(np.abs(value - expected) <= np.abs(expected - earlier) + 1e-9 * abs(settled))
+        settling = fit.turn_on_settling(time, pairs)
+        print(state, {p: round(t * 1e9, 2) for p, t in settling.items()})
+        # pair 5's table reaches 0.99 at 40 + 20 * 0.02 / 0.03 ns
+        assert max(settling, key=settling.get) == 5
+        assert settling[5] == pytest.approx(53.33e-9, abs=0.2e-9)
+        assert settling[4] == pytest.approx(40e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("det_on_ns_3", 21.0, "det_on_ns does not start at 0 and rise"),
+    ("det4_on_5", 0.98, "det4 turn-on does not end at 1"),
+    ("det_on_points", 1, "det_on_points is 1"),
+])
+def test_model_refuses_a_garbled_turn_on(tmp_path, name, value, message):
+    print(f"a turn-on table with {name} = {value}")
+    _, values = network()
+    with pytest.raises(subprocess.CalledProcessError) as refused:
+        run_model(tmp_path, values | {name: value}, [("match", "-10", 0j)])
+    assert message in refused.value.stdout
