@@ -153,7 +153,8 @@ def model_enable_settling(work):
     """The model's slowest 1% settling after det_en, over both states and every pair."""
     settling = {}
     for name, _ in blocks.ENABLE_STATES:
-        settling[name] = fit.turn_on_settling(*fit.model_turn_on(os.path.join(work, f"model_enable_{name}.txt")))
+        record = fit.model_turn_on(os.path.join(work, f"model_enable_{name}.txt"))
+        settling[name] = fit.turn_on_settling(*record, drift=None)
         tp.say(f"model's det_en step, {name} state: 1% settling "
                + ", ".join(f"pair {p} {t * 1e9:.1f} ns" for p, t in settling[name].items()))
     return max(max(pairs.values()) for pairs in settling.values())

@@ -148,14 +148,18 @@ def model_turn_on(path):
     return data[:, 0], [data[:, k] for k in range(1, 1 + len(PAIRS))]
 
 
-def turn_on_settling(time, values):
-    """Time from det_en's rise after which each pair stays within 1% of its settled value, by pair."""
+def turn_on_settling(time, values, drift=TURN_ON_DRIFT):
+    """Time from det_en's rise after which each pair stays within 1% of its settled value, by pair.
+
+    drift=None leaves out the refusal of a record still moving at its end. The model's record
+    needs that, because its table ends on a straight line that may climb the last 0.1 %.
+    """
     settling = {}
     last = time >= time[-1] - TURN_ON_FINAL
     before = (time >= time[-1] - 2 * TURN_ON_FINAL) & ~last
     for pair, value in zip(PAIRS, values):
         settled, earlier = float(np.mean(value[last])), float(np.mean(value[before]))
-        if abs(settled - earlier) > TURN_ON_DRIFT * abs(settled):
+        if drift is not None and abs(settled - earlier) > drift * abs(settled):
             raise ModelError(f"det_en step, pair {pair}: not settled by the end of the record, its mean moved "
                              f"by {abs(settled - earlier) / abs(settled) * 100:.3f} % in its last {TURN_ON_FINAL * 1e9:g} ns")
         try:

@@ -96,11 +96,13 @@ def linearity(params):
     return [(dbm, v, 10 * math.log10((v / 10 ** (dbm / 10)) / base)) for dbm, v in zip(levels, readings)]
 
 
-def speed(folder):
-    """CPU of the transistors' fifteen-load run and of the model's, as one bench run printed them."""
+def printed(folder):
+    """Figures of one model bench run: CPU of the transistors' fifteen-load run and of the model's,
+    agreement, and the turn-on after det_en."""
     text = open(os.path.join(folder, "command.log")).read()
     found = {}
-    for name in ("transistor_cpu_s", "icarus_cpu_s", "agree_max"):
+    for name in ("transistor_cpu_s", "icarus_cpu_s", "agree_max", "den_settle_ns", "den_settle_pred_ns",
+                 "den_settle_ratio", "den_timepoints", "den_cpu_s"):
         match = re.search(rf"^{name} = (\S+)$", text, re.M)
         if not match:
             raise SystemExit(f"{folder}/command.log: no {name}")
@@ -134,7 +136,7 @@ def main():
         say(f"records at {corner}: the calibrated model on {len(grid())} loads")
         errors[corner], refusals[corner] = grid_errors(work, params)
         lines_of[corner] = linearity(params)
-        speeds[corner] = speed(folder)
+        speeds[corner] = printed(folder)
 
     text = [
         ".. Written by model/records.py (make model). Do not edit.",
@@ -151,6 +153,19 @@ def main():
         "through its path resistance. Each block passes a new outgoing wave on after 1 fs and",
         "only when it has moved by more than 1e-12, so the network relaxes to its steady state",
         "and then schedules nothing.",
+        "",
+        "The detectors take far longer to turn on than their filter. When det_en rises, the",
+        "transistors charge the base feeds from dref, and the pairs show nothing for about 60 ns",
+        "and settle to 1 % only after 100 ns or more. The model therefore moves each pair's",
+        "outputs away from VDD by a share of their swing, taken from a short table against the",
+        "time since det_en rose. The table comes from a block run that steps det_en on the test",
+        "path with the tone at -10 dBm into the matched load at com, once with sw_test high and",
+        "once low, and each pair's share is the mean of the two states. Straight lines between",
+        "its points stay within 0.1 % of the transistors' curve, or within 0.2 ns of it in time,",
+        "and its last point is the settled output. A det_en that falls takes the swing back",
+        "through the output filter, and a rise during that decay resumes the table at the share",
+        "already reached. A det_en that is high at time 0 rises at time 0, so a testbench that",
+        "reads the pairs at once must first wait out the table.",
         "",
         "The parameters are read at time 0 from a file of ``name value`` lines. The model bench",
         "(``bench/model.py``) writes one a corner from its own block runs at that corner, so the",
@@ -190,6 +205,8 @@ def main():
         ["detK_off_v, detK_dummy_off_v", "pair reading and dummy output with the tone off (V)"],
         ["detK_dbm_N, detK_v_N, detK_dummy_v_N", "swept level from 50 ohm (dBm), pair reading and dummy output (V)"],
         ["detK_tau_ns", "time constant of the output filter, from the block run's 1% settling after a tone step"],
+        ["det_on_points, det_on_ns_N", "points of the turn-on table, and their times after det_en rises (ns)"],
+        ["detK_on_N", "pair K's share of its settled swing from VDD at each of those times"],
         ["mux_r_on_ohm, det_r_out_ohm", "path from a pair's output to its pin, and the output's own part"],
         ["pin_c_pf, tester_r_ohm", "pin capacitance with the pad and the tester's 10 pF, and the tester's load"],
         ["vdd", "detector outputs with det_en low"],
@@ -225,12 +242,31 @@ def main():
         rows.append([f"{dbm:g}"] + [f"{lines_of[c][k][1] * 1e3:.4f} mV, {lines_of[c][k][2]:+.2f} dB" for c in CORNERS])
     text += table(["Available power (dBm)"] + list(CORNERS), rows)
     text += [
+        "Turn-on after det_en",
+        "--------------------",
+        "",
+        "Time after det_en rises from which the slowest pair stays within 1 % of its settled",
+        "value, the worse of the test and the reference state. The transistors' figure",
+        "(den_settle_ns) comes from the model bench's det_en block run, and the model's",
+        "(den_settle_pred_ns) from the same step in Icarus. Each record lasts 250 ns after the",
+        "edge, and its settled value is its mean over the last 5 ns. The model bench refuses a",
+        "transistor record whose mean still moves by more than 0.02 % of it over those 5 ns.",
+        "",
+    ]
+    rows = [["Transistors (ns)"] + [f"{speeds[c]['den_settle_ns']:.1f}" for c in CORNERS],
+            ["Model (ns)"] + [f"{speeds[c]['den_settle_pred_ns']:.1f}" for c in CORNERS],
+            ["Model over transistors"] + [f"{speeds[c]['den_settle_ratio']:.3f}" for c in CORNERS],
+            ["Block run, time points"] + [f"{speeds[c]['den_timepoints']:.0f}" for c in CORNERS],
+            ["Block run, CPU (s)"] + [f"{speeds[c]['den_cpu_s']:.1f}" for c in CORNERS]]
+    text += table(["Figure"] + list(CORNERS), rows)
+    text += [
         "Speed",
         "-----",
         "",
         "CPU seconds of the fifteen-load run (tone off, sweep, six calibration and nine test",
-        "loads), on the transistors in ngspice and on the model in Icarus (compile and run), as one",
-        "model bench run measured them at each corner.",
+        "loads), on the transistors in ngspice and on the model in Icarus (compile and run, with",
+        "its two det_en steps and its tone step), as one model bench run measured them at each",
+        "corner.",
         "",
     ]
     rows = [["Transistors (s)"] + [f"{speeds[c]['transistor_cpu_s']:.1f}" for c in CORNERS],

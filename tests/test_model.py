@@ -265,6 +265,7 @@ def test_unsettled_turn_on_refused(tmp_path):
     write_enable(path, [-0.007] * 4, tail=60e-9)
     with pytest.raises(fit.ModelError, match="not settled"):
         fit.turn_on_settling(*fit.turn_on(str(path), 1e-9))
+    fit.turn_on_settling(*fit.turn_on(str(path), 1e-9), drift=None)
     with pytest.raises(fit.ModelError):
         fit.turn_on(str(tmp_path / "missing.dat"), 1e-9)
 
@@ -319,7 +320,7 @@ def test_model_turn_on_record(tmp_path):
     path = tmp_path / "model_enable_test.txt"
     time = np.arange(0, 250.05e-9, 0.1e-9)
     np.savetxt(path, np.column_stack([time] + [-0.007 * turn_on_shape(time)] * 4))
-    settling = fit.turn_on_settling(*fit.model_turn_on(str(path)))
+    settling = fit.turn_on_settling(*fit.model_turn_on(str(path)), drift=None)
     assert max(settling.values()) == pytest.approx(min(settling.values()))
     path.write_text("0 1 2 3\n")
     with pytest.raises(fit.ModelError):

@@ -161,7 +161,7 @@ def test_model_follows_its_turn_on_table(tmp_path):
             lag = (1.0 + 0.5 * fit.PAIRS.index(pair)) * 1e-9 / 25
             earlier = settled * np.interp(time - lag, np.array(ON_NS) * 1e-9, ON_SHARES[pair])
             assert np.all(np.abs(value - expected) <= np.abs(expected - earlier) + 1e-9 * abs(settled))
-        settling = fit.turn_on_settling(time, pairs)
+        settling = fit.turn_on_settling(time, pairs, drift=None)
         print(state, {p: round(t * 1e9, 2) for p, t in settling.items()})
         # pair 5's table reaches 0.99 at 40 + 20 * 0.02 / 0.03 ns
         assert max(settling, key=settling.get) == 5
