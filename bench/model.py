@@ -56,18 +56,25 @@ def extract(env, work, pad):
     # Turn-on after det_en in each state, and its table
     records = {name: fit.turn_on(os.path.join(work, f"enable_{name}.dat"), blocks.ENABLE_AT_NS * 1e-9)
                for name, _ in blocks.ENABLE_STATES}
-    settling = {name: fit.turn_on_settling(*record) for name, record in records.items()}
     table = fit.turn_on_table(list(records.values()))
-    for name, pairs in settling.items():
-        tp.say(f"det_en step, {name} state: 1% settling " + ", ".join(f"pair {p} {t * 1e9:.1f} ns" for p, t in pairs.items()))
     tp.say(f"det_en step: a turn-on table of {len(table[0])} points")
+
+    # An unsettled record leaves out the transistors' figure rather than stopping the bench,
+    # so the other rows are still judged and model_den_settle fails for want of a value
+    try:
+        settling = {name: fit.turn_on_settling(*record) for name, record in records.items()}
+    except fit.ModelError as error:
+        tp.say(f"{error}; den_settle_ns and den_settle_ratio are left out")
+        settling = None
+    for name, pairs in (settling or {}).items():
+        tp.say(f"det_en step, {name} state: 1% settling " + ", ".join(f"pair {p} {t * 1e9:.1f} ns" for p, t in pairs.items()))
 
     values = fit.parameters(float(env["vdd"]), matrices, curves, taus, readout, table)
     points = sum(r["points"] for r in rows)
     tp.say(f"block runs: small-signal {ac_cpu:.1f} CPU s; detectors {det_cpu:.1f} CPU s and {points} time points; "
            f"det_en step {enable_cpu:.1f} CPU s and {sum(enable_points.values())} time points")
-    enable = {"settle": max(max(pairs.values()) for pairs in settling.values()), "cpu": enable_cpu,
-              "points": sum(enable_points.values())}
+    enable = {"settle": max(max(pairs.values()) for pairs in settling.values()) if settling else None,
+              "cpu": enable_cpu, "points": sum(enable_points.values())}
     return values, ac_cpu + det_cpu + enable_cpu, points + enable["points"], enable
 
 
@@ -185,9 +192,11 @@ def characterise(env, work, pad, states, command):
 def print_enable(model):
     """Figures of the turn-on after det_en, transistors' block run and model."""
     enable = model["enable"]
-    print(f"den_settle_ns = {enable['settle'] * 1e9:.2f}")
+    if enable["settle"] is not None:
+        print(f"den_settle_ns = {enable['settle'] * 1e9:.2f}")
     print(f"den_settle_pred_ns = {model['enable_pred'] * 1e9:.2f}")
-    print(f"den_settle_ratio = {model['enable_pred'] / enable['settle']:.4f}")
+    if enable["settle"] is not None:
+        print(f"den_settle_ratio = {model['enable_pred'] / enable['settle']:.4f}")
     print(f"den_timepoints = {enable['points']}")
     print(f"den_cpu_s = {enable['cpu']:.1f}")
 

@@ -335,6 +335,20 @@ Detector block run slowed by the mux
    4 % shorter (1.78 against 1.85 ns at tt). The mux is left out of that run,
    and its path is taken from the operating points.
 
+Model detectors on within their filter after det_en
+   The model's pairs reached their readings within their 1.8 ns output filter
+   when det_en rose. On the transistors det_en charges the detectors' base feeds
+   from dref, and at tt the pairs moved by less than 1 % of their readings for
+   65 ns and settled to 1 % after 115.5 ns, so a chip simulation with too short a
+   settling count would pass on the model and fail on silicon. The model bench
+   now steps det_en on the test path in both states of sw_test, and the model's
+   pairs follow a table of that step. In design runs of that deck alone, a
+   500 ns record at tt gave the same 1 % settling with and without the mux, to
+   0.1 ns, and cost 27 % more CPU with it, so the mux is left out of that run.
+   Against a 300 ns record at slow_hot, a 200 ns record put the slowest pair's
+   1 % settling 4.3 % early (152.7 against 159.6 ns) and a 250 ns record 0.7 %
+   early, so each record lasts 250 ns.
+
 Reset released on a clock edge
    With the reset synchroniser in, main's rst_n rose at 30 ns, on a rising
    clock edge, so the release cycle depended on the bridge's edge timing. rst_n

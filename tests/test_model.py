@@ -325,3 +325,16 @@ def test_model_turn_on_record(tmp_path):
     path.write_text("0 1 2 3\n")
     with pytest.raises(fit.ModelError):
         fit.model_turn_on(str(path))
+
+
+@pytest.mark.parametrize("settle, printed", [(115.5e-9, {"den_settle_ns", "den_settle_pred_ns", "den_settle_ratio"}),
+                                              (None, {"den_settle_pred_ns"})])
+def test_turn_on_figures(capsys, settle, printed):
+    print("the transistors' figure and the ratio are left out when their record has not settled")
+    bench = load_records().model_bench
+    bench.print_enable({"enable": {"settle": settle, "cpu": 262.9, "points": 92910}, "enable_pred": 116.3e-9})
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert {name for name in lines if name.startswith("den_settle")} == printed
+    assert lines["den_timepoints"] == "92910"
+    if settle:
+        assert float(lines["den_settle_ratio"]) == pytest.approx(116.3 / 115.5, abs=1e-4)
