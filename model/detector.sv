@@ -26,7 +26,7 @@ module detector import azo_model_pkg::*; #(
   logic enabled;
   event moved;
 
-  // Read the input reflection, the transfer curve and the output filter
+  // Read the input reflection, the transfer curve, the output filter and the turn-on
   initial begin
     s11_re = param(PARAMS, $sformatf("det%0d_s11_re", PAIR));
     s11_im = param(PARAMS, $sformatf("det%0d_s11_im", PAIR));
