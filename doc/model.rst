@@ -13,6 +13,19 @@ through its path resistance. Each block passes a new outgoing wave on after 1 fs
 only when it has moved by more than 1e-12, so the network relaxes to its steady state
 and then schedules nothing.
 
+The detectors take far longer to turn on than their filter. When det_en rises, the
+transistors charge the base feeds from dref, and the pairs hardly move for the first
+60 ns and take 90 ns or more to settle to 1 %. The model therefore moves each pair's
+outputs away from VDD by a share of their swing, taken from a short table against the
+time since det_en rose. The table comes from a block run that steps det_en on the test
+path with the tone at -10 dBm into the matched load at com, once with sw_test high and
+once low, and each pair's share is the mean of the two states. Straight lines between
+its points stay within 0.1 % of the transistors' curve, or within 0.2 ns of it in time,
+and its last point is the settled output. A det_en that falls takes the swing back
+through the output filter, and a rise during that decay resumes the table at the share
+already reached. A det_en that is high at time 0 rises at time 0, so a testbench that
+reads the pairs at once must first wait out the table.
+
 The parameters are read at time 0 from a file of ``name value`` lines. The model bench
 (``bench/model.py``) writes one a corner from its own block runs at that corner, so the
 model and the transistors share no fitted number. ``model/params_tt.txt`` is the file
@@ -80,6 +93,10 @@ port J, each with a real (_re) and an imaginary (_im) part. K is the pair (3 to 
      - swept level from 50 ohm (dBm), pair reading and dummy output (V)
    * - detK_tau_ns
      - time constant of the output filter, from the block run's 1% settling after a tone step
+   * - det_on_points, det_on_ns_N
+     - points of the turn-on table, and their times after det_en rises (ns)
+   * - detK_on_N
+     - pair K's share of its settled swing from VDD at each of those times
    * - mux_r_on_ohm, det_r_out_ohm
      - path from a pair's output to its pin, and the output's own part
    * - pin_c_pf, tester_r_ohm
@@ -90,7 +107,7 @@ port J, each with a real (_re) and an imaginary (_im) part. K is the pair (3 to 
 Records
 -------
 
-These records come from make model on commit 0c3d47c. The Gamma errors come from the model alone, with parameters from the model bench's block runs at each corner on the schematic with the extracted switch and detector cores. The detector linearity is those block runs' own sweep, and the transistors' CPU is the same bench's fifteen-load run.
+These records come from the model bench at each corner (signoff sim signoff/azo.toml model --corner CORNER -j 1), at tt on commit f9dae83, at slow_hot on commit 192f5e1 and at slow_cold and fast_cold on commit e88f4a0, which differ only in how an unsettled det_en record is refused and in comments. The Gamma errors come from the model alone, with parameters from the model bench's block runs at each corner on the schematic with the extracted switch and detector cores. The detector linearity and the turn-on after det_en are those block runs' own, and the transistors' CPU is the same bench's fifteen-load run. Other jobs shared the host's eight cores during these runs. A run of commit ba15f29 at tt on the same host within the hour took 327.5 CPU s for the transistors' fifteen-load run and 0.78 s for the model, so the CPU seconds here do not compare with those of earlier records.
 
 Γ over the Smith chart
 ----------------------
@@ -178,12 +195,57 @@ departure from square law against the lowest level.
      - -217.2590 mV, -2.03 dB
      - -201.1650 mV, -1.92 dB
 
+Turn-on after det_en
+--------------------
+
+Time after det_en rises from which the slowest pair stays within 1 % of its settled
+value, the worse of the test and the reference state. The transistors' figure
+(den_settle_ns) comes from the model bench's det_en block run, and the model's
+(den_settle_pred_ns) from the same step in Icarus. Each record lasts 250 ns after the
+edge, and its settled value is its mean over the last 5 ns. The model bench refuses a
+transistor record whose mean still moves by more than 0.02 % of it over those 5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Transistors (ns)
+     - 115.5
+     - 158.5
+     - 132.6
+     - 91.6
+   * - Model (ns)
+     - 116.3
+     - 159.5
+     - 134.8
+     - 92.5
+   * - Model over transistors
+     - 1.007
+     - 1.006
+     - 1.017
+     - 1.010
+   * - Block run, time points
+     - 92910
+     - 92859
+     - 93072
+     - 92471
+   * - Block run, CPU (s)
+     - 262.9
+     - 301.5
+     - 278.0
+     - 237.8
+
 Speed
 -----
 
 CPU seconds of the fifteen-load run (tone off, sweep, six calibration and nine test
-loads), on the transistors in ngspice and on the model in Icarus (compile and run), as one
-model bench run measured them at each corner.
+loads), on the transistors in ngspice and on the model in Icarus (compile and run, with
+its two det_en steps and its tone step), as one model bench run measured them at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -194,20 +256,20 @@ model bench run measured them at each corner.
      - slow_cold
      - fast_cold
    * - Transistors (s)
-     - 162.2
-     - 142.7
-     - 117.0
-     - 120.8
+     - 281.2
+     - 300.8
+     - 285.7
+     - 242.2
    * - Model (s)
-     - 0.26
-     - 0.52
-     - 0.45
-     - 0.31
+     - 2.26
+     - 1.60
+     - 2.14
+     - 2.71
    * - Ratio
-     - 624
-     - 274
-     - 260
-     - 390
+     - 124
+     - 188
+     - 134
+     - 89
    * - agree_max in that run
      - 0.0021
      - 0.0044

@@ -285,8 +285,8 @@ by `azo_model`. Every RF port carries its incident and reflected waves at
 six-port are S-matrices, each detector is its swept transfer curve and tone-off
 offset behind a first-order filter, and the mux charges the pins through its
 path. After det_en rises, each pair turns on along a short table that a block
-run of the det_en step gives, because the transistors take over 100 ns to charge
-the detectors' base feeds. The model bench (`bench/model.py`) takes every parameter from block runs
+run of the det_en step gives, because the transistors' pairs take 90 ns or more
+to settle while det_en charges the detectors' base feeds. The model bench (`bench/model.py`) takes every parameter from block runs
 at its own corner, runs the transistors' fifteen loads in the same bench, and
 compares the two calibrated readings. `model/params_tt.txt`, which the
 sequencer's testbench reads, is written by that bench at tt. `doc/model.rst`
