@@ -168,7 +168,7 @@ def top_deck(env, vvp, tone_on, counts, pad, rfout_open=False, reference=False):
     ]
     for name in ("sw_test", "det_en", "sel3", "sel4", "sel5", "sel6"):
         lines.append(f"r_{name} {name}_a {name} 50")
-    lines += [".control", "save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) "
+    lines += [".control", "save v(tp_p) v(tp_n) v(ready) v(idx0) v(idx1) v(done) v(ref_on) "
               + " ".join(f"v(xtop.o{p}) v(xtop.o{p}d)" for p in tp.PAIRS) + f" {LNA_IC}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
     if tone_on and not reference:

@@ -657,8 +657,8 @@ Review of the model, the sequencer's flow and the datasheet
 -----------------------------------------------------------
 
 The landed design of commit ba15f29 was read again for its behaviour in real
-use. T1, T2 and T5 are repaired in azo-reflect here. T3 and T4 are open or
-measured as the table says.
+use. T1, T2 and T5 are repaired in azo-reflect, T3 in the model, and T4 is
+measured.
 
 .. list-table::
    :header-rows: 1
@@ -695,9 +695,20 @@ measured as the table says.
      - The model's pairs turn on within their 1.8 ns filter after det_en,
        while on transistors the base feeds charge for 200 ns or more.
      - serious
-     - Not built in this change. The model's det_en step and its reference
-       state are open.
-     - Open.
+     - A block run steps det_en with the tone on in the test state and in
+       the reference state, and the model's pairs follow the mean of the two
+       records as a table of each pair's share of its swing against time.
+       The transistors overshoot near 68 ns at tt and then creep in, which a
+       delay and one time constant cannot follow. The model bench prints
+       den_settle_ns, den_settle_pred_ns and their ratio, which the row
+       model_den_settle holds between 0.9 and 1.1 at the four corners. The
+       reference state's edge comes about 0.5 ns after the test state's, and
+       the mean does not model that gap.
+     - Design runs of the model bench on the extracted cores (branch commits
+       f9dae83 to e88f4a0, doc/model.rst): transistors 115.5, 158.5, 132.6
+       and 91.6 ns to 1 % at tt, slow_hot, slow_cold and fast_cold, the
+       model within 0.7 to 1.7 %. The sequencer's testbench with the new
+       parameters: 0 failures.
    * - T4
      - make transfer moved temperature and supply one at a time.
      - serious
@@ -757,6 +768,16 @@ correction reads eight mismatch samples within 0.049 (s1, and 0.024 at worst on
 the other seven) and the resistor corners within 0.019. It does not correct the cap and HBT corners, ff or ss, or another
 temperature or supply, where it makes the reading worse (0.141 at 85 C with
 1.08 V), because the shunt's resistance follows temperature and VDD.
+
+main runs the whole flow on transistors with the sequencer in co-simulation
+when AZO_REFERENCE=1 (make corners records it at tt): the test and reference
+sequences with the tone off and on, read through the mux and pads, then the LNA
+read with ``bench/characterised_cal.json`` corrected from that reference. In a
+design run at tt before commit it read the LNA 0.0120 from its S11, against
+0.0074 with main's own calibration. Read through the pads, the die's reference
+ratios moved by up to 1.1 % (P4/P3) from the gamma bench's reading at the
+detector outputs on the same die, so the characterised reference is best read
+through the pads as well.
 
 The change was given with the specification alone to a fresh reviewer, who
 tried to break it on the same readings. Its findings and what was done:
@@ -823,7 +844,10 @@ tried to break it on the same readings. Its findings and what was done:
        ref_on, and ref_mode must be steady 3 clk periods before test_req
        rises.
      - tests/test_reference.py: the reference read as the LNA refused. The
-       sequencer's cases belong to its own change.
+       logic bench (61 cases, 3,830 checks, 0 failures in a design run of
+       the merged sequencer and model) checks ref_on at every ready, ref_mode
+       taken 3 periods before test_req and not taken 1 period after it, and a
+       mode change during a sequence in each direction.
    * - R17-7
      - After the correction ff reads 0.204 off, ss 0.179, cap bcs 0.208, cap
        wcs 0.181 and the HBT corners 0.088 to 0.090.
@@ -855,8 +879,9 @@ tried to break it on the same readings. Its findings and what was done:
        fall, the new flops need a reset, and the readout had no tests of a
        bad reference file.
      - minor
-     - The sequencer's change resets every new flop and states 3 clk periods
-       low between requests. The readout tests cover a garbled reference
+     - The sequencer resets every new flop (the reset test checks ref_on),
+       and the datasheet states 3 running clk periods low between requests,
+       which the logic bench runs at exactly that limit. The readout tests cover a garbled reference
        (header, two rows, no tone-off, text, another level, another load),
        another die's reference and a calibration without one.
      - tests/test_reference.py.
