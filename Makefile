@@ -108,9 +108,13 @@ coils: $(EXTRACTED)
 	python3 doc/results.py build/crossings/coils --coils $(COILS) --out doc/crossings.rst --title "Results with other coil Q" \
 	  --source "Figures that rf printed with every coil at the Q of its row, set at 24.125 GHz, at the locked corners slow_hot and fast_cold (make crossings or make coils, with signoff sim crossings/azo_coils.toml -D q=Q) on commit $$(git describe --always --dirty). They come from the schematic with the extracted switch and detector cores. Q = 15 is the product's coil."
 
-# Switch and detector cores, drawn from the kit's cells
+# Switch and detector cores, drawn from the kit's cells. The kit's PCell library writes
+# and removes a file of a fixed name in the temporary folder, so builds side by side (the
+# planted faults' copies) would race for it; each build gets a folder of its own.
 $(GDS) &: layout/core.py
-	klayout -b -r layout/core.py
+	@mkdir -p build/tmp
+	tmp=$$(mktemp -d $$PWD/build/tmp/klayout.XXXXXX) && TMPDIR=$$tmp klayout -b -r layout/core.py; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
 
 # Extract them, and join each drawn device's fingers again
 $(EXTRACTED) &: $(GDS) layout/reduce.py

@@ -434,3 +434,10 @@ A modified extraction refused by signoff
    switch_core, and signoff sim refused it as no extraction of the cell,
    because a behavioural source is no kit device. The trial used a copy of
    the schematic core instead, outside the project.
+
+Two fault builds raced for the kit's temporary file
+   In the CI run of commit 625ea5b the two planted filter faults rebuilt the
+   cores side by side, and one build stopped because the other had removed
+   /tmp/via_stack_code_pre.py, which the kit's PCell library writes and
+   removes under a fixed name. The fault counted as not caught. The layout
+   rule now gives each build its own temporary folder under build/tmp.
