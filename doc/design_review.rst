@@ -740,7 +740,9 @@ they are they read a mismatch sample at tt up to 0.099 off and ff or ss about
 0.3 off. The carried error was first split into its parts, by carrying one part
 of tt's calibration at a time into each die's own calibration. The second
 table tries K_i scaled from a state that the die holds, and the third gives the
-moves of that state.
+moves of that state. make decompose ran on commit 17d8af5, and again on 811f235
+with ``--resume`` for samples 5 to 8 and temperature and supply alone; the gamma
+bench and the circuits are the same in both.
 
 .. include:: decomposition.rst
 
@@ -866,7 +868,7 @@ tried to break it on the same readings. Its findings and what was done:
        run. It must be rerun after any change to the test path, and nothing
        checks that it was. The aim of 0.02 is a stretch row.
      - carry bench: 0.0485, 0.0124, 0.0072 and 0.0053 on samples 1 to 4
-       (design run before commit). make decompose reads samples 5 to 8 within
+       (design run before commit, and the CI run on 3874f31 alike). make decompose reads samples 5 to 8 within
        0.024 with the same correction.
    * - R17-9
      - Single-load residuals accept swapped columns in a nine-load file.
@@ -1030,3 +1032,62 @@ top at tt (design run on the extracted cores of the CI run of commit cd21716)
 and moved a pair's differential output by 4 %, because the kit's
 VBIC subcircuit with self-heating does not scale with m as four devices do, so
 the HBTs stay separate.
+
+The run of ``.ci/run`` on a clean clone of commit 3874f31 with an empty HOME
+took 2,080 s (34.7 minutes) on eight cores and 13,941 CPU seconds (232
+CPU-minutes), by ``/usr/bin/time`` around the whole script. It is over the
+budget of 200 CPU-minutes, which stands in ``signoff/pending`` as ci_budget.
+The spec group took 1,658 s of wall time and the faults 312 s. The same decks
+took 1.7 to 2.1 times the CPU a time point of the run on a1a5619 on this host
+(main 1.74, psrr 1.74, gamma 1.90, settle 2.13), and this change adds the
+model's det_en records (two states of 250 ns, about 46,000 points each) and the
+carry bench. The bench figures, summed over the runs of the spec group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time points a run
+     - CPU s in all
+   * - main
+     - 4 corners
+     - 252,759 to 254,234
+     - 5,014
+   * - psrr
+     - 32 (8 samples at 4 corners)
+     - 28,296 to 28,660
+     - 4,055 (analysis time)
+   * - model
+     - 4 corners
+     - 187,538 to 188,271, of them 92,471 to 93,072 for the det_en records
+     - 2,034
+   * - gamma
+     - 4 corners
+     - 73,727 to 73,981
+     - 1,092
+   * - settle
+     - 4 corners
+     - 28,754 to 28,774
+     - 459 (analysis time)
+   * - carry
+     - 4 samples at tt
+     - 33,818 to 33,882
+     - 435
+   * - idd
+     - tt
+     - 10,031
+     - 86 (analysis time)
+   * - rf
+     - 4 corners
+     - small-signal only
+     - 12
+   * - logic, flow and the faults
+     - as listed above
+     - 61 cases; 138 cells; as the benches
+     - not counted apart
+
+main and psrr are 60 % of the total. Neither is cut in this change: main's
+tone-on pass holds the sequence itself at 8 points a tone period, and psrr's
+samples are locked. A machine with two cores at this host's speed would take
+about 116 minutes, against CI's stop at 120.

@@ -36,7 +36,7 @@ applied.
 
 ## Results
 
-These figures come from the run of `.ci/run` on a clean clone of commit a1a5619
+These figures come from the run of `.ci/run` on a clean clone of commit 3874f31
 with an empty HOME, at the four locked corners. Every bench simulates the switch
 and detector array from their extracted layouts (capacitance only, reduced as
 described under Drawn core) and every other block from its schematic. The Source
@@ -44,14 +44,13 @@ column says which extracted core a row's bench includes, and marks the figures
 that come from the real-number model. psrr and the ripple share are the worst of
 8 fixed-seed mismatch samples at each corner. The full list of what is not met or
 not built is in `signoff/pending`, and `doc/corners.rst` and `doc/core.rst` hold
-every figure that each bench printed in that run. The run took 18.4 minutes on
-eight cores and 119 CPU-minutes (`doc/design_review.rst` has the time table).
-Every judged figure is the same as in the runs on commits 302b217, 74b2ff3 and
-878c794, which took 14.0 to 14.9 minutes and 91 to 98 CPU-minutes; the same
-decks took about 30 % more CPU a time point on this host. A second run on a clean
-clone of commit 3c0e374, which changes only documents, the pending list's wording
-and the transfer record's generator, printed the same figures in 17.1 minutes and
-109 CPU-minutes.
+every figure that each bench printed in the earlier run on commit a1a5619 (`make
+corners` was not run again). The run took 34.7 minutes on eight cores and 232
+CPU-minutes (`doc/design_review.rst` has the time table), over the project's
+budget of 200 CPU-minutes (ci_budget in `signoff/pending`): the same decks took
+1.7 to 2.1 times the CPU a time point of the run on a1a5619 (18.4 minutes and
+119 CPU-minutes), and the model's det_en records and the carry bench are new.
+Every figure that both runs judged is the same.
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -77,6 +76,8 @@ and the transfer record's generator, printed the same figures in 17.1 minutes an
 | Gamma read through the whole top, error | at most 0.05 | extracted cores | 0.0074 | 0.0072 | 0.0076 | 0.0075 |
 | LNA current in test mode (mA) | | extracted cores | 6.09 | 5.69 | 5.92 | 6.58 |
 | Model against the transistors, calibrated Gamma apart | at most 0.02 | model and extracted cores | 0.0021 | 0.0044 | 0.0038 | 0.0053 |
+| Detector turn-on after det_en to 1 %, transistors and model (ns) | model over transistors 0.9 to 1.1 (own row) | model and extracted detectors | 115.5 and 116.3 | 158.5 and 159.5 | 132.6 and 134.8 | 91.6 and 92.5 |
+| Gamma read with the characterised calibration, corrected from the die's reference state, worst of 4 samples | at most 0.05 (own row), aim 0.02 | extracted cores | 0.0485 | | | |
 | Detector filter time constant, from the model's block run (ns) | | extracted detectors | 1.78 | 2.15 | 2.08 | 1.45 |
 | Detector settling to 1% predicted by the model (ns) | at most 20 at slow_hot (own row) | model | 8.2 | 10.0 | 9.7 | 6.7 |
 | Switch loss, test to com, 24.125 GHz (dB) | at most 1.5 (own row) | extracted switch | 1.04 | 1.32 | 1.14 | 0.88 |
@@ -89,13 +90,13 @@ netlist, at no corner of the table above.
 
 | Figure | Limit | Source | Result |
 |---|---|---|---|
-| Failures of the self-checking testbench, 27 cases | 0 | RTL with the model at tt | 0 |
+| Failures of the self-checking testbench, 61 cases | 0 | RTL with the model at tt | 0 |
 | Unknown outputs after reset | 0 | RTL | 0 |
-| Setup and hold slack, slow Liberty, 5 % derate (ns) | at least 0 | routed netlist | 2.63 and 0.39 |
-| Setup and hold slack, fast Liberty, 5 % derate (ns) | at least 0 | routed netlist | 2.85 and 0.13 |
+| Setup and hold slack, slow Liberty, 5 % derate (ns) | at least 0 | routed netlist | 2.63 and 0.48 |
+| Setup and hold slack, fast Liberty, 5 % derate (ns) | at least 0 | routed netlist | 2.85 and 0.17 |
 | Violations in the routed sequencer | 0 | routed netlist | 0 |
 
-The sequencer routes as 105 cells on a 136 by 139 um die. The planted faults
+The sequencer routes as 138 cells on a 136 by 139 um die. The planted faults
 were caught in the same run: the bias reference at Nx = 4 by the gain row, a
 detector filter capacitor drawn ten times too large by the settling row and by
 the model's predicted settling, and ready raised one cycle early by the
@@ -133,15 +134,17 @@ residual check let through every such reading but those at ss.
 Every die now also reads a reference state that it holds, the switch with sw_test
 low and the detectors on, and `azo-reflect gamma --ref` scales each K_i of the
 characterised die by that die's reference ratios. `make decompose` split the
-carried error into its parts and tried the correction
-(`doc/decomposition.rst`, design runs on the schematic with the extracted cores).
+carried error into its parts and tried the correction (`doc/decomposition.rst`,
+runs on commit 17d8af5 and, for samples 5 to 8 and temperature and supply alone,
+on 811f235 with `--resume`, whose gamma bench and circuits are the same; on the
+schematic with the extracted cores).
 It reads eight mismatch samples within 0.049 (0.005 to 0.049) and the resistor
 and MOS corners within 0.019, but the cap and HBT corners, ff and ss move the
 six-port's q_i and stay 0.09 to 0.21 off, and no check refuses those readings.
 A die read at another temperature or supply than the characterised die's is
-refused. The carry bench holds the corrected
-reading at tt and on four samples in CI (row carried_gamma), and the rest is in
-`signoff/pending` as carried_calibration.
+refused. The carry bench holds the corrected reading at tt and on four samples
+in CI (row carried_gamma), and the rest is in `signoff/pending` as
+carried_calibration.
 
 The kit has no inductor model, and `ip/coil.spice` sets each coil's series loss
 for Q = 15 at 24.125 GHz. With every coil at Q = 10 and at Q = 20 instead, rf met
@@ -282,7 +285,7 @@ later.
 
 | Step | Length (cycles) | Outputs |
 |---|---|---|
-| Request taken | | sw_test and det_en rise together, sel selects pair 3 |
+| Request taken | | sw_test (low in the reference mode) and det_en rise together, sel selects pair 3 |
 | Settling | SETTLE = 10 | pair 3 charges the pins |
 | Each pair 3, 4, 5, 6 | STEP = 8 | sel selects the pair |
 | Its reading | DWELL = 1 | ready is high, idx names the pair |
@@ -319,9 +322,10 @@ six-port are S-matrices, each detector is its swept transfer curve and tone-off
 offset behind a first-order filter, and the mux charges the pins through its
 path. After det_en rises, each pair turns on along a short table that a block
 run of the det_en step gives, because the transistors' pairs take 90 ns or more
-to settle while det_en charges the detectors' base feeds. The model bench (`bench/model.py`) takes every parameter from block runs
-at its own corner, runs the transistors' fifteen loads in the same bench, and
-compares the two calibrated readings. `model/params_tt.txt`, which the
+to settle while det_en charges the detectors' base feeds. The model bench
+(`bench/model.py`) takes every parameter from block runs at its own corner, runs
+the transistors' fifteen loads in the same bench, and compares the two
+calibrated readings. `model/params_tt.txt`, which the
 sequencer's testbench reads, is written by that bench at tt. `doc/model.rst`
 describes the ports and parameters and holds the records of `make model`.
 
