@@ -221,14 +221,6 @@ def one_load_file(text, load, order=(3, 4, 5, 6), idx=None):
     return "\n".join(out) + "\n"
 
 
-@pytest.fixture(scope="module")
-def tt_cal(tmp_path_factory):
-    path = tmp_path_factory.mktemp("tt") / "cal.json"
-    assert cli.main(["cal", "--loads", str(BENCH / "cal6.csv"), "--det", str(CASES / "tt_cal.csv"),
-                     "--out", str(path)]) == 0
-    return str(path)
-
-
 def test_one_load_without_idx_refused(tt_cal, tmp_path):
     print("a one-load file at tt without idx has no order check, so it is refused")
     text = (CASES / "tt_test9.csv").read_text()

@@ -22,24 +22,16 @@ def reorder(text, order):
     return "\n".join(out) + "\n"
 
 
-@pytest.fixture(scope="module")
-def cal(tmp_path_factory):
-    path = tmp_path_factory.mktemp("tt") / "cal.json"
-    assert cli.main(["cal", "--loads", str(BENCH / "cal6.csv"), "--det", str(CASES / "tt_cal.csv"),
-                     "--out", str(path)]) == 0
-    return str(path)
-
-
-def test_tt_readings_in_order(cal):
+def test_tt_readings_in_order(tt_cal):
     print("nine tt test loads in the wired order")
-    results = cli.measure(cal, str(CASES / "tt_test9.csv"), str(BENCH / "test9.csv"))
+    results = cli.measure(tt_cal, str(CASES / "tt_test9.csv"), str(BENCH / "test9.csv"))
     assert max(r["err"] for r in results) < 0.05
 
 
 @pytest.mark.parametrize("order", [o for o in itertools.permutations((4, 5, 6)) if o != (4, 5, 6)])
-def test_tt_readings_in_wrong_order_refused(cal, tmp_path, order):
+def test_tt_readings_in_wrong_order_refused(tt_cal, tmp_path, order):
     print(f"tt test loads with columns read as {order}")
     path = tmp_path / "test9.csv"
     path.write_text(reorder((CASES / "tt_test9.csv").read_text(), (3, *order)))
     with pytest.raises(ReadingError):
-        cli.measure(cal, str(path))
+        cli.measure(tt_cal, str(path))
