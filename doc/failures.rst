@@ -441,3 +441,17 @@ Two fault builds raced for the kit's temporary file
    /tmp/via_stack_code_pre.py, which the kit's PCell library writes and
    removes under a fixed name. The fault counted as not caught. The layout
    rule now gives each build its own temporary folder under build/tmp.
+
+Route slowed by the new pins
+   With ref_mode and ref_on added, the flow placed clk on the left edge
+   0.10 um from a VDD via stack on Metal3, and the detailed router spent
+   7.6 minutes of a 9.8-minute flow on that one spacing fault, close to the
+   bench's 10-minute time-out. The pins now go on the top and bottom edges
+   only (PLACE_PINS_ARGS in flow/config.mk), and the flow took 2.8 minutes with
+   the same slacks met and no violation.
+
+main measured a vector it had not saved
+   main's new check of ref_on at each ready first failed in a design run at
+   tt with "no such vector as v(ref_on)", because the deck saves only the
+   vectors that it names. ref_on is now in the save list. The run had read no
+   figure, so nothing wrong was recorded.
