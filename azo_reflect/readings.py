@@ -17,9 +17,14 @@ DIE_COLUMN = "die"
 VOLT_LIMIT = 2.0
 
 # Accuracy of one recorded pair reading that the solver's error budget assumes, after the
-# tester's averaging over its aperture. Repeated readings of one state are averaged, and two
-# repeats farther apart than twice this cannot both be within it.
+# tester's averaging over its aperture
 METER_ACCURACY = 2e-6
+
+# rms difference of two back-to-back 1 ms readings of one pair from the die's own noise, at
+# the worst corner (slow_hot, 0.97 uV in the noise bench). Repeats of one state are averaged,
+# and repeats farther apart than the meter's span and four of these are not believed.
+DIE_NOISE = 1e-6
+REPEAT_SPREAD = 2 * METER_ACCURACY + 4 * DIE_NOISE
 
 
 class ReadingError(ValueError):
@@ -152,11 +157,12 @@ def _average(rows, path):
         for n, port in enumerate(PORTS):
             values = [r.volts[n] for r in group]
             spread = max(values) - min(values)
-            if spread > 2 * METER_ACCURACY:
+            if spread > REPEAT_SPREAD:
                 raise ReadingError(
                     f"{path}: load {load} at tone {'off' if tone_dbm is None else f'{tone_dbm:g} dBm'}: "
-                    f"its {len(group)} repeats of v{port} spread over {spread * 1e6:.1f} uV, more than twice the "
-                    f"meter accuracy of {METER_ACCURACY * 1e6:g} uV, so the readings are not believed"
+                    f"its {len(group)} repeats of v{port} spread over {spread * 1e6:.1f} uV, more than the "
+                    f"{REPEAT_SPREAD * 1e6:g} uV that the meter's accuracy and the die's own noise allow, "
+                    "so the readings are not believed"
                 )
         volts = tuple(sum(r.volts[n] for r in group) / len(group) for n in range(len(PORTS)))
         first = group[0]

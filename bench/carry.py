@@ -9,8 +9,11 @@ import subprocess
 import sys
 import zlib
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gamma as gamma_bench  # noqa: E402
+import reading_noise as rn  # noqa: E402
 import testpath as tp  # noqa: E402
 
 sys.path.insert(0, tp.ROOT)
@@ -18,10 +21,18 @@ from azo_reflect.readings import METER_ACCURACY  # noqa: E402
 
 CHARACTERISED = "bench/characterised_cal.json"
 
-# Meter error: each state is read REPEATS times, each reading within METER_ACCURACY of the
-# pair's settled value, over TRIALS seeded draws of the die
-REPEATS = 2
+# Meter error and the die's own noise: each state is read REPEATS times, each reading within
+# METER_ACCURACY of the pair's settled value and moved by the pair's noise at its time in the
+# sort flow, over TRIALS seeded draws of the die
+REPEATS = rn.READS
 TRIALS = 50
+
+# Readings of one pair in the sort flow (reading_noise.sort_starts) that the carry file holds:
+# the tone-off test pass, whose first reading is the one the others are drawn against, the
+# tone-on reference pass, and a load's own tone-on test pass
+OFF_READS = (0, 1)
+REFERENCE_READS = (6, 7)
+LOAD_READS = (4, 5)
 
 
 def azo_reflect(*args):
@@ -46,16 +57,58 @@ def meter_seed(die, trial):
     return zlib.crc32(f"{die} {trial}".encode())
 
 
-def with_meter(source, target, seed, accuracy=METER_ACCURACY, repeats=REPEATS):
-    """A copy of a reading file with each row read `repeats` times, each off by a seeded error."""
+def noise_deck(env, path):
+    """The carry deck's test path in test mode with the tone off, one pair on the mux after another."""
+    vdd = float(env["vdd"])
+    lines = ["* azo carry: noise of each pair at the mux outputs, tone off",
+             f".include {env['header']}", f".include {env['netlist']}", *tp.wrappers()]
+    lines += tp.test_path()
+    lines += ["* supply", "vdd vdd 0 {vdd}"]
+    # ngspice's noise analysis needs an AC magnitude on its input source
+    lines += [("vtone tsrc 0 dc 0 ac 1" if line.startswith("vtone ") else line)
+              for line in tp.bench_sources(tp.POINTS, controls={"swt": 1, "den": 1})]
+    lines.append(".control")
+    for pair in rn.PAIRS:
+        lines += [f"alter vc_sel{other} = {vdd if other == pair else 0.0:g}" for other in rn.PAIRS]
+        lines += rn.noise_commands(pair, os.path.join(os.path.dirname(path), f"spectrum{pair}.dat"))
+    lines += [".endc", ".end"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def noise_of_rows(matrices, loads, rng):
+    """The die's own noise on every reading of the carry file, by (load, repeat) and pair.
+
+    The tone-off row and the reference row are drawn once; each load's tone-on readings are
+    drawn beside them, as the sort flow would read that load on a die of its own.
+    """
+    given = list(OFF_READS[1:] + REFERENCE_READS)
+    noise = {}
+    for pair, matrix in matrices.items():
+        shared = rn.draws(matrix[np.ix_(given, given)], 1, rng)[0]
+        values = {("off", 0): 0.0, ("off", 1): shared[0], (gamma_bench.REFERENCE, 0): shared[1],
+                  (gamma_bench.REFERENCE, 1): shared[2]}
+        for load in loads:
+            own = rn.conditional_draws(matrix, given, list(LOAD_READS), shared, 1, rng)[0]
+            values[(load, 0)], values[(load, 1)] = own
+        for key, value in values.items():
+            noise.setdefault(key, {})[pair] = value
+    return noise
+
+
+def with_meter(source, target, seed, accuracy=METER_ACCURACY, repeats=REPEATS, noise=None):
+    """A copy of a reading file with each row read `repeats` times, each off by a seeded meter
+    error and, when given, by the die's own noise on that reading."""
     draw = random.Random(seed)
     with open(source) as handle:
         lines = handle.read().splitlines()
     out = [lines[0]]
     for line in lines[1:]:
         cells = line.split(",")
-        for _ in range(repeats):
-            noisy = [f"{float(v) + draw.uniform(-accuracy, accuracy):.9g}" for v in cells[2:6]]
+        for repeat in range(repeats):
+            moved = noise[(cells[0], repeat)] if noise else {}
+            noisy = [f"{float(v) + draw.uniform(-accuracy, accuracy) + moved.get(pair, 0.0):.9g}"
+                     for pair, v in zip(rn.PAIRS, cells[2:6])]
             out.append(",".join(cells[:2] + noisy + cells[6:]))
     with open(target, "w") as handle:
         handle.write("\n".join(out) + "\n")
@@ -102,11 +155,25 @@ def main():
     with open(os.path.join(work, "carried9.csv"), "w") as handle:
         handle.write(corrected)
 
-    # read it again through a meter of the stated accuracy, over seeded draws
+    # take each pair's noise at the mux outputs, weighed by the sort flow's timing
+    noise_path = os.path.join(work, "noise.sp")
+    noise_deck(env, noise_path)
+    _, noise_cpu = tp.run_ngspice(noise_path, os.path.join(work, "noise.log"))
+    cpu += noise_cpu
+    matrices = {}
+    for pair in rn.PAIRS:
+        freq, density = rn.read_spectrum(os.path.join(work, f"spectrum{pair}.dat"))
+        matrices[pair] = rn.covariance(freq, density, rn.sort_starts(pair))
+        tp.say(f"pair {pair}: tone-off to tone-on readings differ by "
+               f"{rn.difference_rms(freq, density, 2 * rn.PASS_TIME) * 1e6:.2f} uV rms from the die's own noise")
+
+    # read it again through a meter of the stated accuracy, with the die's noise, over seeded draws
     meter_errors, meter_refused = [], 0
     noisy = os.path.join(work, "die_meter.csv")
     for trial in range(TRIALS):
-        with_meter(die_csv, noisy, meter_seed(die, trial))
+        rng = np.random.default_rng(meter_seed(die, trial))
+        noise = noise_of_rows(matrices, list(test_loads), rng)
+        with_meter(die_csv, noisy, meter_seed(die, trial), noise=noise)
         table, reason = azo_reflect("gamma", "--cal", CHARACTERISED, "--det", noisy, *condition,
                                     "--loads", "bench/test9.csv")
         if table is None:
@@ -116,7 +183,7 @@ def main():
         meter_errors.append(worst_error(table))
     if not meter_errors:
         raise SystemExit(f"carry: every one of {TRIALS} meter draws was refused")
-    tp.say(f"meter of +-{METER_ACCURACY * 1e6:g} uV, {REPEATS} readings a state: worst error over "
+    tp.say(f"meter of +-{METER_ACCURACY * 1e6:g} uV and the die's noise, {REPEATS} readings a state: worst error over "
            f"{len(meter_errors)} draws {max(meter_errors):.4f}, {meter_refused} refused")
 
     for line in figures(as_is, corrected, meter_errors, meter_refused, sum(r["points"] for r in rows), cpu):

@@ -18,6 +18,9 @@ POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 
+# The detector's caps sit this far above the band of its emitter resistor and load
+LIFT = 26.0
+
 
 class Sheet:
     """A top cell with its own drawing helpers, in um."""
@@ -278,9 +281,9 @@ def quad(sheet, kit_cells):
     sheet.via(-12.5, 0.5, 2, 3)
     sheet.via(-1.0, -4.05, 3, 4)
     sheet.via(-1.0, 4.95, 3, 4)
-    sheet.wire(3, [(-7.2, -9.0), (-7.2, 86.2)], 0.4)
-    sheet.wire(3, [(-12.5, 0.5), (-12.5, 63.0)], 0.4)
-    sheet.wire(3, [(-1.0, -4.05), (-1.0, 30.0)], 0.4)
+    sheet.wire(3, [(-7.2, -9.0), (-7.2, 86.2 + LIFT)], 0.4)
+    sheet.wire(3, [(-12.5, 0.5), (-12.5, 63.0 + LIFT)], 0.4)
+    sheet.wire(3, [(-1.0, -4.05), (-1.0, 30.0 + LIFT)], 0.4)
 
 
 def resistor(sheet, kit_cells, x, y, width, length):
@@ -300,12 +303,12 @@ def half(sheet, kit_cells, names, lit):
 
     # Place the base feed: Rb from b to g, Rg from idet to g
     rb_bottom, rb_top = resistor(sheet, kit_cells, -14.5, 20, 1, 4.55)
-    rg_bottom, rg_top = resistor(sheet, kit_cells, -18.5, 20, 0.5, 3.7)
+    rg_bottom, rg_top = resistor(sheet, kit_cells, -20, 20, 2, 0.5)
     sheet.wire(1, [(rb_bottom[0], rb_bottom[1]), (-12.5, rb_bottom[1])], 0.3)
     sheet.via(-12.5, rb_bottom[1], 1, 3)
     sheet.wire(1, [rg_top, (-16, rg_top[1]), (-16, rb_top[1]), rb_top], 0.3)
     sheet.via(-16, rb_top[1], 1, 3)
-    sheet.wire(3, [(-16, rb_top[1]), (-16, 30.0)], 0.4)
+    sheet.wire(3, [(-16, rb_top[1]), (-16, 30.0 + LIFT)], 0.4)
     sheet.via(rg_bottom[0], rg_bottom[1], 1, 3)
     sheet.wire(3, [rg_bottom, (rg_bottom[0], buses["idet"])], 0.4)
     sheet.via(rg_bottom[0], buses["idet"], 3, 4)
@@ -322,73 +325,76 @@ def half(sheet, kit_cells, names, lit):
     sheet.via(-7.2, bars[0][2], 2, 3)
     sheet.wire(2, [(bars[1][1], bars[1][2]), (4.0, bars[1][2])], 0.4)
     sheet.via(4.0, bars[1][2], 2, 3)
-    sheet.wire(3, [(4.0, 19.72), (4.0, 84.1)], 0.4)
+    sheet.wire(3, [(4.0, 19.72), (4.0, 84.1 + LIFT)], 0.4)
 
     # Tie the substrate above the cascode up to the vss plates
     sheet.place(kit_cells.pcell("ptap1", w="6u", l="0.6u"), -10.0, 29.7)
     sheet.via(-6.0, 30.0, 1, 5)
-    sheet.box(METALS[4], -6.5, 29.6, -5.5, 34.0)
+    sheet.box(METALS[4], -6.5, 29.6, -5.5, 34.0 + LIFT)
 
-    # Place the emitter resistor, the load and the output filter resistor
-    re_bottom, re_top = resistor(sheet, kit_cells, 0.5, 20, 1, 1)
-    sheet.wire(1, [(-1.0, re_bottom[1]), re_bottom], 0.3)
+    # Place the emitter resistor above the devices, taken to vss on Metal5
+    re_bottom, re_top = resistor(sheet, kit_cells, 0.5, 36, 10, 12.35)
+    sheet.wire(1, [(-1.0, re_bottom[1]), re_bottom], 0.4)
     sheet.via(-1.0, re_bottom[1], 1, 3)
-    sheet.via(re_top[0], re_top[1], 1, 3)
-    sheet.wire(3, [re_top, (re_top[0], buses["vss"])], 0.4)
-    sheet.via(re_top[0], buses["vss"], 3, 4)
-    rd_bottom, rd_top = resistor(sheet, kit_cells, 5.5, 19, 2, 14)
-    sheet.via(rd_bottom[0], rd_bottom[1], 1, 3)
-    sheet.wire(3, [rd_bottom, (rd_bottom[0], buses["vdd"])], 0.4)
-    sheet.via(rd_bottom[0], buses["vdd"], 3, 4)
-    sheet.wire(1, [(4.0, rd_top[1]), rd_top], 0.3)
-    sheet.via(4.0, rd_top[1], 1, 3)
+    sheet.via(re_top[0], re_top[1], 1, 5)
+    sheet.box(METALS[4], re_top[0] - 0.5, re_top[1] - 0.5, 31.0, re_top[1] + 0.5)
+
+    # Place the load's two halves beside it, joined at the top
+    rd_d, rd_join = resistor(sheet, kit_cells, 13.5, 35.5, 6, 21.09)
+    rd_vdd, rd_join2 = resistor(sheet, kit_cells, 21.5, 35.5, 6, 21.09)
+    sheet.wire(1, [rd_join, rd_join2], 0.4)
+    sheet.via(rd_d[0], rd_d[1], 1, 2)
+    sheet.wire(2, [rd_d, (4.0, rd_d[1])], 0.4)
+    sheet.via(4.0, rd_d[1], 2, 3)
+    sheet.via(rd_vdd[0], rd_vdd[1], 1, 3)
+    sheet.wire(3, [rd_vdd, (rd_vdd[0], buses["vdd"])], 0.4)
+    sheet.via(rd_vdd[0], buses["vdd"], 3, 4)
+
+    # Place the output filter resistor
     ro_bottom, ro_top = resistor(sheet, kit_cells, 9, 20, 2, 1.28)
     sheet.via(ro_bottom[0], ro_bottom[1], 1, 2)
     sheet.wire(2, [ro_bottom, (4.0, ro_bottom[1])], 0.4)
     sheet.via(4.0, ro_bottom[1], 2, 3)
     sheet.wire(1, [ro_top, (12.0, ro_top[1])], 0.3)
     sheet.via(12.0, ro_top[1], 1, 3)
-    sheet.wire(3, [(12.0, ro_top[1]), (12.0, 88.2)], 0.4)
+    sheet.wire(3, [(12.0, ro_top[1]), (12.0, 88.2 + LIFT)], 0.4)
 
     # Place the caps: Cg and Ce next to the devices, Cin, Co, Cd and Cc above
-    island = capacitor(sheet, kit_cells, -29, 34, 25.8, "down")
+    island = capacitor(sheet, kit_cells, -29, 34 + LIFT, 25.8, "down")
     sheet.wire(4, [(island.x, island.y), (-16, island.y)], 0.6)
     sheet.via(-16, island.y, 3, 4)
-    island = capacitor(sheet, kit_cells, 1, 34, 25.8, "down")
+    island = capacitor(sheet, kit_cells, 1, 34 + LIFT, 25.8, "down")
     sheet.wire(4, [(island.x, island.y), (-1.0, island.y)], 0.6)
     sheet.via(-1.0, island.y, 3, 4)
-    island_in = capacitor(sheet, kit_cells, -31, 66, 5, "up")
-    island = capacitor(sheet, kit_cells, -24, 66, 18.2, "up")
+    island_in = capacitor(sheet, kit_cells, -31, 66 + LIFT, 5, "up")
+    island = capacitor(sheet, kit_cells, -24, 66 + LIFT, 18.2, "up")
     sheet.wire(4, [(island.x, island.y), (12.0, island.y)], 0.6)
     sheet.via(12.0, island.y, 3, 4)
-    island = capacitor(sheet, kit_cells, -3, 66, 14.1, "up")
+    island = capacitor(sheet, kit_cells, -3, 66 + LIFT, 14.1, "up")
     sheet.via(4.0, island.y, 3, 4)
     sheet.wire(4, [(island.x, island.y), (4.0, island.y)], 0.6)
-    island = capacitor(sheet, kit_cells, 14, 66, 14.1, "up", reach=5.5)
+    island = capacitor(sheet, kit_cells, 14, 66 + LIFT, 14.1, "up", reach=5.5)
     sheet.wire(4, [(island.x, island.y), (-7.2, island.y)], 0.6)
     sheet.via(-7.2, island.y, 3, 4)
 
     # Join Cin's bottom plate to b
-    sheet.box(METALS[4], -29, 62.8, -28, 66)
-    sheet.via(-28.5, 63.0, 4, 5)
-    sheet.wire(4, [(-28.5, 63.0), (-12.5, 63.0)], 0.4)
-    sheet.via(-12.5, 63.0, 3, 4)
+    sheet.box(METALS[4], -29, 62.8 + LIFT, -28, 66 + LIFT)
+    sheet.via(-28.5, 63.0 + LIFT, 4, 5)
+    sheet.wire(4, [(-28.5, 63.0 + LIFT), (-12.5, 63.0 + LIFT)], 0.4)
+    sheet.via(-12.5, 63.0 + LIFT, 3, 4)
 
     # Join the other bottom plates on Metal5 and take them down to the vss bus
-    sheet.box(METALS[4], -3.0, 40, 1.0, 54)
-    sheet.box(METALS[4], -5.4, 70, -3.4, 78)
-    sheet.box(METALS[4], 11.5, 70, 13.6, 78)
-    sheet.box(METALS[4], -5.4, 60, -4.2, 66)
-    sheet.box(METALS[4], 27.0, 40, 31.0, 54)
-    sheet.box(METALS[4], 28.3, 70, 31.0, 78)
-    sheet.box(METALS[4], 29.5, 11.6, 31.0, 78)
+    for x1, y1, x2, y2 in ((-3.0, 40, 1.0, 54), (-5.4, 70, -3.4, 78), (11.5, 70, 13.6, 78), (-5.4, 60, -4.2, 66),
+                           (27.0, 40, 31.0, 54), (28.3, 70, 31.0, 78)):
+        sheet.box(METALS[4], x1, y1 + LIFT, x2, y2 + LIFT)
+    sheet.box(METALS[4], 29.5, 11.6, 31.0, 78 + LIFT)
     sheet.via(30.25, buses["vss"], 4, 5)
 
     # Terminate the dummy's input in 50 ohm, or bring the lit one out
     if lit:
         sheet.label(4, names["in"], island_in.x, island_in.y)
     else:
-        rt_bottom, rt_top = resistor(sheet, kit_cells, -31, 78, 10, 1.66)
+        rt_bottom, rt_top = resistor(sheet, kit_cells, -31, 78 + LIFT, 10, 1.66)
         sheet.via(island_in.x, island_in.y, 1, 4)
         sheet.wire(1, [(island_in.x, island_in.y), (island_in.x, rt_bottom[1])], 0.4)
         sheet.via(-24.4, rt_top[1], 1, 5)

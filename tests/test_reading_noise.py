@@ -118,3 +118,16 @@ def test_levels_need_every_pair():
     with pytest.raises(SystemExit, match="pairs"):
         noise.levels(text)
     assert noise.levels(text + "noise_op pair6 0.851 0.85\n")[6] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("rms_uv, low, high", [(0.0, 0, 0), (1.0, 0, 2), (4.0, 40, 90), (10.0, 95, 100)])
+def test_die_files_refused(tmp_path, rms_uv, low, high):
+    print(f"die files whose repeats differ by {rms_uv} uV rms of white noise, read by azo-reflect's reader")
+    density = np.full_like(FREQ, rms_uv * 1e-6 * math.sqrt(rn.APERTURE))
+    matrix = rn.covariance(FREQ, density, rn.sort_starts(3))
+    matrices = {pair: matrix for pair in rn.PAIRS}
+    base = {pair: 0.001 * pair for pair in rn.PAIRS}
+    share, reason = noise.refused_share(str(tmp_path / "die.csv"), base, matrices, np.random.default_rng(3), 2e-6)
+    print(f"{share} % refused")
+    assert low <= share <= high
+    assert (reason is None) == (share == 0)

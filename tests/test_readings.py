@@ -147,21 +147,22 @@ def test_repeats_averaged(tmp_path):
     assert readings.tone_off("lna", "A", False)[0] == pytest.approx(0.0010015, abs=1e-12)
 
 
-@pytest.mark.parametrize("share, accepted", [(1.8, True), (2.2, False)])
-def test_repeats_that_disagree_refused(tmp_path, share, accepted):
-    from azo_reflect.readings import METER_ACCURACY
-    print(f"V4: two repeats {share} meter accuracies apart, against a limit of two")
-    assert METER_ACCURACY == pytest.approx(2e-6)
+@pytest.mark.parametrize("spread_uv, accepted", [(7.6, True), (8.4, False)])
+def test_repeats_that_disagree_refused(tmp_path, spread_uv, accepted):
+    from azo_reflect.readings import DIE_NOISE, METER_ACCURACY, REPEAT_SPREAD
+    print(f"two repeats {spread_uv} uV apart, against the meter's span of 4 uV and four times the die's 1 uV")
+    assert (METER_ACCURACY, DIE_NOISE) == (pytest.approx(2e-6), pytest.approx(1e-6))
+    assert REPEAT_SPREAD == pytest.approx(8e-6)
     header = synth.HEADER_TESTER
     off = "off,,0.001,0.002,0.003,0.004,0,1,2,3,0,0,0,0,A\n"
     first = "lna,-10,-0.005,-0.006,-0.007,-0.004,0,1,2,3,0,0,0,0,A\n"
-    second = f"lna,-10,-0.005,-0.006,{-0.007 + share * METER_ACCURACY:.9f},-0.004,0,1,2,3,0,0,0,0,A\n"
+    second = f"lna,-10,-0.005,-0.006,{-0.007 + spread_uv * 1e-6:.9f},-0.004,0,1,2,3,0,0,0,0,A\n"
     for text in (header + off + first + second, header + off + second + first):
         path = write(tmp_path / "repeats.csv", text)
         if accepted:
             assert read_readings(path).tone_on()[0].repeats == 2
         else:
-            with pytest.raises(ReadingError, match="repeats of v5 spread"):
+            with pytest.raises(ReadingError, match="repeats of v5 spread over 8.4 uV, more than the 8 uV"):
                 read_readings(path)
 
 
