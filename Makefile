@@ -148,7 +148,7 @@ transfer: $(EXTRACTED)
 meter: $(EXTRACTED)
 	$(SIM) carry --corner tt -j 4 --out $(BUILD)/meter; [ $$? -le 1 ]
 	$(PYTHON) transfer/meter.py $(BUILD)/meter/spec/carry --temp 27 --vdd 1.2 --out doc/meter.rst \
-	  --source "These figures come from make meter on commit $$(git describe --always --dirty): the carry bench's readings at tt on four fixed-seed mismatch samples (schematic with the extracted switch and detector cores), read with bench/characterised_cal.json corrected from each die's reference state, each reading moved by a seeded error drawn evenly within the accuracy, $$($(PYTHON) -c 'import sys; sys.path.insert(0, "bench"); import carry; print(carry.TRIALS)') draws a cell. A cell gives the worst error over the nine test loads and the draws that were read."
+	  --source "These figures come from make meter on commit $$(git describe --always --dirty): the carry bench's readings at tt on four fixed-seed mismatch samples (schematic with the extracted switch and detector cores), read with bench/characterised_cal.json corrected from each die's reference state, each reading moved by a seeded error drawn evenly within the accuracy and by the die's own noise, drawn at the reading's time in the datasheet's sort flow from the carry bench's .noise of each pair on that die, $$($(PYTHON) -c 'import sys; sys.path.insert(0, "bench"); import carry; print(carry.TRIALS)') draws a cell. A cell gives the worst error over the nine test loads and the draws that were read."
 
 # The characterised die's calibration that the carry bench reads, from the gamma bench
 # at tt with its reference state kept; rerun after any change to the test path

@@ -27,14 +27,6 @@ CHARACTERISED = "bench/characterised_cal.json"
 REPEATS = rn.READS
 TRIALS = 50
 
-# Readings of one pair in the sort flow (reading_noise.sort_starts) that the carry file holds:
-# the tone-off test pass, whose first reading is the one the others are drawn against, the
-# tone-on reference pass, and a load's own tone-on test pass
-OFF_READS = (0, 1)
-REFERENCE_READS = (6, 7)
-LOAD_READS = (4, 5)
-
-
 def azo_reflect(*args):
     """azo-reflect's table, or None with its reason when it refuses the die."""
     result = subprocess.run([sys.executable, "-m", "azo_reflect", *args], cwd=tp.ROOT,
@@ -76,24 +68,39 @@ def noise_deck(env, path):
         handle.write("\n".join(lines) + "\n")
 
 
-def noise_of_rows(matrices, loads, rng):
+def noise_of_rows(matrices, loads, rng, reads=REPEATS):
     """The die's own noise on every reading of the carry file, by (load, repeat) and pair.
 
-    The tone-off row and the reference row are drawn once; each load's tone-on readings are
-    drawn beside them, as the sort flow would read that load on a die of its own.
+    matrices hold each pair's covariance over reading_noise.sort_starts with `reads`. The
+    tone-off row is the tone-off test pass, whose first reading the others are drawn against,
+    and the reference row the tone-on reference pass; both are drawn once. Each load's
+    tone-on readings are drawn beside them, as the sort flow would read that load on a die
+    of its own.
     """
-    given = list(OFF_READS[1:] + REFERENCE_READS)
+    off = rn.pass_reads(("off", "test"), reads)
+    given = off[1:] + rn.pass_reads(("on", "ref"), reads)
+    wanted = rn.pass_reads(("on", "test"), reads)
     noise = {}
     for pair, matrix in matrices.items():
-        shared = rn.draws(matrix[np.ix_(given, given)], 1, rng)[0]
-        values = {("off", 0): 0.0, ("off", 1): shared[0], (gamma_bench.REFERENCE, 0): shared[1],
-                  (gamma_bench.REFERENCE, 1): shared[2]}
+        shared = rn.draws(matrix[np.ix_(given, given)], 1, rng)[0] if given else np.zeros(0)
+        values = {("off", 0): 0.0}
+        values.update({("off", n + 1): v for n, v in enumerate(shared[:reads - 1])})
+        values.update({(gamma_bench.REFERENCE, n): v for n, v in enumerate(shared[reads - 1:])})
         for load in loads:
-            own = rn.conditional_draws(matrix, given, list(LOAD_READS), shared, 1, rng)[0]
-            values[(load, 0)], values[(load, 1)] = own
+            own = rn.conditional_draws(matrix, given, wanted, shared, 1, rng)[0]
+            values.update({(load, n): v for n, v in enumerate(own)})
         for key, value in values.items():
             noise.setdefault(key, {})[pair] = value
     return noise
+
+
+def pair_noise(work, reads=REPEATS):
+    """Each pair's covariance over the sort flow, from the spectra that this bench wrote."""
+    matrices = {}
+    for pair in rn.PAIRS:
+        freq, density = rn.read_spectrum(os.path.join(work, f"spectrum{pair}.dat"))
+        matrices[pair] = rn.covariance(freq, density, rn.sort_starts(pair, reads))
+    return matrices
 
 
 def with_meter(source, target, seed, accuracy=METER_ACCURACY, repeats=REPEATS, noise=None):
@@ -160,12 +167,11 @@ def main():
     noise_deck(env, noise_path)
     _, noise_cpu = tp.run_ngspice(noise_path, os.path.join(work, "noise.log"))
     cpu += noise_cpu
-    matrices = {}
-    for pair in rn.PAIRS:
-        freq, density = rn.read_spectrum(os.path.join(work, f"spectrum{pair}.dat"))
-        matrices[pair] = rn.covariance(freq, density, rn.sort_starts(pair))
-        tp.say(f"pair {pair}: tone-off to tone-on readings differ by "
-               f"{rn.difference_rms(freq, density, 2 * rn.PASS_TIME) * 1e6:.2f} uV rms from the die's own noise")
+    matrices = pair_noise(work)
+    for pair, matrix in matrices.items():
+        tone_on = rn.pass_reads(("on", "test"))[0]
+        tp.say(f"pair {pair}: tone-off to tone-on readings differ by {matrix[tone_on, tone_on] ** 0.5 * 1e6:.2f} uV "
+               "rms from the die's own noise")
 
     # read it again through a meter of the stated accuracy, with the die's noise, over seeded draws
     meter_errors, meter_refused = [], 0

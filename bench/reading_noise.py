@@ -124,11 +124,18 @@ def difference_rms(freq, density, spacing, aperture=APERTURE):
     return math.sqrt(matrix[1, 1])
 
 
-def sort_starts(pair):
-    """Start times of a pair's readings in the sort flow, in the order of PASSES, READS each."""
+def sort_starts(pair, reads=READS):
+    """Start times of a pair's readings in the sort flow, in the order of PASSES, `reads` each."""
     position = PAIRS.index(pair)
-    return [index * PASS_TIME + (position * READS + read) * APERTURE
-            for index in range(len(PASSES)) for read in range(READS)]
+    length = len(PAIRS) * reads * APERTURE
+    return [index * length + (position * reads + read) * APERTURE
+            for index in range(len(PASSES)) for read in range(reads)]
+
+
+def pass_reads(state, reads=READS):
+    """Indices in sort_starts of the readings of one pass, such as ("on", "test")."""
+    first = PASSES.index(state) * reads
+    return list(range(first, first + reads))
 
 
 def draws(matrix, count, rng):

@@ -81,3 +81,18 @@ def test_child_figure_lines_not_forwarded(capsys):
     figure = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]", re.M)
     assert not figure.search(err)
     assert "0.0236" in err and "correction: applied" in err
+
+
+@pytest.mark.parametrize("reads", [1, 2, 4])
+def test_die_noise_on_every_reading(reads):
+    import numpy as np
+    import reading_noise as rn
+    print(f"{reads} readings a state: every row of the carry file gets the die's noise on every pair")
+    freq = np.geomspace(1e-2, 1e7, 91)
+    matrices = {pair: rn.covariance(freq, np.sqrt(1e-12 / freq), rn.sort_starts(pair, reads)) for pair in rn.PAIRS}
+    noise = carry.noise_of_rows(matrices, ["t1", "t2"], np.random.default_rng(5), reads)
+    expected = {(load, n) for load in ("off", "ref", "t1", "t2") for n in range(reads)}
+    assert set(noise) == expected
+    assert all(set(values) == set(rn.PAIRS) for values in noise.values())
+    assert all(value == 0.0 for value in noise[("off", 0)].values())
+    assert 0 < abs(noise[("t1", 0)][3]) < 20e-6 and noise[("t1", 0)][3] != noise[("t2", 0)][3]

@@ -7,13 +7,15 @@ import os
 import sys
 import tempfile
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import carry as carry_bench  # noqa: E402
 from azo_reflect import cli  # noqa: E402
-from azo_reflect.readings import METER_ACCURACY, ReadingError, read_loads  # noqa: E402
+from azo_reflect.readings import METER_ACCURACY, REPEAT_SPREAD, ReadingError, read_loads  # noqa: E402
 
 ACCURACIES_UV = [0, 2, 5, 10, 20]
 REPEATS = [1, 2, 4]
@@ -39,7 +41,11 @@ def read_die(path, condition, known):
 
 
 def study(folders, condition, draws=DRAWS):
-    """Worst error and refusals of every die at each accuracy and count of repeats."""
+    """Worst error and refusals of every die at each accuracy and count of repeats.
+
+    Every reading also carries the die's own noise, drawn from the spectra that the carry
+    bench took on that die at the reading's time in the sort flow.
+    """
     known = read_loads(TEST_LOADS)
     table = {}
     with tempfile.TemporaryDirectory() as scratch:
@@ -49,14 +55,16 @@ def study(folders, condition, draws=DRAWS):
             source = os.path.join(folder, "die.csv")
             if not os.path.exists(source):
                 raise SystemExit(f"meter: {source} is missing; run the carry bench first")
+            loads = [row.load for row in cli.read_readings(source).rows if row.tone_dbm is not None
+                     and not row.ref_on]
+            matrices = {repeats: carry_bench.pair_noise(folder, repeats) for repeats in REPEATS}
             for accuracy in ACCURACIES_UV:
                 for repeats in REPEATS:
-                    if accuracy == 0 and repeats > 1:
-                        continue
                     errors, refused = [], 0
-                    for draw in range(draws if accuracy else 1):
+                    for draw in range(draws):
                         seed = carry_bench.meter_seed(die, draw)
-                        carry_bench.with_meter(source, noisy, seed, accuracy * 1e-6, repeats)
+                        noise = carry_bench.noise_of_rows(matrices[repeats], loads, np.random.default_rng(seed), repeats)
+                        carry_bench.with_meter(source, noisy, seed, accuracy * 1e-6, repeats, noise)
                         err = read_die(noisy, condition, known)
                         if err is None:
                             refused += 1
@@ -75,15 +83,14 @@ def rst(table, folders, source):
     lines += [f"     - {die}" for die in dies]
     for accuracy in ACCURACIES_UV:
         for repeats in REPEATS:
-            if accuracy == 0 and repeats > 1:
-                continue
             lines += [f"   * - {'exact' if accuracy == 0 else f'±{accuracy}'}", f"     - {repeats}"]
             for die in dies:
                 err, refused = table[(die, accuracy, repeats)]
                 cell = "refused" if err is None else f"{err:.4f}"
                 lines.append(f"     - {cell}" + (f" ({refused} refused)" if refused and err is not None else ""))
     lines += ["", f"azo-reflect takes ±{METER_ACCURACY * 1e6:g} uV as the meter's accuracy: it averages the "
-              "repeats of a state and refuses a state whose repeats lie more than twice that apart.", ""]
+              f"repeats of a state and refuses a state whose repeats lie more than {REPEAT_SPREAD * 1e6:g} uV apart, "
+              "twice the accuracy and four times the die's own noise.", ""]
     return "\n".join(lines)
 
 
