@@ -15,8 +15,7 @@ xRe3 e3 vss vss rppd w=10u l=12.35u             ; 330 ohm, sets 27 uA a device a
 xCe3 e3 vss cap_cmim w=25.8u l=25.8u            ; 1 pF, RF ground of the emitters
 xCc3 c3 vss cap_cmim w=14.1u l=14.1u            ; 0.3 pF, shorts the RF collector current
 xMc3 d3 vcas c3 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; wide and 0.5 um long for the least Vgs, so Vce keeps about 0.4 V with the gate on Vbe
-xRd3a vdd d3m vss rppd w=6u l=21.09u              ; 1.85 kohm load in two halves, 0.2 V drop; 253 um2 for low 1/f noise
-xRd3b d3m d3 vss rppd w=6u l=21.09u
+xRd3 vdd d3 vss rppd w=6u l=42.44u                ; 1.85 kohm load, 0.2 V drop; 255 um2 for low 1/f noise
 xCd3 d3 vss cap_cmim w=14.1u l=14.1u            ; 0.3 pF, first pole of the output filter
 xRo3 d3 o3 vss rppd w=2u l=1.28u                ; 200 ohm output filter
 xCo3 o3 vss cap_cmim w=18.2u l=18.2u            ; 0.5 pF output filter
@@ -35,8 +34,7 @@ xRe3d e3d vss vss rppd w=10u l=12.35u               ; matches Re3
 xCe3d e3d vss cap_cmim w=25.8u l=25.8u          ; matches Ce3
 xCc3d c3d vss cap_cmim w=14.1u l=14.1u          ; matches Cc3
 xMc3d d3d vcas c3d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
-xRd3da vdd d3dm vss rppd w=6u l=21.09u              ; matches Rd3
-xRd3db d3dm d3d vss rppd w=6u l=21.09u
+xRd3d vdd d3d vss rppd w=6u l=42.44u              ; matches Rd3
 xCd3d d3d vss cap_cmim w=14.1u l=14.1u          ; matches Cd3
 xRo3d d3d o3d vss rppd w=2u l=1.28u             ; matches Ro3
 xCo3d o3d vss cap_cmim w=18.2u l=18.2u          ; matches Co3
@@ -54,8 +52,7 @@ xRe4 e4 vss vss rppd w=10u l=12.35u                 ; matches Re3
 xCe4 e4 vss cap_cmim w=25.8u l=25.8u            ; matches Ce3
 xCc4 c4 vss cap_cmim w=14.1u l=14.1u            ; matches Cc3
 xMc4 d4 vcas c4 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
-xRd4a vdd d4m vss rppd w=6u l=21.09u              ; matches Rd3
-xRd4b d4m d4 vss rppd w=6u l=21.09u
+xRd4 vdd d4 vss rppd w=6u l=42.44u              ; matches Rd3
 xCd4 d4 vss cap_cmim w=14.1u l=14.1u            ; matches Cd3
 xRo4 d4 o4 vss rppd w=2u l=1.28u                ; matches Ro3
 xCo4 o4 vss cap_cmim w=18.2u l=18.2u            ; matches Co3
@@ -74,8 +71,7 @@ xRe4d e4d vss vss rppd w=10u l=12.35u               ; matches Re4
 xCe4d e4d vss cap_cmim w=25.8u l=25.8u          ; matches Ce4
 xCc4d c4d vss cap_cmim w=14.1u l=14.1u          ; matches Cc4
 xMc4d d4d vcas c4d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc4
-xRd4da vdd d4dm vss rppd w=6u l=21.09u              ; matches Rd4
-xRd4db d4dm d4d vss rppd w=6u l=21.09u
+xRd4d vdd d4d vss rppd w=6u l=42.44u              ; matches Rd4
 xCd4d d4d vss cap_cmim w=14.1u l=14.1u          ; matches Cd4
 xRo4d d4d o4d vss rppd w=2u l=1.28u             ; matches Ro4
 xCo4d o4d vss cap_cmim w=18.2u l=18.2u          ; matches Co4
@@ -93,8 +89,7 @@ xRe5 e5 vss vss rppd w=10u l=12.35u                 ; matches Re3
 xCe5 e5 vss cap_cmim w=25.8u l=25.8u            ; matches Ce3
 xCc5 c5 vss cap_cmim w=14.1u l=14.1u            ; matches Cc3
 xMc5 d5 vcas c5 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
-xRd5a vdd d5m vss rppd w=6u l=21.09u              ; matches Rd3
-xRd5b d5m d5 vss rppd w=6u l=21.09u
+xRd5 vdd d5 vss rppd w=6u l=42.44u              ; matches Rd3
 xCd5 d5 vss cap_cmim w=14.1u l=14.1u            ; matches Cd3
 xRo5 d5 o5 vss rppd w=2u l=1.28u                ; matches Ro3
 xCo5 o5 vss cap_cmim w=18.2u l=18.2u            ; matches Co3
@@ -113,8 +108,7 @@ xRe5d e5d vss vss rppd w=10u l=12.35u               ; matches Re5
 xCe5d e5d vss cap_cmim w=25.8u l=25.8u          ; matches Ce5
 xCc5d c5d vss cap_cmim w=14.1u l=14.1u          ; matches Cc5
 xMc5d d5d vcas c5d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc5
-xRd5da vdd d5dm vss rppd w=6u l=21.09u              ; matches Rd5
-xRd5db d5dm d5d vss rppd w=6u l=21.09u
+xRd5d vdd d5d vss rppd w=6u l=42.44u              ; matches Rd5
 xCd5d d5d vss cap_cmim w=14.1u l=14.1u          ; matches Cd5
 xRo5d d5d o5d vss rppd w=2u l=1.28u             ; matches Ro5
 xCo5d o5d vss cap_cmim w=18.2u l=18.2u          ; matches Co5
@@ -132,8 +126,7 @@ xRe6 e6 vss vss rppd w=10u l=12.35u                 ; matches Re3
 xCe6 e6 vss cap_cmim w=25.8u l=25.8u            ; matches Ce3
 xCc6 c6 vss cap_cmim w=14.1u l=14.1u            ; matches Cc3
 xMc6 d6 vcas c6 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc3
-xRd6a vdd d6m vss rppd w=6u l=21.09u              ; matches Rd3
-xRd6b d6m d6 vss rppd w=6u l=21.09u
+xRd6 vdd d6 vss rppd w=6u l=42.44u              ; matches Rd3
 xCd6 d6 vss cap_cmim w=14.1u l=14.1u            ; matches Cd3
 xRo6 d6 o6 vss rppd w=2u l=1.28u                ; matches Ro3
 xCo6 o6 vss cap_cmim w=18.2u l=18.2u            ; matches Co3
@@ -152,8 +145,7 @@ xRe6d e6d vss vss rppd w=10u l=12.35u               ; matches Re6
 xCe6d e6d vss cap_cmim w=25.8u l=25.8u          ; matches Ce6
 xCc6d c6d vss cap_cmim w=14.1u l=14.1u          ; matches Cc6
 xMc6d d6d vcas c6d vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches Mc6
-xRd6da vdd d6dm vss rppd w=6u l=21.09u              ; matches Rd6
-xRd6db d6dm d6d vss rppd w=6u l=21.09u
+xRd6d vdd d6d vss rppd w=6u l=42.44u              ; matches Rd6
 xCd6d d6d vss cap_cmim w=14.1u l=14.1u          ; matches Cd6
 xRo6d d6d o6d vss rppd w=2u l=1.28u             ; matches Ro6
 xCo6d o6d vss cap_cmim w=18.2u l=18.2u          ; matches Co6

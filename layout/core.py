@@ -19,7 +19,7 @@ METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 
 # The detector's caps sit this far above the band of its emitter resistor and load
-LIFT = 26.0
+LIFT = 46.0
 
 
 class Sheet:
@@ -339,16 +339,14 @@ def half(sheet, kit_cells, names, lit):
     sheet.via(re_top[0], re_top[1], 1, 5)
     sheet.box(METALS[4], re_top[0] - 0.5, re_top[1] - 0.5, 31.0, re_top[1] + 0.5)
 
-    # Place the load's two halves beside it, joined at the top
-    rd_d, rd_join = resistor(sheet, kit_cells, 13.5, 35.5, 6, 21.09)
-    rd_vdd, rd_join2 = resistor(sheet, kit_cells, 21.5, 35.5, 6, 21.09)
-    sheet.wire(1, [rd_join, rd_join2], 0.4)
-    sheet.via(rd_d[0], rd_d[1], 1, 2)
-    sheet.wire(2, [rd_d, (4.0, rd_d[1])], 0.4)
-    sheet.via(4.0, rd_d[1], 2, 3)
+    # Place the load beside it, vdd at the bottom and d taken across to its track on Metal2
+    rd_vdd, rd_d = resistor(sheet, kit_cells, 13.5, 35.5, 6, 42.44)
     sheet.via(rd_vdd[0], rd_vdd[1], 1, 3)
     sheet.wire(3, [rd_vdd, (rd_vdd[0], buses["vdd"])], 0.4)
     sheet.via(rd_vdd[0], buses["vdd"], 3, 4)
+    sheet.via(rd_d[0], rd_d[1], 1, 2)
+    sheet.wire(2, [rd_d, (4.0, rd_d[1])], 0.4)
+    sheet.via(4.0, rd_d[1], 2, 3)
 
     # Place the output filter resistor
     ro_bottom, ro_top = resistor(sheet, kit_cells, 9, 20, 2, 1.28)
