@@ -437,6 +437,28 @@ def sort_conditions(runs, open_runs):
     return list_table("Read Γ with RFOUT not in 50 ohm", header, rows)
 
 
+READING_NOISE = [
+    ("noise10_nv", "Noise density of TP_P minus TP_N at 10 Hz (nV/rtHz)"),
+    ("noise1k_nv", "Noise density of TP_P minus TP_N at 1 kHz (nV/rtHz)"),
+    ("repeat_rms_uv", "Two back-to-back 1 ms readings of a pair, rms difference (uV)"),
+    ("onoff_rms_uv", "A tone-off and a tone-on reading 16 ms apart, rms difference (uV)"),
+    ("refused_pct", "Die files refused by azo-reflect, with a ±2 uV meter (% of 400)"),
+]
+
+
+def reading_noise(runs):
+    """The die's own noise at the pins in test mode, worst pair, and the die files it gets refused."""
+    header = ["Figure", *CORNERS, "Worst", "Bench", "Source"]
+    rows = []
+    for name, label in READING_NOISE:
+        values = corner_values(runs["found"], "noise", name, CORNERS, where=f"{runs['folder']}: ")
+        if any(v is None for v in values.values()):
+            raise DatasheetError(f"{runs['folder']}: noise did not run at every corner")
+        rows.append([label, *[number(values[c]) for c in CORNERS], number(max(values.values())), "noise",
+                     source_of("noise", name, run_folder(runs["folder"], "noise", "tt"))])
+    return list_table("The die's own noise at the test pins", header, rows)
+
+
 def supply(runs, config):
     """Supply current in normal and test mode from the idd bench."""
     corners = [c for c in CORNERS if c in runs["found"].get("idd", {})]
@@ -751,6 +773,7 @@ def make(args):
     tables = {
         "characteristics.rst": electrical(runs, core, config, core_config),
         "sort.rst": sort_conditions(runs, open_runs),
+        "noise.rst": reading_noise(runs),
         "rfin.rst": rfin(args.runs),
         "supply.rst": supply(runs, config),
         "area.rst": drawn(core, args.gds),

@@ -987,6 +987,13 @@ ratio screen does not hold for v5 and v6 (V1).
        prints each figure once, the uncorrected one as as_is_err_max.
      - tests/test_carry_bench.py, and the carry bench at tt listing one value
        a sample for err_max. Met.
+   * - V7
+     - The die's 1/f noise made repeats differ by 2.3 to 4.1 uV rms,
+       refusing 91 to 100 % of die files.
+     - serious
+     - Larger emitter and load resistors, a 100 ohm base feed, an 8 uV
+       repeat rule.
+     - noise bench, row sort_refusal. Met.
 
 Mismatch records
 ----------------

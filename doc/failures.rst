@@ -483,3 +483,19 @@ decompose refused the reference row of the new test file
    was written from it. decompose now reads the test state through
    azo-reflect's own code, which leaves the rows with ref_on high out. make
    decompose has not been run again since.
+
+The die's own noise refused most dies at sort
+   The readout refused a die file whose two readings of a pair lay more than
+   4 uV apart, the span of a ±2 uV meter, and the meter table counted no
+   other error. The noise bench (.noise of the pins with each pair selected,
+   weighed by the sort flow's 1 ms readings) found that two back-to-back
+   readings differed by 2.3 to 4.1 uV rms from the die's own 1/f noise, so
+   91 to 100 % of die files were refused at the four corners (commit 32c0ec9,
+   on the schematic with the extracted cores). Most of it came from the
+   1 um x 1 um emitter resistors (318 nV/rtHz at the pins at 10 Hz at tt),
+   then the loads and the HBTs' base current noise in the 2 kohm base feed.
+   The emitter resistors grew to 10 um x 12.35 um, the loads to two 6 um x
+   21.09 um halves, and the base feed fell to 100 ohm, which took the 10 Hz
+   noise from 532 to 101 nV/rtHz at tt. The readout's repeat rule now allows
+   the meter's span and four times the die's worst rms difference of 1 uV,
+   and the carry bench and make meter add the die's noise to every reading.

@@ -162,3 +162,11 @@ def test_pins_read_and_refused(tmp_path):
     path.write_text("time_ns,tp_p,tp_n,ready,done\n0.000,0.5,0.4,0,0\n0.500,0.6,x,1.2,0\n")
     with pytest.raises(datasheet.DatasheetError, match=":3: tp_n"):
         datasheet.read_pins(str(path))
+
+
+def test_reading_noise_needs_every_corner():
+    print("the noise table stops when a corner has no noise run")
+    figures = {name: 1.0 for name, _ in datasheet.READING_NOISE}
+    found = {"noise": {corner: [figures] for corner in datasheet.CORNERS[:-1]}}
+    with pytest.raises(datasheet.DatasheetError, match="every corner"):
+        datasheet.reading_noise({"found": found, "folder": "runs"})
