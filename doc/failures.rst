@@ -499,3 +499,12 @@ The die's own noise refused most dies at sort
    noise from 532 to 101 nV/rtHz at tt. The readout's repeat rule now allows
    the meter's span and four times the die's worst rms difference of 1 uV,
    and the carry bench and make meter add the die's noise to every reading.
+
+A joint of two load halves was a singular node
+   The first low-noise load was two 6 um x 21.09 um rppd halves in series, to
+   fit the 26 um band. In the CI-like run on commit 1f4906c, ngspice's first
+   operating-point iteration found the joints of two pairs singular, and main
+   at tt stopped on that warning (psrr at tt sample 7 printed it too and went
+   on). The joint was a node of the two resistors and its wire capacitance
+   alone. The load is now one 6 um x 42.44 um rppd in a band of 46 um, and
+   main at tt runs without the warning.
