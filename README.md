@@ -46,7 +46,7 @@ that come from the real-number model. psrr and the ripple share are the worst of
 not built is in `signoff/pending`, and `doc/corners.rst` holds every figure that
 each bench printed in the same run, with main at tt with RFOUT open and with the
 reference sequence (design runs on commit 316e80e), and `doc/core.rst` those of
-the core run on commit a1a5619. The run took 16.4 minutes on eight cores and 109
+the core run on commit 5e6663e. The run took 16.4 minutes on eight cores and 109
 CPU-minutes, with nothing else running on the machine (`doc/design_review.rst`
 has the time table). Every figure that the run on commit 3874f31 also judged is
 the same.
@@ -65,21 +65,24 @@ the same.
 | LNA current's move with VDD (%/V) | | schematic | 15.7 | -3.8 | 3.9 | 38.1 |
 | Normal-mode supply current (mA) | at most 10 | extracted cores | 6.79 | | | |
 | Test-mode supply current, pair 3 selected, tone off (mA) | | extracted cores | 7.58 | | | |
-| Gamma error over the nine test loads | at most 0.05 | extracted cores | 0.0015 | 0.0045 | 0.0041 | 0.0052 |
-| Lowest lit detector collector (V) | | extracted cores | 0.452 | 0.394 | 0.438 | 0.515 |
-| Detector settling to 1% (ns) | at most 20 | extracted cores | 8.6 | 10.3 | 10.0 | 7.1 |
-| Pin settling to 20 uV, first selection (ns) | | extracted cores | 317 | 354 | 353 | 285 |
-| Supply rejection with mismatch (dB) | at least 36 | extracted cores | 56.9 | 55.5 | 54.2 | 58.7 |
+| Gamma error over the nine test loads | at most 0.05 | extracted cores | 0.0026 | 0.0032 | 0.0035 | 0.0023 |
+| Lowest lit detector collector (V) | | extracted cores | 0.452 | 0.395 | 0.439 | 0.513 |
+| Detector settling to 1% (ns) | at most 20 | extracted cores | 8.8 | 10.5 | 10.2 | 7.3 |
+| Pin settling to 20 uV, first selection (ns) | | extracted cores | 318 | 355 | 354 | 285 |
+| Supply rejection with mismatch (dB) | at least 36 | extracted cores | 60.8 | 58.9 | 56.1 | 63.9 |
 | Reading change for 10 mV of supply, share of the signal (%) | at most 0.25 (own row) | extracted cores | 0.17 | 0.34 | 0.30 | 0.09 |
+| Noise of TP_P minus TP_N at 10 Hz, test mode, tone off, worst pair (nV/rtHz) | | extracted cores | 102 | 144 | 96 | 79 |
+| Two back-to-back 1 ms readings of a pair, rms difference from the die's noise (uV) | | extracted cores | 0.76 | 0.97 | 0.72 | 0.61 |
+| Die files refused, read as the sort flow says with that noise and a ±2 uV meter (% of 400) | at most 1 (own row) | extracted cores | 0 | 0 | 0 | 0 |
 | Detector bias move with VDD (%/V) | | extracted cores | 0.9 | 1.1 | 0.9 | 0.7 |
-| Gamma read through the whole top, error | at most 0.05 | extracted cores | 0.0074 | 0.0072 | 0.0076 | 0.0075 |
-| LNA current in test mode (mA) | | extracted cores | 6.09 | 5.69 | 5.92 | 6.58 |
-| Model against the transistors, calibrated Gamma apart | at most 0.02 | model and extracted cores | 0.0021 | 0.0044 | 0.0038 | 0.0053 |
-| Detector turn-on after det_en to 1 %, transistors and model (ns) | model over transistors 0.9 to 1.1 (own row) | model and extracted detectors | 115.5 and 116.3 | 158.5 and 159.5 | 132.6 and 134.8 | 91.6 and 92.5 |
-| Gamma read with the characterised calibration, corrected from the die's reference state, worst of 4 samples | at most 0.05 (own row), aim 0.02 | extracted cores | 0.0485 | | | |
-| Same, each reading through a meter of ±2 uV, each state read twice, worst of 50 seeded draws | at most 0.05 (own row) | extracted cores | 0.0492 | | | |
-| Detector filter time constant, from the model's block run (ns) | | extracted detectors | 1.78 | 2.15 | 2.08 | 1.45 |
-| Detector settling to 1% predicted by the model (ns) | at most 20 at slow_hot (own row) | model | 8.2 | 10.0 | 9.7 | 6.7 |
+| Gamma read through the whole top, error | at most 0.05 | extracted cores | 0.0089 | 0.0079 | 0.0087 | 0.0082 |
+| LNA current in test mode (mA) | | extracted cores | 6.09 | 5.70 | 5.92 | 6.58 |
+| Model against the transistors, calibrated Gamma apart | at most 0.02 | model and extracted cores | 0.0032 | 0.0034 | 0.0040 | 0.0027 |
+| Detector turn-on after det_en to 1 %, transistors and model (ns) | model over transistors 0.9 to 1.1 (own row) | model and extracted detectors | 116.5 and 116.5 | 156.3 and 156.9 | 130.3 and 130.3 | 90.2 and 91.6 |
+| Gamma read with the characterised calibration, corrected from the die's reference state, worst of 4 samples | at most 0.05 (own row), aim 0.02 | extracted cores | 0.0437 | | | |
+| Same, each reading moved by the die's own noise and a meter of ±2 uV, each state read twice, worst of 50 seeded draws | at most 0.05 (own row) | extracted cores | 0.0445 | | | |
+| Detector filter time constant, from the model's block run (ns) | | extracted detectors | 1.82 | 2.20 | 2.14 | 1.49 |
+| Detector settling to 1% predicted by the model (ns) | at most 20 at slow_hot (own row) | model | 8.5 | 10.2 | 9.9 | 6.9 |
 | Switch loss, test to com, 24.125 GHz (dB) | at most 1.5 (own row) | extracted switch | 1.04 | 1.32 | 1.14 | 0.88 |
 | Switch isolation, ant to com, test state (dB) | at least 20 (own row) | extracted switch | 22.1 | 20.6 | 21.4 | 23.2 |
 | Detector output, lowest with the tone off (V) | at least 0.7 (own row) | extracted detectors | 1.00 | 0.85 | 0.90 | 1.16 |
@@ -103,7 +106,7 @@ the model's predicted settling, and ready raised one cycle early by the
 sequencer's testbench.
 
 `signoff run signoff/core.toml` passed in the same run: zero DRC errors, LVS
-matched for both cores (det_core 46,509 um2, switch_core 1,399 um2), the four
+matched for both cores (det_core 70,493 um2, switch_core 1,399 um2), the four
 rows above met at every corner, and the planted fault (a dummy's collector via
 left out) caught by LVS.
 
@@ -117,11 +120,13 @@ cd21716, whose circuits are unchanged since, and the rest on commit 5b4175b. All
 come from the schematic with the extracted switch and detector cores. The ripple
 share misses the project's 0.25 % at slow_hot and slow_cold (0.34 and 0.30 %). make mc
 has not been run since the calibration runs went to six sweep levels and 18 ns
-states (commit 29426ee), so its gamma and main records are from the longer states.
+states (commit 29426ee), so its gamma and main records are from the longer states,
+nor since the detectors' resistors were enlarged for low 1/f noise (commit
+0b826c4), so all of its records are from the earlier detectors.
 
 The reading is the LNA's input reflection with RFOUT as the probe card
-terminates it. With RFOUT open, main at tt read 0.024 from the LNA's S11 with RFOUT
-open and 0.619 from its S11 in 50 ohm (design run on commit b925840, in
+terminates it. With RFOUT open, main at tt read 0.021 from the LNA's S11 with RFOUT
+open and 0.620 from its S11 in 50 ohm (make corners on commit 5e6663e, in
 `doc/corners.rst`). The datasheet therefore asks for 30 dB of return loss at RFOUT
 at sort, and `signoff/pending` holds the repair as rfout_termination. In
 production the coefficients come from a characterised die, and every die also
