@@ -460,7 +460,7 @@ of the reading today. ``make transfer`` carries the coefficients fitted at tt
 to other dies in simulation, and reads each die through ``azo-reflect``'s own
 checks as it is, with K_i refitted from a matched load at com (which sort does
 not have), and corrected from the die's reference state (``doc/transfer.rst``,
-runs on commit ff61551, on the schematic with the extracted switch and
+runs on commit 5e6663e, on the schematic with the extracted switch and
 detector cores). The table gives the worst error over the nine test loads for
 each case.
 
@@ -469,35 +469,42 @@ each case.
    :end-before: Each load carried as it is
 
 Read as they are, the coefficients carried to eight mismatch samples at tt
-err by up to 0.103, and to ff and ss by up to 0.313, which the specification's
+err by up to 0.109, and to ff and ss by up to 0.325, which the specification's
 0.05 does not allow. Temperature and supply one at a time move a tt die's
-reading by at most 0.028 over their whole ranges, but together they do not:
-85 C with 1.08 V reads 0.055 off, and -40 C with 1.32 V 0.038 off (``make
-decompose``). Take the coefficients at the sort condition. The model's sweep of
-one library at a time puts the limit between 16 % (ff) and 40 % (hbt) of the
-way from tt to a corner.
+reading by at most 0.028 over their whole ranges. Together they did not on the
+earlier detectors: 85 C with 1.08 V read 0.055 off, and -40 C with 1.32 V
+0.038 off (``make decompose``, not run again since the detectors' resistors
+changed). Take the coefficients at the sort condition. The model's sweep of
+one library at a time puts the limit between 16 % (ss) and 42 % (hbt wcs) of
+the way from tt to a corner. The model's step to 1.29 V did not run, because
+ngspice stopped its detector block run on a singular-matrix warning at o4.
 
 Corrected from each die's reference state, as production reads it (the same
-make transfer runs on commit ff61551), the eight samples read within 0.049 (s1, and 0.024 at worst on the other seven) and no
-wrong reading among them is accepted. The correction does not read ff or ss,
-whose six-port coefficients q_i move (0.203 and 0.179 off). A die read at
-another temperature or supply than the characterised die's is refused, which
-refuses 16 readings that the correction would have read within 0.05.
+make transfer runs on commit 5e6663e), the eight samples read within 0.044
+(s1, and 0.023 at worst on the other seven) and no wrong reading among them is
+accepted. The correction does not read ff or ss, whose six-port coefficients
+q_i move (0.190 and 0.208 off). A die read at another temperature or supply
+than the characterised die's is refused, which refuses 8 readings that the
+correction would have read within 0.05.
 
 The residual check of ``azo-reflect gamma`` does not catch these errors. An
 error e on one detector's circle moves Γ by about 2e/3 and leaves a residual of
 only e/3 rms, and an error common to the three K_i leaves none. No corrected
-reading at ff or ss is refused by its own residual, and those files are
-refused only by the order check, which runs because each of them holds nine
-loads. A production file holds one load and is checked from its idx, so those
-13 corrected readings would be accepted one at a time (``doc/transfer.rst``).
+reading at ff or ss is refused by its own residual. ff's file of nine loads
+passes the order check too, and 7 of its corrected readings are accepted
+wrong. ss's is refused only by the order check, which runs because the file
+holds nine loads. A production file holds one load and is checked from its
+idx, so 15 corrected readings at ff and ss would be accepted one at a time
+(``doc/transfer.rst``).
 The reading of a production die is therefore good to 0.05 only where its
 process matches that of the characterised die.
 
 The reference state corrects the detectors' gains on each die. The table gives
 the split of the carried error and the correction on ten process corners
 (``make decompose``, ``doc/decomposition.rst``, on the schematic with the
-extracted switch and detector cores). The correction reads the resistor and
+extracted switch and detector cores, runs on commits 17d8af5 and 811f235 with
+the detectors as they were before their resistors were enlarged for low 1/f
+noise). The correction reads the resistor and
 MOS corners within 0.019, and not the cap and HBT corners. One mismatch sample
 characterising another read up to 0.061 off.
 

@@ -508,3 +508,11 @@ A joint of two load halves was a singular node
    on). The joint was a node of the two resistors and its wire capacitance
    alone. The load is now one 6 um x 42.44 um rppd in a band of 46 um, and
    main at tt runs without the warning.
+
+The model's detector block run stopped at 1.29 V
+   In make transfer on commit 5e6663e, the model's sweep of supply stopped at
+   1.29 V, because ngspice warned of a singular matrix at o4 in the detector
+   block run and the bench treats that warning as a failed run. The output
+   node meets the rest of the circuit through its rppd filter resistor alone
+   at DC. The step is missing from doc/transfer.rst. Not repaired; the locked
+   corners' runs print no such warning.

@@ -135,18 +135,20 @@ detectors on, by which `azo-reflect gamma` scales each K_i of the characterised
 die. `make transfer` carried tt's calibration to eight mismatch samples and to
 process, temperature and supply one at a time, and read each die through
 azo-reflect's own checks as it is, with K_i refitted from a matched load, and
-corrected (runs on commit ff61551, `doc/transfer.rst`, on the schematic with the
-extracted cores). As they are the coefficients erred by up to 0.103 on mismatch
-and 0.313 on process. Corrected, the eight samples read within 0.049 with no
-wrong reading accepted, while ff and ss stay 0.18 to 0.20 off and are refused
-only by the order check over nine loads, which a production file of one load
-does not run. A die read at another temperature or supply is refused. `make
-decompose` split the carried error into its parts (`doc/decomposition.rst`, runs on
-commit 17d8af5 and 811f235): the correction reads the resistor and MOS corners
-within 0.019, but the cap and HBT corners move the six-port's q_i and stay 0.09
-to 0.21 off. The carry bench holds the corrected reading at tt on four samples
-in CI, with an exact meter (row carried_gamma) and through the voltmeter that
-the datasheet asks for (row carried_gamma_meter), and the rest is in
+corrected (runs on commit 5e6663e, `doc/transfer.rst`, on the schematic with the
+extracted cores). As they are the coefficients erred by up to 0.109 on mismatch
+and 0.325 on process. Corrected, the eight samples read within 0.044 with no
+wrong reading accepted, while ff and ss stay 0.19 to 0.21 off: ff's file passes
+the order check with 7 wrong readings accepted, and ss's is refused only by the
+order check over nine loads, which a production file of one load does not run.
+A die read at another temperature or supply is refused. `make decompose` split
+the carried error into its parts on the earlier detectors (`doc/decomposition.rst`,
+runs on commit 17d8af5 and 811f235, before the detectors' resistors were
+enlarged): the correction read the resistor and MOS corners within 0.019, but
+the cap and HBT corners move the six-port's q_i and stayed 0.09 to 0.21 off. The carry bench holds the corrected
+reading at tt on four samples in CI, without noise (row carried_gamma) and with
+the die's own noise and the voltmeter that the datasheet asks for (row
+carried_gamma_meter), and the rest is in
 `signoff/pending` as carried_calibration and meter_accuracy.
 
 The kit has no inductor model, and `ip/coil.spice` sets each coil's series loss
