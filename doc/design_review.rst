@@ -1192,16 +1192,16 @@ tone-on pass holds the sequence itself at 8 points a tone period, and psrr's
 samples are locked. A machine with two cores at this host's speed would take
 about 116 minutes, against CI's stop at 120.
 
-The run of ``.ci/run`` on a clean clone of commit 1e7e316 with an empty HOME
-and nothing else running on the machine took 986 s (16.4 minutes) on eight
-cores and 6,560 CPU seconds (109 CPU-minutes), by ``/usr/bin/time`` around the
-whole script, within the budget of 45 minutes and 200 CPU-minutes. The spec
-group took 765 s of wall time and the faults 158 s. Its decks are those of the
-run on 3874f31, with the meter's 50 draws a sample added to the carry bench
-(azo-reflect alone, about 20 s a sample), and every figure that both runs
-judged is the same, so the 232 CPU-minutes of that run came from the loaded
-host. A machine with two cores at this speed would take about 55 minutes. The
-bench figures, summed over the runs of the spec group:
+The run of ``.ci/run`` on a clean clone of commit cb81b2b with an empty HOME
+and nothing else running on the machine took 1,118 s (18.6 minutes) on eight
+cores and 7,471 CPU seconds (124.5 CPU-minutes), by ``/usr/bin/time`` around
+the whole script, within the budget of 45 minutes and 200 CPU-minutes. The spec
+group took 873 s of wall time and the faults 187 s. Against the run on commit
+1e7e316 (16.4 minutes, 109 CPU-minutes) it adds the noise bench and the carry
+bench's .noise of each pair, and its decks hold the larger detector core; the
+time points a run are within 0.3 % of that run's, and the benches took 4 to
+42 % more CPU. A machine with two cores at this speed would take about 63
+minutes. The bench figures, summed over the runs of the spec group:
 
 .. list-table::
    :header-rows: 1
@@ -1212,36 +1212,40 @@ bench figures, summed over the runs of the spec group:
      - CPU s in all
    * - main
      - 4 corners
-     - 252,759 to 254,234
-     - 2,305
+     - 253,496 to 254,402
+     - 2,450
    * - psrr
      - 32 (8 samples at 4 corners)
-     - 28,296 to 28,660
-     - 1,860 (analysis time)
+     - 28,543 to 28,692
+     - 1,943 (analysis time)
    * - model
      - 4 corners
-     - 187,538 to 188,271
-     - 1,039
+     - 187,844 to 188,521
+     - 1,274
    * - gamma
      - 4 corners
-     - 73,727 to 73,981
-     - 464
+     - 73,868 to 74,107
+     - 606
    * - carry
      - 4 samples at tt
-     - 33,818 to 33,882
-     - 216 (ngspice alone)
+     - 33,878 to 33,901
+     - 267 (ngspice alone, with .noise)
    * - settle
      - 4 corners
-     - 28,754 to 28,774
-     - 171 (analysis time)
+     - 28,754 to 28,780
+     - 240 (analysis time)
    * - idd
      - tt
-     - 10,031
-     - 36 (analysis time)
+     - 10,030
+     - 51 (analysis time)
+   * - noise
+     - 4 corners
+     - .noise only, 0.01 Hz to 10 MHz, 4 pairs
+     - 24
    * - rf
      - 4 corners
      - small-signal only
-     - 4 (analysis time)
+     - 5 (analysis time)
    * - logic, flow and the faults
      - as listed above
      - 61 cases; 138 cells; as the benches

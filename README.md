@@ -36,20 +36,19 @@ applied.
 
 ## Results
 
-These figures come from the run of `.ci/run` on a clean clone of commit 1e7e316
+These figures come from the run of `.ci/run` on a clean clone of commit cb81b2b
 with an empty HOME, at the four locked corners. Every bench simulates the switch
 and detector array from their extracted layouts (capacitance only, reduced as
 described under Drawn core) and every other block from its schematic. The Source
 column says which extracted core a row's bench includes, and marks the figures
 that come from the real-number model. psrr and the ripple share are the worst of
 8 fixed-seed mismatch samples at each corner. The full list of what is not met or
-not built is in `signoff/pending`, and `doc/corners.rst` holds every figure that
-each bench printed in the same run, with main at tt with RFOUT open and with the
-reference sequence (design runs on commit 316e80e), and `doc/core.rst` those of
-the core run on commit 5e6663e. The run took 16.4 minutes on eight cores and 109
-CPU-minutes, with nothing else running on the machine (`doc/design_review.rst`
-has the time table). Every figure that the run on commit 3874f31 also judged is
-the same.
+not built is in `signoff/pending`. `doc/corners.rst` holds every figure that each
+bench printed in make corners on commit 5e6663e, whose figures are those of the CI
+run, with main at tt with RFOUT open and with the reference sequence, and
+`doc/core.rst` those of the core run on commit 5e6663e. The CI run took 18.6
+minutes on eight cores and 124.5 CPU-minutes, with nothing else running on the
+machine (`doc/design_review.rst` has the time table).
 
 | Figure | Limit | Source | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
