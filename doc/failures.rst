@@ -502,7 +502,7 @@ The die's own noise refused most dies at sort
 
 A joint of two load halves was a singular node
    The first low-noise load was two 6 um x 21.09 um rppd halves in series, to
-   fit the 26 um band. In the CI-like run on commit 1f4906c, ngspice's first
+   fit the 26 um band. In make corners on commit 1f4906c, ngspice's first
    operating-point iteration found the joints of two pairs singular, and main
    at tt stopped on that warning (psrr at tt sample 7 printed it too and went
    on). The joint was a node of the two resistors and its wire capacitance
