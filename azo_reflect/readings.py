@@ -21,7 +21,8 @@ VOLT_LIMIT = 2.0
 METER_ACCURACY = 2e-6
 
 # rms difference of two back-to-back 1 ms readings of one pair from the die's own noise, at
-# the worst corner (slow_hot, 0.97 uV in the noise bench). Repeats of one state are averaged,
+# the worst corner (slow_hot, 0.97 uV in the noise bench, make corners on commit 5e6663e,
+# schematic with the extracted cores). Repeats of one state are averaged,
 # and repeats farther apart than the meter's span and four of these are not believed.
 DIE_NOISE = 1e-6
 REPEAT_SPREAD = 2 * METER_ACCURACY + 4 * DIE_NOISE

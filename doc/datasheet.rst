@@ -408,7 +408,9 @@ within the accuracy, 50 draws a cell.
    :end-before: azo-reflect takes
 
 The accuracy is set by sample 1, which the correction already reads 0.0437 off
-with neither noise nor meter error (the carry bench's err_max). The die's own
+with neither noise nor meter error (the carry bench's err_max in make corners on
+commit 5e6663e, schematic with the extracted cores; the rest of this paragraph
+is make meter on the same commit). The die's own
 noise takes it to 0.0445 with an exact meter, and a ±2 uV meter read twice adds
 no more at the worst draw. A ±5 uV meter reads 0.0464 read once, and read twice
 its repeats are refused in 41 to 46 of 50 draws. Read once, ±10 uV reads 0.0489

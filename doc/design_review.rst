@@ -991,9 +991,10 @@ ratio screen does not hold for v5 and v6 (V1).
      - The die's 1/f noise made repeats differ by 2.3 to 4.1 uV rms,
        refusing 91 to 100 % of die files.
      - serious
-     - Larger emitter and load resistors, a 100 ohm base feed, an 8 uV
-       repeat rule.
-     - noise bench, row sort_refusal. Met.
+     - Larger emitter and load resistors, 100 ohm base feed, 8 uV repeat
+       rule.
+     - noise bench on 32c0ec9 and 5e6663e (extracted cores), row
+       sort_refusal. Met.
 
 Mismatch records
 ----------------

@@ -496,7 +496,8 @@ The die's own noise refused most dies at sort
    then the loads and the HBTs' base current noise in the 2 kohm base feed.
    The emitter resistors grew to 10 um x 12.35 um, the loads to two 6 um x
    21.09 um halves, and the base feed fell to 100 ohm, which took the 10 Hz
-   noise from 532 to 101 nV/rtHz at tt. The readout's repeat rule now allows
+   noise from 532 to 101 nV/rtHz at tt (the halves became one resistor of the
+   same area below; make corners on commit 5e6663e, same netlists). The readout's repeat rule now allows
    the meter's span and four times the die's worst rms difference of 1 uV,
    and the carry bench and make meter add the die's noise to every reading.
 
@@ -516,3 +517,11 @@ The model's detector block run stopped at 1.29 V
    node meets the rest of the circuit through its rppd filter resistor alone
    at DC. The step is missing from doc/transfer.rst. Not repaired; the locked
    corners' runs print no such warning.
+
+The carry bench's .noise aborted
+   The first noise deck of the carry bench took the test path's tone source
+   as the input of .noise. That source has no AC magnitude, and ngspice's
+   noise analysis stopped on "Too many iterations without convergence" at
+   every pair, so no spectrum was written and the bench failed (design run at
+   tt). The noise deck now gives the tone source an AC magnitude of 1, as the
+   noise bench does.
